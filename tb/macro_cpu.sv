@@ -1,0 +1,161 @@
+// Bench processor for the transistor benches: plays one access list into the macro's pins and checks Q.
+// An access is presented until an edge where READY is high; read data is checked at the following edge.
+`timescale 1ns / 1ps
+
+module macro_cpu #(
+    parameter int PATTERN = 0,       // 0 function, 1 column, 2 read access, 3 supply
+    parameter int RESET_CYCLES = 2,
+    parameter real OUTPUT_DELAY = 2.0
+) (
+    input  logic       clk,
+    input  logic       ready,
+    input  logic [3:0] q,
+    output logic       rst_n,
+    output logic       cs,
+    output logic       we,
+    output logic [5:0] a,
+    output logic [3:0] d,
+    output logic [3:0] m,
+    output logic       mark,
+    output logic       done,
+    output logic [7:0] errors
+);
+
+    // an access: idle, we, a[5:0], d[3:0], m[3:0], mark
+    typedef logic [16:0] access_t;
+
+    access_t    accesses [128];
+    logic [3:0] expected [64];
+    int         length;
+    int         pc;
+    int         cycle;
+    logic       check_pending;
+    logic [3:0] check_value;
+    int         error_count;
+
+    function automatic access_t write(input int row, input int column, input logic [3:0] data,
+                                      input logic [3:0] mask = 4'b1111);
+        return {1'b0, 1'b1, 6'(row * 4 + column), data, mask, 1'b0};
+    endfunction
+
+    function automatic access_t read(input int row, input int column);
+        return {1'b0, 1'b0, 6'(row * 4 + column), 4'b0, 4'b0, 1'b0};
+    endfunction
+
+    function automatic access_t pause();
+        return {1'b1, 1'b0, 6'b0, 4'b0, 4'b0, 1'b0};
+    endfunction
+
+    function automatic logic [3:0] checkerboard(input int row);
+        return row[0] ? 4'b1010 : 4'b0101;
+    endfunction
+
+    initial begin
+        length = 0;
+        case (PATTERN)
+            // checkerboard on one word a row, its inverse, then a masked write
+            0: begin
+                for (int row = 0; row < 16; row++) accesses[length++] = write(row, row % 4, checkerboard(row));
+                accesses[length++] = pause();
+                for (int row = 0; row < 16; row++) accesses[length++] = read(row, row % 4);
+                for (int row = 0; row < 16; row++) accesses[length++] = write(row, row % 4, ~checkerboard(row));
+                for (int row = 0; row < 16; row++) accesses[length++] = read(row, row % 4);
+                accesses[length++] = write(5, 1, checkerboard(5), 4'b0101) | 17'b1;
+                accesses[length++] = read(5, 1);
+                accesses[length++] = write(10, 2, 4'b1111, 4'b1010) | 17'b1;
+                accesses[length++] = read(10, 2);
+            end
+
+            // one cell written both ways and read in the next cycle
+            1: begin
+                accesses[length++] = write(15, 0, 4'b1111);
+                accesses[length++] = read(15, 0);
+                accesses[length++] = write(15, 0, 4'b0000);
+                accesses[length++] = read(15, 0);
+                accesses[length++] = write(14, 0, 4'b1111);
+                accesses[length++] = read(15, 0);
+                accesses[length++] = write(15, 0, 4'b0101);
+                accesses[length++] = read(15, 0);
+            end
+
+            // far word written, then read after a read of the opposite data
+            2: begin
+                accesses[length++] = write(15, 3, 4'b0101);
+                accesses[length++] = write(0, 0, 4'b1010);
+                accesses[length++] = read(0, 0);
+                accesses[length++] = read(15, 3);
+                accesses[length++] = read(0, 0);
+                accesses[length++] = read(15, 3);
+            end
+
+            // alternating read and write
+            default: begin
+                for (int step = 0; step < 4; step++) begin
+                    accesses[length++] = write(step * 5, step, step[0] ? 4'b1010 : 4'b0101);
+                    accesses[length++] = read(step * 5, step);
+                end
+            end
+        endcase
+    end
+
+    // expected contents of each word, kept as the accesses is accepted
+    initial begin
+        for (int word = 0; word < 64; word++) expected[word] = 4'b0000;
+    end
+
+    always @(posedge clk) begin : step
+        logic       accepted, idled;
+        access_t    now;
+
+        now = accesses[pc];
+        cycle <= cycle + 1;
+        check_pending <= 1'b0;
+        if (check_pending && q !== check_value) error_count <= error_count + 1;
+
+        accepted = cycle >= RESET_CYCLES && pc < length && cs === 1'b1 && ready === 1'b1;
+        idled = cycle >= RESET_CYCLES && pc < length && now[16] && cs === 1'b0;
+        mark <= #(OUTPUT_DELAY) accepted && now[0];
+
+        if (accepted && now[15]) begin
+            for (int bit_index = 0; bit_index < 4; bit_index++)
+                if (now[1 + bit_index]) expected[now[14:9]][bit_index] = now[5 + bit_index];
+        end else if (accepted) begin
+            check_pending <= 1'b1;
+            check_value <= expected[now[14:9]];
+        end
+        if (accepted || idled) pc = pc + 1;
+        now = accesses[pc];
+
+        // present the next access until an edge takes it
+        rst_n <= #(OUTPUT_DELAY) (cycle + 1 >= RESET_CYCLES);
+        if (cycle + 1 >= RESET_CYCLES && pc < length) begin
+            cs <= #(OUTPUT_DELAY) !now[16];
+            we <= #(OUTPUT_DELAY) now[15];
+            a <= #(OUTPUT_DELAY) now[14:9];
+            d <= #(OUTPUT_DELAY) now[8:5];
+            m <= #(OUTPUT_DELAY) now[4:1];
+        end else begin
+            cs <= #(OUTPUT_DELAY) 1'b0;
+            we <= #(OUTPUT_DELAY) 1'b0;
+        end
+    end
+
+    initial begin
+        cycle = 0;
+        pc = 0;
+        error_count = 0;
+        check_pending = 1'b0;
+        check_value = 4'b0;
+        rst_n = 1'b0;
+        cs = 1'b0;
+        we = 1'b0;
+        a = 6'b0;
+        d = 4'b0;
+        m = 4'b0;
+        mark = 1'b0;
+    end
+
+    assign done = (pc == length) && !check_pending;
+    assign errors = error_count > 255 ? 8'd255 : 8'(error_count);
+
+endmodule
