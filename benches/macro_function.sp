@@ -3,9 +3,11 @@ limpet-ram macro_function: calibration, checkerboard, inverse and masked writes 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
 .include $ROOT/cells/sram256.spice
+.include $ROOT/cells/sram_periphery.spice
 .include $ROOT/cells/shield_array.spice
 .include $ROOT/cells/shield_column.spice
-.include $ROOT/benches/macro_harness.inc
+.include $ROOT/benches/harness.inc
+.include $ROOT/benches/macro.inc
 .include $ROOT/build/ic/macro_ic.inc
 .model bench_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/macro_function.vvp"]
 

@@ -22,7 +22,7 @@ module bench_cosim #(
         .dout(controller_out)
     );
 
-    macro_cpu #(.PATTERN(PATTERN)) cpu (
+    macro_cpu #(.PATTERN(PATTERN), .CHECKED(PATTERN == 1 ? 4'b0001 : 4'b1111)) cpu (
         .clk(din[7]),
         .ready(din[0]),
         .q(din[4:1]),

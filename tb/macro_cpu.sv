@@ -5,6 +5,7 @@
 module macro_cpu #(
     parameter int PATTERN = 0,       // 0 function, 1 column, 2 read access, 3 supply
     parameter int RESET_CYCLES = 2,
+    parameter logic [3:0] CHECKED = 4'b1111,
     parameter real OUTPUT_DELAY = 2.0
 ) (
     input  logic       clk,
@@ -66,15 +67,18 @@ module macro_cpu #(
                 accesses[length++] = read(10, 2);
             end
 
-            // one cell written both ways and read in the next cycle
+            // bit 0 of column 0 in rows 15 and 14, each write followed by a read, half-selected in between
             1: begin
                 accesses[length++] = write(15, 0, 4'b1111);
                 accesses[length++] = read(15, 0);
+                accesses[length++] = write(15, 1, 4'b0000);
+                accesses[length++] = read(15, 0);
                 accesses[length++] = write(15, 0, 4'b0000);
                 accesses[length++] = read(15, 0);
-                accesses[length++] = write(14, 0, 4'b1111);
+                accesses[length++] = write(15, 2, 4'b1111);
                 accesses[length++] = read(15, 0);
-                accesses[length++] = write(15, 0, 4'b0101);
+                accesses[length++] = write(14, 0, 4'b1111);
+                accesses[length++] = read(14, 0);
                 accesses[length++] = read(15, 0);
             end
 
@@ -110,7 +114,7 @@ module macro_cpu #(
         now = accesses[pc];
         cycle <= cycle + 1;
         check_pending <= 1'b0;
-        if (check_pending && q !== check_value) error_count <= error_count + 1;
+        if (check_pending && (q & CHECKED) !== (check_value & CHECKED)) error_count <= error_count + 1;
 
         accepted = cycle >= RESET_CYCLES && pc < length && cs === 1'b1 && ready === 1'b1;
         idled = cycle >= RESET_CYCLES && pc < length && now[16] && cs === 1'b0;

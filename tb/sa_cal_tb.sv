@@ -26,6 +26,7 @@ module sa_cal_tb;
     int          restores = 0;
     int          forced = 0;
     int          unknown_after_reset = 0;
+    int          released = 0;
 
     always #12.5 clk = !clk;
 
@@ -99,6 +100,7 @@ module sa_cal_tb;
         if ($isunknown({cal, trim, restore, row, ready})) unknown_after_reset++;
 
         wait (rst_n === 1'b1);
+        released = cycle;
         wait (ready === 1'b1);
         for (int amp = 0; amp < 4; amp++) begin
             $display("amplifier %0d: offset %6.1f mV, code %b, residual %5.2f mV", amp, offset_mv[amp],
@@ -108,7 +110,7 @@ module sa_cal_tb;
                 failures++;
             end
         end
-        $display("cal_cycles = %0d", cycle);
+        $display("cal_cycles = %0d", cycle - released);
 
         // the access pattern, then 20 restore intervals with CS held high
         wait (done === 1'b1);
@@ -123,7 +125,8 @@ module sa_cal_tb;
             $display("FAIL: only %0d restores", restores);
             failures++;
         end
-        $display("restores = %0d, forced = %0d", restores, forced);
+        $display("restores = %0d", restores);
+        $display("forced_cycles = %0d", forced);
         $display("failures = %0d", failures);
         $display("reset_unknowns = %0d", unknown_after_reset);
         $finish;

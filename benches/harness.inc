@@ -1,4 +1,4 @@
-* Harness of the macro benches: supply, clock, and the controller and bench processor in one Icarus run.
+* Harness of the macro and column benches: supply, clock, and the controller and bench processor in one Icarus run.
 * Every digital signal reaches the macro through a kit buffer; Q is loaded with a kit inverter.
 
 vsupply VDD 0 {vdd}
@@ -61,9 +61,7 @@ xbuf_m2 a_m2 VSS VSS VDD VDD M2 sky130_fd_sc_hd__buf_2
 xbuf_m1 a_m1 VSS VSS VDD VDD M1 sky130_fd_sc_hd__buf_2
 xbuf_m0 a_m0 VSS VSS VDD VDD M0 sky130_fd_sc_hd__buf_2
 
-* the macro and its loads
-xdut CLK CS WE A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 M3 M2 M1 M0 Q3 Q2 Q1 Q0 READY CAL RESTORE ROW3 ROW2 ROW1 ROW0
-+ T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 VDD VSS sram256
+* Q loads
 xload_q0 Q0 VSS VSS VDD VDD q_load0 sky130_fd_sc_hd__inv_1
 xload_q1 Q1 VSS VSS VDD VDD q_load1 sky130_fd_sc_hd__inv_1
 xload_q2 Q2 VSS VSS VDD VDD q_load2 sky130_fd_sc_hd__inv_1

@@ -1,0 +1,106 @@
+Design review
+=============
+
+The plan was reviewed before design work by readers who had only the specification and the plan. Findings 1 to 10
+come from the first review, and findings 11 to 13 from a second reading. Each row gives the case that fails, its
+severity, the fix that went into the design, and the run that covers it with its result so far. A result marked
+"not run" has a bench or a part that does not exist yet, and the item stands in the pending list.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 4 34 8 30 24
+
+   * - #
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by, result so far
+   * - 1
+     - At ss_cold and 1.5 V the cut-off network of standard devices passes a secondary 1 of 0.80 V and a
+       secondary 0 of 0.66 V. A 0-to-1 strike on Q1 then drains QB1 through M4, whose gate sits at the
+       secondary 0.
+     - high
+     - The cut-off devices are lvt. Every write and restore must leave a gap of 0.4 V between the secondary
+       levels, each 0.1 V clear of the inner device it turns off. Write assist on WLC and WLB is the second knob.
+     - seu prints the secondary levels beside its upset count at every corner.
+   * - 2
+     - Writing a 1 at ss_cold, the access device lifts the main node only to VDD minus a threshold, and a weak
+       M3 takes microseconds to finish it, so a read in the next cycle sees no differential.
+     - high
+     - The main node written to 1 must end 0.2 V above the threshold of the outer NMOS it drives. M1 and M3
+       are sized for it and never lengthened.
+     - column_mc writes a cell and reads it in the next cycle. macro_function reads every written word.
+   * - 3
+     - A read of a 0 flows through M2, whose gate is the freshly written secondary 1. A narrow M2 then gives
+       a fraction of a millivolt at SAE against a 5 mV offset.
+     - high
+     - At least 100 mV of bitline differential at SAE from the weakest freshly written cell at ss_cold sets the
+       widths of M2 and M4.
+     - column_mc prints the smallest differential at SAE over its samples.
+   * - 4
+     - The controller had no CS input and restored one row per interval, so a row waited 16 intervals.
+       READY fell at the edge of the restore itself, so an access taken at that edge collided with it.
+     - high
+     - CS goes to the controller. Each row has a slot of a sixteenth of the interval and takes a forced cycle
+       when the slot has no idle one. READY falls one cycle ahead. WLC lets a restore open the cut-off networks
+       with WL low.
+     - ctrl_bench holds CS high for 20 intervals and checks every row's restore age and that no access is taken
+       in a restore cycle: 0 failures. macro_function has an idle and a forced restore.
+   * - 5
+     - Calibration read the StrongARM outputs at the next rising edge, after they had reset, so every amplifier
+       got the same code.
+     - high
+     - The controller reads the output latches, which the benches include.
+     - sa_offset applies +10 mV and -10 mV to two amplifiers and prints their codes.
+   * - 6
+     - A strike on Q2 holding 0 leaves it near VDD until the next write or restore of its row, which shares that
+       charge with Q3 and Q1 while nothing hardens the cell.
+     - high
+     - C(Q2) + C(Q3) at most 0.45 C(Q1). The seu bench follows every strike with a restore and a read.
+     - seu at every corner, at 100 fC and 1 pC.
+   * - 7
+     - Fifteen trim steps of 1.5 mV cover only 2.25 sigma of a 10 mV pre-trim offset, and the LSB moves by 1.7
+       over the corners, so about one run in five has an amplifier out of range.
+     - medium
+     - Pre-trim sigma at most 7 mV, LSB from 2.0 mV at ss_cold to 3.2 mV at ff_hot, so the range is at least
+       30 mV. A code that ends at 15 is printed.
+     - sa_offset prints each LSB and code at ss_cold and ff_hot. The pytest case of the trim search with 28 mV
+       of offset passes.
+   * - 8
+     - Trim devices with their gates on DL add up to 0.84 pF to a 30 fF data line and halve the differential.
+     - medium
+     - Trim gates sit on VDD or ground and the units switch in beside the input devices.
+     - The model's block runs, not built yet. macro_read at ss_cold.
+   * - 9
+     - macro_function at about 5,200 transistors and 105 cycles overruns its budget and the default time-out.
+     - high
+     - At most 90 cycles, 120 minutes, initial conditions on every cell, only judged nodes saved, masked and
+       half-selected bits judged from their cell nodes.
+     - macro_function runs 84 cycles and sets 120 minutes. Its CPU time at tt is in the bench timing note.
+   * - 10
+     - Five corners and a 105-cycle column deck would take about 193 minutes of CI on 8 cores.
+     - high
+     - Three corners in CI, crossings outside CI, column_mc at about 20 cycles.
+     - Each bench is timed at tt. The full CI time is in the bench timing note.
+   * - 11
+     - At 1.5 V with Q1 = 0, a strike leaves Q2 near 2.1 V. A write to another word of the row then
+       half-selects the cell. The cut-off network shares Q2's charge with Q1 while M9 lifts Q1 from the
+       precharged bitline, M3 is off and QB1 is held only by M10.
+     - high
+     - In a write, WLC and WLB open before WL and close after it, so the row is restored before its access
+       devices open. The capacitance bound must hold with the access disturbance included.
+     - seu repeats every Q2 and QB2 strike with a half-selected write as the next operation.
+   * - 12
+     - A slot is open and CS is low at edge 1. If READY falls after edge 1, a write presented for edge 2 by a
+       processor that saw READY high is dropped. Feeding the controller the latched CS instead puts the restore
+       in the same cycle as the accepted write.
+     - high
+     - An access is taken only with CS and READY high at the edge. An idle restore runs in the cycle after the
+       edge where CS was low, with READY high. READY falls only one cycle ahead of a forced restore.
+     - ctrl_bench: 0 failures. macro_function has an idle and a forced restore inside its pattern.
+   * - 13
+     - A column bench that chooses its own WL-to-SAE delay can pass 40 samples at ff_hot and 1.5 V while the
+       macro's faster delay chain leaves a weak cell 40 mV.
+     - high
+     - column_mc takes WL and SAE from the macro's own periphery, with the macro's loads.
+     - column_mc prints the WL-to-SAE delay beside the smallest differential at SAE.

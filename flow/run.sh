@@ -1,0 +1,33 @@
+#!/usr/bin/env bash
+# The controller through the stock OpenROAD flow on sky130_fd_sc_hd, then its slack at both library corners
+# and the violations that the router and the antenna check reported.
+set -euo pipefail
+root=$(cd "$(dirname "$0")/.." && pwd)
+work=$root/build/flow
+libs=$PDK_ROOT/sky130A/libs.ref/sky130_fd_sc_hd/lib
+logs=$work/logs/sky130hd/sa_cal/base
+rm -rf "$work"
+mkdir -p "$work"
+
+make -s -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk" PROJECT_ROOT="$root" \
+    WORK_HOME="$work" FLOW_HOME="$FLOW_HOME" NUM_CORES="${NUM_CORES:-1}" > "$work/flow.log" 2>&1 \
+    || { tail -30 "$work/flow.log"; exit 1; }
+
+# slack, worst of the two corners
+for lib in sky130_fd_sc_hd__ss_n40C_1v44.lib sky130_fd_sc_hd__ff_n40C_1v95.lib; do
+    LIBERTY=$libs/$lib WORK_HOME=$work openroad -no_splash -exit "$root/flow/slack.tcl" > "$work/slack_$lib.log" 2>&1
+    grep -E '^(setup|hold)_slack_ns = ' "$work/slack_$lib.log" || { cat "$work/slack_$lib.log"; exit 1; }
+done > "$work/slack.txt"
+for figure in setup_slack_ns hold_slack_ns; do
+    grep "^$figure = " "$work/slack.txt" | awk -v name="$figure" '
+        { value = $3 + 0; if (NR == 1 || value < worst) worst = value }
+        END { if (NR != 2) exit 1; print name " = " worst }'
+done
+
+# routing and antenna violations
+drc=$work/reports/sky130hd/sa_cal/base/5_route_drc.rpt
+[ -f "$drc" ] && [ -f "$logs/5_2_route.log" ] || { echo "missing route report"; exit 1; }
+routing=$(grep -c 'violation type' "$drc" || true)
+antenna=$(grep -oE 'Found [0-9]+ net violations' "$logs/5_2_route.log" | tail -1 | grep -oE '[0-9]+')
+[ -n "$antenna" ] || { echo "no antenna check in the route log"; exit 1; }
+echo "violations = $((routing + antenna))"
