@@ -96,3 +96,9 @@ cwlb15 WLB15 VSS {c_wlb_rest}
 
 * loads standing for the rest of the array (estimates, see the column's own wire load)
 .param c_bitline=25f c_wl_rest=25f c_wlc_rest=25f c_wlb_rest=25f
+
+* output latches start holding 0
+.ic v(xdut.xlatch0.state)=0 v(xdut.xlatch0.state_n)={vdd}
+.ic v(xdut.xlatch1.state)=0 v(xdut.xlatch1.state_n)={vdd}
+.ic v(xdut.xlatch2.state)=0 v(xdut.xlatch2.state_n)={vdd}
+.ic v(xdut.xlatch3.state)=0 v(xdut.xlatch3.state_n)={vdd}

@@ -12,8 +12,11 @@ limpet-ram column_mc: the critical column under mismatch, with the macro's contr
 .ic v(xcolumn.xcell15.q1)=0 v(xcolumn.xcell15.qb1)={vdd} v(xcolumn.xcell15.q2)=0 v(xcolumn.xcell15.qb2)={vdd}
 .ic v(xcolumn.xcell14.q1)=0 v(xcolumn.xcell14.qb1)={vdd} v(xcolumn.xcell14.q2)=0 v(xcolumn.xcell14.qb2)={vdd}
 
+* The operating point of the whole array takes many minutes, so the run starts from the initial
+* conditions instead. The cell nodes are judged, so the floating secondaries need a gmin below their
+* leakage.
 .options klu gmin=1e-15
-.tran 20p 560n
+.tran 0.25n 560n uic
 .save v(CLK) v(SAE) v(BL0) v(BLB0) v(WL15) v(WL14) v(DONE) v(xcolumn.xcell15.q1) v(xcolumn.xcell14.q1) v(E0) v(E1) v(E2) v(E3) v(E4) v(E5) v(E6) v(E7)
 
 * reads checked by the bench processor (bit 0 only)

@@ -10,7 +10,7 @@ HOLD_ZERO = {"q1": 0.0, "qb1": 1.0, "q2": 0.0, "qb2": 1.0, "q3": 0.0, "qb3": 1.0
 def lines(prefix, columns, rows):
     for column in columns:
         for row in rows:
-            cell = f"{prefix}.xcol{column}.xcell{row}" if column is not None else f"{prefix}.xcell{row}"
+            cell = f"{prefix}.xcolumn{column}.xcell{row}" if column is not None else f"{prefix}.xcell{row}"
             nodes = " ".join(f"v({cell}.{net})={{{level}*vdd}}" for net, level in HOLD_ZERO.items())
             yield f".ic {nodes}"
 

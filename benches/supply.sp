@@ -11,9 +11,12 @@ limpet-ram supply: average supply current of the macro, alternating read and wri
 .include $ROOT/build/ic/macro_ic.inc
 .model bench_cosim d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/supply.vvp"]
 
+* The operating point of the whole array takes many minutes, so the run starts from the initial
+* conditions instead. The cell nodes are judged, so the floating secondaries need a gmin below their
+* leakage.
 .options klu gmin=1e-15
 .param tcheck=440n
-.tran 20p 450n
+.tran 0.25n 450n uic
 .save v(CLK) v(Q3) v(Q2) v(Q1) v(Q0) v(DONE) v(E0) v(E1) v(E2) v(E3) v(E4) v(E5) v(E6) v(E7) i(vmeter)
 
 * reads checked by the bench processor
