@@ -7,6 +7,7 @@
 `timescale 1ns / 1ps
 
 module sa_cal #(
+    // 102 us at 40 MHz, under a tenth of the 1.17 ms that a floating secondary 1 takes to sag at fs_hot
     parameter int RESTORE_CYCLES = 4096
 ) (
     input  logic        clk,
