@@ -3,47 +3,51 @@
 IVERILOG ?= iverilog
 COSIM := build/cosim
 RTL := rtl/sa_cal.sv rtl/sa_cal_cosim.sv
-BENCH_RTL := $(RTL) tb/macro_cpu.sv tb/bench_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 LIMITS := $(wildcard signoff/*.limits.toml)
 
-# restore interval of each bench, in cycles
-FUNCTION_RESTORE := 256
-COSIM_TARGETS := $(COSIM)/sa_cal_bench.vvp $(COSIM)/macro_function.vvp $(COSIM)/column.vvp \
-                 $(COSIM)/macro_read.vvp $(COSIM)/supply.vvp $(COSIM)/sa_cal_tb.vvp
+STIMULUS_RTL := rtl/sa_cal.sv tb/macro_cpu.sv tb/stimulus.sv
+COSIM_TARGETS := $(COSIM)/sa_cal_4096.vvp $(COSIM)/sa_cal_256.vvp $(COSIM)/sa_cal_bench.vvp $(COSIM)/sa_cal_tb.vvp
+STIMULUS_TARGETS := build/stimulus/macro_function.inc build/stimulus/macro_read.inc build/stimulus/supply.inc \
+                    build/stimulus/column.inc
 
-.PHONY: all cosim initial sim test ctrl_bench pytest signoff clean
+.PHONY: all cosim initial stimulus sim test ctrl_bench pytest signoff clean
 
-all: cosim initial
-
-initial: build/ic/macro_ic.inc
-
-build/ic/macro_ic.inc: benches/initial_state.py
-	mkdir -p $(dir $@)
-	python3 $< xdut.xarray $@
+all: cosim initial stimulus
 
 cosim: $(COSIM_TARGETS)
 
-$(COSIM):
+initial: build/ic/macro_ic.inc
+
+stimulus: $(STIMULUS_TARGETS)
+
+$(COSIM) build/stimulus build/ic:
 	mkdir -p $@
+
+build/ic/macro_ic.inc: benches/initial_state.py | build/ic
+	python3 $< xdut.xarray $@
+
+# the controller as d_cosim runs it; macro_function shortens the restore interval to 256 cycles
+$(COSIM)/sa_cal_%.vvp: $(RTL) | $(COSIM)
+	$(IVERILOG) -g2012 -o $@ -s sa_cal_cosim -Psa_cal_cosim.RESTORE_CYCLES=$* $(RTL)
 
 $(COSIM)/sa_cal_bench.vvp: $(RTL) | $(COSIM)
 	$(IVERILOG) -g2012 -o $@ -s sa_cal_cosim $(RTL)
 
-$(COSIM)/macro_function.vvp: $(BENCH_RTL) | $(COSIM)
-	$(IVERILOG) -g2012 -o $@ -s bench_cosim -Pbench_cosim.PATTERN=0 -Pbench_cosim.RESTORE_CYCLES=$(FUNCTION_RESTORE) $(BENCH_RTL)
-
-$(COSIM)/column.vvp: $(BENCH_RTL) | $(COSIM)
-	$(IVERILOG) -g2012 -o $@ -s bench_cosim -Pbench_cosim.PATTERN=1 $(BENCH_RTL)
-
-$(COSIM)/macro_read.vvp: $(BENCH_RTL) | $(COSIM)
-	$(IVERILOG) -g2012 -o $@ -s bench_cosim -Pbench_cosim.PATTERN=2 $(BENCH_RTL)
-
-$(COSIM)/supply.vvp: $(BENCH_RTL) | $(COSIM)
-	$(IVERILOG) -g2012 -o $@ -s bench_cosim -Pbench_cosim.PATTERN=3 $(BENCH_RTL)
-
 $(COSIM)/sa_cal_tb.vvp: rtl/sa_cal.sv tb/macro_cpu.sv tb/sa_cal_tb.sv | $(COSIM)
 	$(IVERILOG) -g2012 -o $@ -s sa_cal_tb $^
+
+# processor side of each bench: pattern, restore interval, whole array or column 0 alone
+define stimulus_rule
+build/stimulus/$(1).inc: $(STIMULUS_RTL) | build/stimulus
+	$(IVERILOG) -g2012 -o build/stimulus/$(1).vvp -s stimulus -Pstimulus.PATTERN=$(2) \
+		-Pstimulus.RESTORE_CYCLES=$(3) -Pstimulus.ALL_COLUMNS=$(4) $(STIMULUS_RTL)
+	vvp -n build/stimulus/$(1).vvp +output=$$@ > build/stimulus/$(1).log
+endef
+$(eval $(call stimulus_rule,macro_function,0,256,1))
+$(eval $(call stimulus_rule,column,1,4096,0))
+$(eval $(call stimulus_rule,macro_read,2,4096,1))
+$(eval $(call stimulus_rule,supply,3,4096,1))
 
 # controller testbench in Icarus, figures for sign-off
 ctrl_bench: $(COSIM)/sa_cal_tb.vvp

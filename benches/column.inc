@@ -97,8 +97,12 @@ cwlb15 WLB15 VSS {c_wlb_rest}
 * loads standing for the rest of the array (estimates, see the column's own wire load)
 .param c_bitline=25f c_wl_rest=25f c_wlc_rest=25f c_wlb_rest=25f
 
-* output latches start holding 0
+* output latches start holding 0, with the sense amplifiers precharged so that nothing upsets them
 .ic v(xdut.xlatch0.state)=0 v(xdut.xlatch0.state_n)={vdd}
 .ic v(xdut.xlatch1.state)=0 v(xdut.xlatch1.state_n)={vdd}
 .ic v(xdut.xlatch2.state)=0 v(xdut.xlatch2.state_n)={vdd}
 .ic v(xdut.xlatch3.state)=0 v(xdut.xlatch3.state_n)={vdd}
+.ic v(xdut.out0)={vdd} v(xdut.outn0)={vdd} v(xdut.xsense0.drain_dl)={vdd} v(xdut.xsense0.drain_dlb)={vdd}
+.ic v(xdut.out1)={vdd} v(xdut.outn1)={vdd} v(xdut.xsense1.drain_dl)={vdd} v(xdut.xsense1.drain_dlb)={vdd}
+.ic v(xdut.out2)={vdd} v(xdut.outn2)={vdd} v(xdut.xsense2.drain_dl)={vdd} v(xdut.xsense2.drain_dlb)={vdd}
+.ic v(xdut.out3)={vdd} v(xdut.outn3)={vdd} v(xdut.xsense3.drain_dl)={vdd} v(xdut.xsense3.drain_dlb)={vdd}

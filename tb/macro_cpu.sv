@@ -63,21 +63,21 @@ module macro_cpu #(
                 for (int row = 0; row < 16; row++) accesses[length++] = read(row, row % 4);
                 accesses[length++] = write(5, 1, checkerboard(5), 4'b0101) | 17'b1;
                 accesses[length++] = read(5, 1);
-                accesses[length++] = write(10, 2, 4'b1111, 4'b1010) | 17'b1;
+                accesses[length++] = write(10, 2, 4'b0101, 4'b0101) | 17'b1;
                 accesses[length++] = read(10, 2);
             end
 
             // bit 0 of column 0 in rows 15 and 14, each write followed by a read, half-selected in between
             1: begin
-                accesses[length++] = write(15, 0, 4'b1111);
+                accesses[length++] = write(15, 0, 4'b1111) | 17'b1;
                 accesses[length++] = read(15, 0);
-                accesses[length++] = write(15, 1, 4'b0000);
+                accesses[length++] = write(15, 1, 4'b0000) | 17'b1;
                 accesses[length++] = read(15, 0);
-                accesses[length++] = write(15, 0, 4'b0000);
+                accesses[length++] = write(15, 0, 4'b0000) | 17'b1;
                 accesses[length++] = read(15, 0);
-                accesses[length++] = write(15, 2, 4'b1111);
+                accesses[length++] = write(15, 2, 4'b1111) | 17'b1;
                 accesses[length++] = read(15, 0);
-                accesses[length++] = write(14, 0, 4'b1111);
+                accesses[length++] = write(14, 0, 4'b1111) | 17'b1;
                 accesses[length++] = read(14, 0);
                 accesses[length++] = read(15, 0);
             end

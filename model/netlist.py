@@ -1,0 +1,60 @@
+"""Reading subcircuits out of a SPICE netlist."""
+
+import re
+
+
+class NetlistError(ValueError):
+    """A subcircuit or device that a run needs is missing or ambiguous."""
+
+
+def logical_lines(text):
+    """Lines with continuations joined and comments dropped."""
+    lines = []
+    for raw in text.splitlines():
+        line = re.split(r"\s\$|;", raw, maxsplit=1)[0].rstrip()
+        if not line.strip() or line.lstrip().startswith("*"):
+            continue
+        if line.lstrip().startswith("+"):
+            if not lines:
+                raise NetlistError("a continuation line opens the netlist")
+            lines[-1] += " " + line.lstrip()[1:].strip()
+        else:
+            lines.append(line.strip())
+    return lines
+
+
+def defines(text, name):
+    """Whether the netlist holds a subcircuit of this name."""
+    return re.search(rf"^\.subckt\s+{re.escape(name)}\s", text, re.IGNORECASE | re.MULTILINE) is not None
+
+
+def subckt_text(text, name):
+    """The .subckt ... .ends block of `name`, as written."""
+    match = re.search(rf"^\.subckt\s+{re.escape(name)}\s.*?^\.ends\b[^\n]*", text,
+                      re.IGNORECASE | re.MULTILINE | re.DOTALL)
+    if not match:
+        raise NetlistError(f"no subcircuit {name}")
+    return match.group(0)
+
+
+def subckt(text, name):
+    """Ports and device lines of subcircuit `name`."""
+    lines = logical_lines(subckt_text(text, name))
+    header = lines[0].split()
+    ports = [word for word in header[2:] if "=" not in word]
+    return ports, lines[1:-1]
+
+
+def gate_device(text, name, port):
+    """The one kit device of subcircuit `name` whose gate is `port`, moved onto nodes drain, gate and source.
+
+    Its body goes to ground, and its size and junction parameters are kept as written.
+    """
+    ports, devices = subckt(text, name)
+    if port not in ports:
+        raise NetlistError(f"{name} has no port {port}")
+    found = [line for line in devices if line[0].lower() == "x" and len(line.split()) > 5 and line.split()[2] == port]
+    if len(found) != 1:
+        raise NetlistError(f"{name} has {len(found)} devices with their gate on {port}, not one")
+    words = found[0].split()
+    return " ".join(["xinput", "drain", "gate", "source", "0"] + words[5:])

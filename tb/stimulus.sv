@@ -1,0 +1,188 @@
+// Writes the processor side of a transistor bench: PWL sources for RST_N, CS, WE, A, D and M, the tran line, and
+// the measures that check Q after every read and the cell nodes after every marked write. The processor, the
+// controller and a behavioural macro run here in Icarus. READY depends only on CS and the controller's own state,
+// so the controller that runs in ngspice through d_cosim lowers READY at the same edges as it does here.
+`timescale 1ns / 1ps
+
+module stimulus #(
+    parameter int PATTERN = 0,
+    parameter int RESTORE_CYCLES = 4096,
+    parameter int ALL_COLUMNS = 1    // 0: the column bench, where only column 0 of the array exists
+);
+
+    localparam real FIRST_EDGE = 5.0;
+    localparam real PERIOD = 25.0;
+    localparam real EDGE = 0.1;
+
+    logic        clk = 1'b0;
+    logic        rst_n, cs, we, mark, done;
+    logic [5:0]  a;
+    logic [3:0]  d, m, q;
+    logic [7:0]  errors;
+    logic        cal, restore, ready;
+    logic [19:0] trim;
+    logic [3:0]  row;
+    logic [3:0]  memory [64];
+    integer      deck;
+    int          checks = 0;
+    int          cell_checks = 0;
+    int          edges = 0;
+    real         first_access = -1.0;
+    real         last_access = 0.0;
+    string       changes [$];
+
+    initial begin
+        #(FIRST_EDGE);
+        forever begin
+            clk = 1'b1;
+            #(PERIOD / 2);
+            clk = 1'b0;
+            #(PERIOD / 2);
+        end
+    end
+
+    sa_cal #(.RESTORE_CYCLES(RESTORE_CYCLES)) controller (
+        .clk, .rst_n, .cs, .q, .cal, .trim, .restore, .row, .ready
+    );
+
+    macro_cpu #(.PATTERN(PATTERN), .RESET_CYCLES(2)) cpu (
+        .clk, .ready, .q, .rst_n, .cs, .we, .a, .d, .m, .mark, .done, .errors
+    );
+
+    // behavioural macro, and the checks of each access
+    always @(posedge clk) begin
+        logic       accepted, write, marked;
+        logic [5:0] address;
+        logic [3:0] data, mask;
+        real        now;
+
+        now = $realtime;
+        edges++;
+        accepted = cs === 1'b1 && ready === 1'b1;
+        {write, address, data, mask} = {we, a, d, m};
+
+        if (accepted) begin
+            if (first_access < 0.0) first_access = now;
+            last_access = now + PERIOD;
+        end
+
+        // the processor raises mark 2 ns after the edge that took a marked access
+        #3;
+        marked = mark;
+        if (cal) begin
+            q = 4'b0000;
+        end else if (accepted && write) begin
+            for (int bit_index = 0; bit_index < 4; bit_index++)
+                if (mask[bit_index]) memory[address][bit_index] = data[bit_index];
+            if (marked) check_row(address[5:2], now + PERIOD - 1.0);
+        end else if (accepted) begin
+            q = memory[address];
+            check_q(q, now + PERIOD - 1.0);
+        end
+    end
+
+    // Q just before the edge after a read
+    task automatic check_q(input logic [3:0] value, input real at);
+        for (int bit_index = 0; bit_index < 4; bit_index++) begin
+            if (ALL_COLUMNS || bit_index == 0) begin
+                $fdisplay(deck, ".meas tran q_check%0d find v(Q%0d) at=%0.3fn", checks, bit_index, at);
+                $fdisplay(deck, ".meas tran q_error%0d param='q_check%0d %s vdd/2'", checks, checks, value[bit_index] ? "<" : ">");
+                checks++;
+            end
+        end
+    endtask
+
+    // every cell of the row, written, masked or half-selected, just before the next edge
+    task automatic check_row(input logic [3:0] row_index, input real at);
+        for (int column = 0; column < 16; column++) begin
+            logic expected;
+            string node;
+            expected = memory[{row_index, 2'(column % 4)}][column / 4];
+            if (ALL_COLUMNS || column == 0) begin
+                node = ALL_COLUMNS ? $sformatf("xdut.xarray.xcolumn%0d.xcell%0d.q1", column, row_index)
+                                   : $sformatf("xcolumn.xcell%0d.q1", row_index);
+                $fdisplay(deck, ".save v(%s)", node);
+                $fdisplay(deck, ".meas tran cell_check%0d find v(%s) at=%0.3fn", cell_checks, node, at);
+                $fdisplay(deck, ".meas tran cell_error%0d param='cell_check%0d %s vdd/2'", cell_checks, cell_checks,
+                          expected ? "<" : ">");
+                cell_checks++;
+            end
+        end
+    endtask
+
+    // a sum of many measures, in lines of 16 terms
+    task automatic total(input string name, input string part, input int count);
+        string terms;
+        int    groups;
+        groups = (count + 15) / 16;
+        for (int group = 0; group < groups; group++) begin
+            terms = "0";
+            for (int index = group * 16; index < count && index < group * 16 + 16; index++)
+                terms = {terms, $sformatf(" + %s%0d", part, index)};
+            $fdisplay(deck, ".meas tran %s_part%0d param='%s'", name, group, terms);
+        end
+        terms = "0";
+        for (int group = 0; group < groups; group++) terms = {terms, $sformatf(" + %s_part%0d", name, group)};
+        $fdisplay(deck, ".meas tran %s param='%s'", name, terms);
+    endtask
+
+    // pin changes, folded into PWL sources at the end
+    always @(rst_n or cs or we or a or d or m) begin
+        changes.push_back($sformatf("%0.3f %0d %0d %0d %0d %0d %0d", $realtime, rst_n, cs, we, a, d, m));
+    end
+
+    task automatic pin_source(input string node, input int pin, input int bit_index);
+        logic level, last;
+        real  at;
+        int   fields [6];
+        $fwrite(deck, "vstim_%s stim_%s VSS pwl(0 0", node, node);
+        last = 1'b0;
+        foreach (changes[index]) begin
+            void'($sscanf(changes[index], "%f %d %d %d %d %d %d", at, fields[0], fields[1], fields[2], fields[3],
+                          fields[4], fields[5]));
+            level = fields[pin][bit_index];
+            if (level !== last) begin
+                $fwrite(deck, "\n+ %0.3fn %s %0.3fn %s", at, last ? "{vdd}" : "0", at + EDGE, level ? "{vdd}" : "0");
+                last = level;
+            end
+        end
+        $fdisplay(deck, ")");
+        $fdisplay(deck, "xstim_%s stim_%s VSS VSS VDD VDD %s sky130_fd_sc_hd__buf_2", node, node, node);
+    endtask
+
+    task automatic write_sources();
+        pin_source("RST_N", 0, 0);
+        pin_source("CS", 1, 0);
+        pin_source("WE", 2, 0);
+        for (int bit_index = 0; bit_index < 6; bit_index++) pin_source($sformatf("A%0d", bit_index), 3, bit_index);
+        for (int bit_index = 0; bit_index < 4; bit_index++) pin_source($sformatf("D%0d", bit_index), 4, bit_index);
+        for (int bit_index = 0; bit_index < 4; bit_index++) pin_source($sformatf("M%0d", bit_index), 5, bit_index);
+    endtask
+
+    initial begin
+        string path;
+        for (int word = 0; word < 64; word++) memory[word] = 4'b0000;
+        q = 4'b0000;
+        if (!$value$plusargs("output=%s", path)) $fatal(1, "give +output=FILE");
+        deck = $fopen(path, "w");
+        if (deck == 0) $fatal(1, "cannot write %s", path);
+        $fdisplay(deck, "* Generated by tb/stimulus.sv (pattern %0d, restore interval %0d cycles).", PATTERN, RESTORE_CYCLES);
+        $fdisplay(deck, "* Processor pins through kit buffers, and the checks of Q and of the cell nodes.");
+
+        wait (done === 1'b1);
+        @(posedge clk);
+        @(posedge clk);
+        $fdisplay(deck, "");
+        write_sources();
+        $fdisplay(deck, "");
+        $fdisplay(deck, ".param t_first_access=%0.3fn t_last_access=%0.3fn", first_access, last_access);
+        $fdisplay(deck, ".tran 0.25n %0.3fn uic", $realtime);
+        total("read_errors", "q_error", checks);
+        if (cell_checks > 0) total("cell_errors", "cell_error", cell_checks);
+        else $fdisplay(deck, ".meas tran cell_errors param='0'");
+        $fdisplay(deck, "* %0d checks of Q and %0d of cell nodes over %0d cycles", checks, cell_checks, edges);
+        $fclose(deck);
+        $finish;
+    end
+
+endmodule

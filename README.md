@@ -1,0 +1,86 @@
+# limpet-ram
+
+limpet-ram is a 256-bit single-port SRAM macro on SKY130 for a microcontroller in low Earth orbit. Every bit is a
+14-transistor SHIELD cell: two gated inverters hold the data on Q1 and QB1, and a series NMOS-PMOS cut-off network on
+each side keeps redundant copies on Q2 and QB2. A strike on any storage node then meets a feedback loop that is
+broken, so the other copy restores it. The macro runs from one supply of 1.5 to 1.95 V, from -20 to 85 C, with a
+40 MHz clock, and trims the offsets of its four sense amplifiers after reset.
+
+The circuits are hand-written SPICE subcircuits in `cells/`, the calibration and restore controller is
+SystemVerilog in `rtl/`, and the benches are plain ngspice decks in `benches/`, where the controller runs inside
+ngspice through d_cosim with Icarus.
+
+## Block diagram
+
+```
+         A[5:2]                                 A[1:0]
+           |                                      |
+   +-------v------+   +---------------------------v-------------+
+   | row decoder  |-->| WL drivers   | 16 x 16 SHIELD array     |
+   +--------------+   | WL WLC WLB   |                          |
+                      +---------------------------+-------------+
+                                                  | BL/BLB x 16
+                                      precharge and equalise (PMOS)
+                                      4:1 column mux x 4
+                                                  | DL/DLB x 4
+   CLK --> control (kit cells) ---> write drivers (tri-state) <-- D[3:0], M[3:0]
+           input flops              StrongARM sense amps + trim <-- TRIM[19:0]
+           delay chain -> SAE       output latches --> Q[3:0]
+   RST_N --> sa_cal controller (SystemVerilog) --> TRIM, CAL, RESTORE, ROW, READY
+```
+
+A word is 4 bits and bit i of a word sits in column 4i + A[1:0], so a strike that spreads over neighbouring cells
+hits at most one bit of a word.
+
+## Ports
+
+| Port | Direction | Width | Function |
+|---|---|---|---|
+| CLK | in | 1 | 40 MHz clock. The rising edge registers the inputs and starts an access |
+| RST_N | in | 1 | Reset, active low. Its release starts calibration |
+| CS | in | 1 | Chip select, active high |
+| WE | in | 1 | 1 writes, 0 reads |
+| A | in | 6 | Word address: A[5:2] row, A[1:0] column in group |
+| D | in | 4 | Write data |
+| M | in | 4 | Write mask. A bit with M = 0 is not written and its bitlines float |
+| Q | out | 4 | Read data, held until the next read |
+| READY | out | 1 | Low during calibration and for the edge of a forced restore |
+| VDD, VSS | supply | | 1.5 to 1.95 V |
+
+An access is accepted only when CS and READY are both high at the rising edge of CLK.
+
+## Results
+
+RESULTS_TABLE
+
+## Sign-off
+
+The project needs `signoff`, the sign-off command installed on the design machines (`signoff help`). It runs the
+benches at the corners of the locked limits in `signoff/sram.limits.toml` and judges every figure. Only a run that
+ends in SIGNOFF PASS is signed off. SIGNOFF OPEN means that every failing item is listed in `signoff/pending`, with
+its reason.
+
+## Set-up
+
+```
+make sim     # the whole macro at typical, with the controller, through signoff sim
+make test    # what CI runs: pytest, signoff run on each configuration, then the pending list
+```
+
+`make` builds the controller and the bench processor for d_cosim (`build/cosim/`) and the initial state of the
+array. `make ctrl_bench` runs the controller's testbench in Icarus. CI is `.ci/run`, which installs numpy, scipy
+and pytest from PyPI and expects ngspice, Icarus Verilog, OpenROAD-flow-scripts and the SKY130 kit under
+`$PDK_ROOT`.
+
+## Files
+
+| Folder | Contents |
+|---|---|
+| cells/ | one SPICE subcircuit per block, the periphery and the macro |
+| benches/ | ngspice decks, one per bench, and the shared harness |
+| rtl/, tb/ | the controller, its d_cosim wrapper, the bench processor and the controller's testbench |
+| flow/ | the controller through the stock OpenROAD flow |
+| model/ | Python model code |
+| tests/ | pytest, with cases/, fixtures/ and faults/ (deliberate bug patches) |
+| signoff/ | the configuration, the copy of the locked limits, and the pending list |
+| doc/ | design review table, design notes and bench timing |
