@@ -25,20 +25,14 @@ limpet-ram column_mc: the critical column under mismatch, with the macro's contr
 .meas tran failures param='read_errors + cell_errors'
 
 * bitline differential at SAE in each read, and the delay from WL to SAE
-.meas tran t_sae1 when v(xdut.SAE)='vdd/2' rise=1 td=255n
-.meas tran bl_diff1 find v(BL0,BLB0) at=t_sae1
-.meas tran t_sae2 when v(xdut.SAE)='vdd/2' rise=1 td=305n
-.meas tran bl_diff2 find v(BL0,BLB0) at=t_sae2
-.meas tran t_sae3 when v(xdut.SAE)='vdd/2' rise=1 td=355n
-.meas tran bl_diff3 find v(BL0,BLB0) at=t_sae3
-.meas tran t_sae4 when v(xdut.SAE)='vdd/2' rise=1 td=405n
-.meas tran bl_diff4 find v(BL0,BLB0) at=t_sae4
-.meas tran t_sae5 when v(xdut.SAE)='vdd/2' rise=1 td=455n
-.meas tran bl_diff5 find v(BL0,BLB0) at=t_sae5
-.meas tran t_sae6 when v(xdut.SAE)='vdd/2' rise=1 td=480n
-.meas tran bl_diff6 find v(BL0,BLB0) at=t_sae6
+.meas tran bl_diff1 find v(BL0,BLB0) when v(xdut.sae)='vdd/2' rise=1 td=255n
+.meas tran bl_diff2 find v(BL0,BLB0) when v(xdut.sae)='vdd/2' rise=1 td=305n
+.meas tran bl_diff3 find v(BL0,BLB0) when v(xdut.sae)='vdd/2' rise=1 td=355n
+.meas tran bl_diff4 find v(BL0,BLB0) when v(xdut.sae)='vdd/2' rise=1 td=405n
+.meas tran bl_diff5 find v(BL0,BLB0) when v(xdut.sae)='vdd/2' rise=1 td=455n
+.meas tran bl_diff6 find v(BL0,BLB0) when v(xdut.sae)='vdd/2' rise=1 td=480n
 .meas tran bl_diff_min_mv param='min(min(min(min(min(abs(bl_diff1), abs(bl_diff2)), abs(bl_diff3)), abs(bl_diff4)), abs(bl_diff5)), abs(bl_diff6)) * 1000'
-.meas tran wl_to_sae_s trig v(WL15) val='vdd/2' rise=1 td=255n targ v(xdut.SAE) val='vdd/2' rise=1 td=255n
+.meas tran wl_to_sae_s trig v(WL15) val='vdd/2' rise=1 td=255n targ v(xdut.sae) val='vdd/2' rise=1 td=255n
 .meas tran wl_to_sae_ns param='wl_to_sae_s * 1e9'
 
 .end
