@@ -51,7 +51,28 @@ An access is accepted only when CS and READY are both high at the rising edge of
 
 ## Results
 
-RESULTS_TABLE
+Every figure below comes from the schematic (no block is drawn yet), from `signoff sim signoff/sram.toml BENCH
+--corner C` runs made while designing. The full `signoff run` of CI decides the verdict, and `signoff/pending` lists
+what is not met.
+
+| Row | Limit | Result | Run |
+|---|---|---|---|
+| function_typical, function | 0 bit errors | not met: every read returns 0 | macro_read and macro_function, tt |
+| read_access | 8 ns | not measured, Q never changes | macro_read, tt |
+| seu_100fc | 0 upsets | 0 at tt, ss_cold and ff_hot | seu, each corner |
+| seu_1pc (stretch) | 0 upsets | 0 at tt, ss_cold and ff_hot | seu, each corner |
+| sa_offset_trimmed | 5 mV | 1.6 mV (ss_cold), 3.9 mV (ff_hot), worst of 40 | sa_offset, 10 samples, deck run by hand |
+| sa_offset_pretrim (stretch) | printed | 10.9 mV (ss_cold), 12.4 mV (ff_hot) | same runs |
+| cal_cycles | 40 cycles | 7 | sa_offset, tt |
+| column_mismatch | 0 failures | not measured, runs exceed their time | column_mc |
+| supply_current | 200 uA | not measured, reads fail | supply |
+| model_agreement | 15 % | 0.04 % (tt), 0.25 % (ss_cold), 0.69 % (ff_hot) | model, each corner |
+| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | ctrl_bench (Icarus) |
+| flow_setup_slack, flow_hold_slack | 0 ns | 13.9 ns and 0.074 ns, worst of ss_n40C_1v44 and ff_n40C_1v95 | ctrl_flow |
+| flow_violations | 0 | 0 | ctrl_flow |
+
+Design notes are in `doc/`: the review table (`design_review.rst`), the design failures met so far
+(`failures.rst`) and the read model (`model.rst`).
 
 ## Sign-off
 
