@@ -22,21 +22,24 @@ severity, the fix that went into the design, and the run that covers it with its
      - high
      - The cut-off devices are lvt. Every write and restore must leave a gap of 0.4 V between the secondary
        levels, each 0.1 V clear of the inner device it turns off. Write assist on WLC and WLB is the second knob.
-     - seu prints the secondary levels beside its upset count at every corner.
+     - seu prints the secondary levels beside its upset count: gap 1.30 V (tt), 0.377 V (ss_cold), 1.91 V (ff_hot)
+       after a write, so ss_cold misses the 0.4 V gap without write assist. Write assist is not built.
    * - 2
      - Writing a 1 at ss_cold, the access device lifts the main node only to VDD minus a threshold, and a weak
        M3 takes microseconds to finish it, so a read in the next cycle sees no differential.
      - high
      - The main node written to 1 must end 0.2 V above the threshold of the outer NMOS it drives. M1 and M3
        are sized for it and never lengthened.
-     - column_mc writes a cell and reads it in the next cycle. macro_function reads every written word.
+     - column_mc writes a cell and reads it in the next cycle, and macro_function reads every written word.
+       Neither passes yet: the macro reads 0 on every bit and column_mc runs past its time limit.
    * - 3
      - A read of a 0 flows through M2, whose gate is the freshly written secondary 1. A narrow M2 then gives
        a fraction of a millivolt at SAE against a 5 mV offset.
      - high
      - At least 100 mV of bitline differential at SAE from the weakest freshly written cell at ss_cold sets the
        widths of M2 and M4.
-     - column_mc prints the smallest differential at SAE over its samples.
+     - column_mc prints the smallest differential at SAE over its samples; not measured yet. The model bench
+       shows 1.02 V at SAE at ss_cold on one freshly written cell without mismatch.
    * - 4
      - The controller had no CS input and restored one row per interval, so a row waited 16 intervals.
        READY fell at the edge of the restore itself, so an access taken at that edge collided with it.
@@ -51,37 +54,38 @@ severity, the fix that went into the design, and the run that covers it with its
        got the same code.
      - high
      - The controller reads the output latches, which the benches include.
-     - sa_offset applies +10 mV and -10 mV to two amplifiers and prints their codes.
+     - sa_offset applies +10 mV and -10 mV to two amplifiers and prints their codes: +3 and -3 at tt.
    * - 6
      - A strike on Q2 holding 0 leaves it near VDD until the next write or restore of its row, which shares that
        charge with Q3 and Q1 while nothing hardens the cell.
      - high
      - C(Q2) + C(Q3) at most 0.45 C(Q1). The seu bench follows every strike with a restore and a read.
-     - seu at every corner, at 100 fC and 1 pC.
+     - seu at every corner, at 100 fC and 1 pC: 0 upsets, with C(Q2) + C(Q3) at 0.305 to 0.419 of C(Q1).
    * - 7
      - Fifteen trim steps of 1.5 mV cover only 2.25 sigma of a 10 mV pre-trim offset, and the LSB moves by 1.7
        over the corners, so about one run in five has an amplifier out of range.
      - medium
      - Pre-trim sigma at most 7 mV, LSB from 2.0 mV at ss_cold to 3.2 mV at ff_hot, so the range is at least
        30 mV. A code that ends at 15 is printed.
-     - sa_offset prints each LSB and code at ss_cold and ff_hot. The pytest case of the trim search with 28 mV
-       of offset passes.
+     - sa_offset prints each LSB and code at ss_cold and ff_hot. The step is 1.41 mV at ss_cold and 2.97 mV at
+       ff_hot, so the ss_cold range is 19.5 mV, short of 30 mV, while the worst trimmed offset of 40 is 1.6 mV.
+       The pytest case of the trim search with 28 mV of offset passes.
    * - 8
      - Trim devices with their gates on DL add up to 0.84 pF to a 30 fF data line and halve the differential.
      - medium
      - Trim gates sit on VDD or ground and the units switch in beside the input devices.
-     - The model's block runs, not built yet. macro_read at ss_cold.
+     - The model bench measures the bitline at trim codes 0 and 31: 23.17 fF both at tt, 31.8 fF at ss_cold.
    * - 9
      - macro_function at about 5,200 transistors and 105 cycles overruns its budget and the default time-out.
      - high
      - At most 90 cycles, 120 minutes, initial conditions on every cell, only judged nodes saved, masked and
        half-selected bits judged from their cell nodes.
-     - macro_function runs 84 cycles and sets 120 minutes. Its CPU time at tt is in the bench timing note.
+     - macro_function runs 82 cycles. It is held to 60 minutes so that CI finishes, and has not passed yet.
    * - 10
      - Five corners and a 105-cycle column deck would take about 193 minutes of CI on 8 cores.
      - high
      - Three corners in CI, crossings outside CI, column_mc at about 20 cycles.
-     - Each bench is timed at tt. The full CI time is in the bench timing note.
+     - Each bench is timed at tt (bench timing note). column_mc runs far slower than planned.
    * - 11
      - At 1.5 V with Q1 = 0, a strike leaves Q2 near 2.1 V. A write to another word of the row then
        half-selects the cell. The cut-off network shares Q2's charge with Q1 while M9 lifts Q1 from the
@@ -89,7 +93,7 @@ severity, the fix that went into the design, and the run that covers it with its
      - high
      - In a write, WLC and WLB open before WL and close after it, so the row is restored before its access
        devices open. The capacitance bound must hold with the access disturbance included.
-     - seu repeats every Q2 and QB2 strike with a half-selected write as the next operation.
+     - seu repeats every Q2 and QB2 strike with a half-selected write as the next operation: 0 upsets.
    * - 12
      - A slot is open and CS is low at edge 1. If READY falls after edge 1, a write presented for edge 2 by a
        processor that saw READY high is dropped. Feeding the controller the latched CS instead puts the restore
@@ -103,4 +107,5 @@ severity, the fix that went into the design, and the run that covers it with its
        macro's faster delay chain leaves a weak cell 40 mV.
      - high
      - column_mc takes WL and SAE from the macro's own periphery, with the macro's loads.
-     - column_mc prints the WL-to-SAE delay beside the smallest differential at SAE.
+     - column_mc prints the WL-to-SAE delay beside the smallest differential at SAE; not measured yet. The
+       periphery bench gives 1.04 ns at tt and 2.37 ns at ss_cold with a lumped word-line load.

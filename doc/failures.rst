@@ -54,3 +54,69 @@ Operating point of the whole macro
 With gmin at 1e-15, or with initial conditions on every cell, the operating point of the macro had not converged
 after 7 minutes. The macro benches now start the transient from the initial conditions (uic), with every cell and
 output latch given its state, and spend their first two cycles in reset.
+
+d_cosim vectors over 32 bits
+----------------------------
+A d_cosim instance running Icarus hangs at its first event when a port vector is wider than 32 bits (a 33-bit
+counter hangs, a 24-bit one runs). The first bench top put the controller and the bench processor behind one
+54-bit output, and the macro benches stalled at 31 ns. The processor side is now generated in Icarus ahead of the
+run (tb/stimulus.sv writes PWL sources and the checks), and d_cosim holds the controller's own 7-in, 27-out
+wrapper.
+
+Symmetric latches under uic
+---------------------------
+With every node starting at 0 V, the StrongARM outputs rise together from ground and the output latch sits
+metastable, with Q near 0.46 V. The macro benches now also give the StrongARM outputs and drains their
+precharged level.
+
+Measures that name other measures
+---------------------------------
+`.meas ... find v(BL0,BLB0) at=t_sae1` stops ngspice with "Undefined parameter": `at=` takes no measure result.
+column_mc now uses `find ... when v(sae)=... td=...`.
+
+Periphery dead on the source node
+---------------------------------
+In column_mc the periphery, wired straight to the node of the supply source, stayed near 0.2 V for the whole run
+under uic, while the same deck with a 0 V meter between the source and the periphery's supply pin ran normally.
+The cause is not found yet. The column bench now has its own meter. The macro benches already had one, and they
+still read 0 on every bit, so they have another fault that is still open.
+
+Current trim units
+------------------
+Trim devices switched in beside the input pair moved the offset by 15 to 50 mV a unit, and channel charge drawn
+from the drain as the tail fell changed the step, even its sign, between corners. Long units held their size over
+corners but compressed at ss_cold. The trim is now a set of small switched PMOS capacitors on the input-pair drains,
+with a fixed capacitor per drain to set the step. The step is 1.41 mV at ss_cold and 2.97 mV at ff_hot, so the
+range at ss_cold is 19.5 mV, not the planned 30 mV.
+
+Latch offset
+------------
+With 0.42/0.15 precharge devices on OUT and OUT_N, latch NMOS mismatch reached the input at 1.0 to 1.4 times and
+gave 9 to 16 mV of sigma. Precharge devices of 1/1 delay the latch, which brings that share to about 0.2.
+
+NAND latch on the StrongARM outputs
+-----------------------------------
+A NAND latch loads the two outputs differently depending on the value it holds, and the offset followed the
+previous decision by about 0.6 mV. Inverters now buffer the outputs ahead of a NOR latch.
+
+Drain precharge after a code change
+-----------------------------------
+With slow (1/1) drain precharge, a trim code change at the clock edge left 44 mV of drain imbalance at SAE and
+wrong calibration decisions. The drain precharge is now 1/0.15.
+
+Straight-line read model
+------------------------
+The model dV = I t / C gave 4.6 V at 1 ns at tt against 1.75 V from the transistors, because the bitline
+bottoms out before SAE. The model now integrates the discharge with I(V) and Q(V) from block runs (see the read
+model note).
+
+Strobes racing the row address
+------------------------------
+With a fixed kit delay cell opening the strobes, wrong rows' SEL reached 1.49 V at ss_cold, because
+dlygate4sd3_1 barely slows with the corner while flops and gates slow by 2.2 times. The strobe window now opens
+through a copy of the row-address path.
+
+Net names colliding by case
+---------------------------
+Internal nets of the control block named like its ports (we, acc, cut) merged with them, since ngspice ignores
+case. Internal nets now carry suffixes (_q, _gate, _cycle).
