@@ -57,14 +57,14 @@ what is not met.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| function_typical, function | 0 bit errors | not met: every read returns 0 | macro_read and macro_function, tt |
+| function_typical, function | 0 bit errors | not met: 72 at tt, Q stays at 0 | macro_function, CI run of signoff |
 | read_access | 8 ns | not measured, Q never changes | macro_read, tt |
 | seu_100fc | 0 upsets | 0 at tt, ss_cold and ff_hot | seu, each corner |
 | seu_1pc (stretch) | 0 upsets | 0 at tt, ss_cold and ff_hot | seu, each corner |
-| sa_offset_trimmed | 5 mV | 1.6 mV (ss_cold), 3.9 mV (ff_hot), worst of 40 | sa_offset, 10 samples, deck run by hand |
-| sa_offset_pretrim (stretch) | printed | 10.9 mV (ss_cold), 12.4 mV (ff_hot) | same runs |
+| sa_offset_trimmed | 5 mV | 1.625 mV (ss_cold), 3.875 mV (ff_hot), worst of 40 | sa_offset, 10 samples, CI run of signoff |
+| sa_offset_pretrim (stretch) | printed | 3.6 to 12.4 mV over 20 runs | same runs |
 | cal_cycles | 40 cycles | 7 | sa_offset, tt |
-| column_mismatch | 0 failures | not measured, runs exceed their time | column_mc |
+| column_mismatch | 0 failures | not measured, every run exceeds its 2 minutes | column_mc, CI run of signoff |
 | supply_current | 200 uA | not measured, reads fail | supply |
 | model_agreement | 15 % | 0.04 % (tt), 0.25 % (ss_cold), 0.69 % (ff_hot) | model, each corner |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | ctrl_bench (Icarus) |
