@@ -4,6 +4,9 @@ IVERILOG ?= iverilog
 COSIM := build/cosim
 RTL := rtl/sa_cal.sv rtl/sa_cal_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
+
+# Each ngspice run of the SKY130 models holds about 4 GB, so runs are limited by memory as well as cores.
+JOBS ?= $(shell python3 -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES'); print(max(1, min(os.cpu_count(), int(memory // 4.8e9))))")
 LIMITS := $(wildcard signoff/*.limits.toml)
 
 STIMULUS_RTL := rtl/sa_cal.sv tb/macro_cpu.sv tb/stimulus.sv
@@ -63,7 +66,7 @@ pytest:
 signoff: all
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
 		echo "== signoff run $$config"; \
-		signoff run $$config || exit 1; \
+		signoff run -j $(JOBS) $$config || exit 1; \
 	done
 
 # what CI runs

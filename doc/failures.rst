@@ -120,3 +120,9 @@ Net names colliding by case
 ---------------------------
 Internal nets of the control block named like its ports (we, acc, cut) merged with them, since ngspice ignores
 case. Internal nets now carry suffixes (_q, _gate, _cycle).
+
+Runs killed for memory
+----------------------
+Each ngspice run that loads the SKY130 models holds about 4 GB. With eight runs at once on a 24 GB machine the
+kernel killed one macro_function run in CI (exit -9). `make signoff` now gives signoff as many cores as memory
+allows at 4.8 GB a run.

@@ -64,7 +64,7 @@ what is not met.
 | sa_offset_trimmed | 5 mV | 1.625 mV (ss_cold), 3.875 mV (ff_hot), worst of 40 | sa_offset, 10 samples, CI run of signoff |
 | sa_offset_pretrim (stretch) | printed | 3.6 to 12.4 mV over 20 runs | same runs |
 | cal_cycles | 40 cycles | 7 | sa_offset, tt |
-| column_mismatch | 0 failures | not measured, every run exceeds its 2 minutes | column_mc, CI run of signoff |
+| column_mismatch | 0 failures | not measured, every run exceeds its time limit | column_mc, CI run of signoff |
 | supply_current | 200 uA | not measured, reads fail | supply |
 | model_agreement | 15 % | 0.04 % (tt), 0.25 % (ss_cold), 0.69 % (ff_hot) | model, each corner |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | ctrl_bench (Icarus) |
