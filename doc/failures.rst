@@ -74,12 +74,15 @@ Measures that name other measures
 `.meas ... find v(BL0,BLB0) at=t_sae1` stops ngspice with "Undefined parameter": `at=` takes no measure result.
 column_mc now uses `find ... when v(sae)=... td=...`.
 
-Periphery dead on the source node
----------------------------------
-In column_mc the periphery, wired straight to the node of the supply source, stayed near 0.2 V for the whole run
-under uic, while the same deck with a 0 V meter between the source and the periphery's supply pin ran normally.
-The cause is not found yet. The column bench now has its own meter. The macro benches already had one, and they
-still read 0 on every bit, so they have another fault that is still open.
+Supply read as a parameter
+--------------------------
+The whole macro read 0 on every bit, and in the column bench the periphery stayed near 0.2 V. The sram_periphery
+line had 130 nodes with VDD at the 129th place. On a subcircuit line of 100 nodes or more ngspice reads a node at
+the hundredth place or beyond that is named like a parameter as that parameter, so VDD became a new node `{vdd}`
+and the periphery and array floated at 0.3 to 0.6 V with no warning. A 0 V meter in the column bench had hidden it
+there, because it renamed the node to VDD_COLUMN. Supply and ground now come first on sram_periphery and sram256,
+definition and instance, the column bench's meter is gone, and a pytest case fails on any subcircuit line of
+cells/ or benches/ with a node named like a parameter at the hundredth place or beyond.
 
 Current trim units
 ------------------

@@ -58,3 +58,31 @@ def gate_device(text, name, port):
         raise NetlistError(f"{name} has {len(found)} devices with their gate on {port}, not one")
     words = found[0].split()
     return " ".join(["xinput", "drain", "gate", "source", "0"] + words[5:])
+
+
+def parameter_names(text):
+    """Names that the netlist defines with .param."""
+    return {name.lower() for name in re.findall(r"(?im)^\s*\.param\s+(\w+)\s*=", text)}
+
+
+def late_parameter_nodes(text, parameters, place=100):
+    """Subcircuit lines that carry a node named like a parameter at `place` or beyond.
+
+    ngspice reads such a node as the parameter itself, so the net it names floats apart from the rest.
+    Returns (line head, node, place, node count) for each one found.
+    """
+    parameters = {name.lower() for name in parameters}
+    found = []
+    for line in logical_lines(text):
+        words = line.split()
+        head = words[0].lower()
+        if head == ".subckt":
+            nodes = [word for word in words[2:] if "=" not in word]
+        elif head.startswith("x"):
+            nodes = [word for word in words[1:] if "=" not in word][:-1]
+        else:
+            continue
+        for index, node in enumerate(nodes[place - 1:], start=place):
+            if node.lower() in parameters:
+                found.append((words[0], node, index, len(nodes)))
+    return found
