@@ -67,7 +67,8 @@ module macro_cpu #(
                 accesses[length++] = read(10, 2);
             end
 
-            // bit 0 of column 0 in rows 15 and 14, each write followed by a read, half-selected in between
+            // Bit 0 of column 0, far row 15 then near row 0. Each write is read in the next cycle, and writes
+            // to words 15.1 and 15.2 half-select the cell while it holds 1 and then 0.
             1: begin
                 accesses[length++] = write(15, 0, 4'b1111) | 17'b1;
                 accesses[length++] = read(15, 0);
@@ -77,8 +78,8 @@ module macro_cpu #(
                 accesses[length++] = read(15, 0);
                 accesses[length++] = write(15, 2, 4'b1111) | 17'b1;
                 accesses[length++] = read(15, 0);
-                accesses[length++] = write(14, 0, 4'b1111) | 17'b1;
-                accesses[length++] = read(14, 0);
+                accesses[length++] = write(0, 0, 4'b1111) | 17'b1;
+                accesses[length++] = read(0, 0);
                 accesses[length++] = read(15, 0);
             end
 

@@ -27,6 +27,7 @@ module stimulus #(
     int          checks = 0;
     int          cell_checks = 0;
     int          edges = 0;
+    int          reads = 0;
     real         first_access = -1.0;
     real         last_access = 0.0;
     string       changes [$];
@@ -78,6 +79,7 @@ module stimulus #(
         end else if (accepted) begin
             q = memory[address];
             check_q(q, now + PERIOD - 1.0);
+            if (!ALL_COLUMNS) measure_read(address[5:2], q[0], now);
         end
     end
 
@@ -108,6 +110,39 @@ module stimulus #(
                 cell_checks++;
             end
         end
+    endtask
+
+    // Column bench: bitline differential at SAE, WL to SAE, and the kickback on the high bitline up to the
+    // decision, signed so that a differential the wrong way comes out negative. An SAE that fires outside
+    // this read's high phase is caught by sae_late.
+    task automatic measure_read(input logic [3:0] row_index, input logic value, input real start);
+        string high, low, falling, after;
+        high = value ? "BL0" : "BLB0";
+        low = value ? "BLB0" : "BL0";
+        falling = value ? "OUTN0" : "OUT0";
+        after = $sformatf("td=%0.3fn", start);
+        $fdisplay(deck, ".meas tran sae_at%0d when v(SAE)='vdd/2' rise=1 %s", reads, after);
+        $fdisplay(deck, ".meas tran wl_at%0d when v(WL%0d)='vdd/2' rise=1 %s", reads, row_index, after);
+        $fdisplay(deck, ".meas tran sae_late%0d param='sae_at%0d > %0.3fn'", reads, reads, start + PERIOD / 2);
+        $fdisplay(deck, ".meas tran high_sae%0d find v(%s) when v(SAE)='vdd/2' rise=1 %s", reads, high, after);
+        $fdisplay(deck, ".meas tran low_sae%0d find v(%s) when v(SAE)='vdd/2' rise=1 %s", reads, low, after);
+        $fdisplay(deck, ".meas tran bl_diff%0d param='high_sae%0d - low_sae%0d'", reads, reads, reads);
+        $fdisplay(deck, ".meas tran high_decision%0d find v(%s) when v(%s)='vdd/2' fall=1 %s", reads, high, falling,
+                  after);
+        $fdisplay(deck, ".meas tran kick%0d param='abs(high_sae%0d - high_decision%0d)'", reads, reads, reads);
+        $fdisplay(deck, ".meas tran kick_share%0d param='kick%0d / bl_diff%0d'", reads, reads, reads);
+        $fdisplay(deck, ".meas tran wl_to_sae%0d param='sae_at%0d - wl_at%0d'", reads, reads, reads);
+        $fdisplay(deck, ".save v(WL%0d)", row_index);
+        reads++;
+    endtask
+
+    // the least or greatest of many measures, as nested min or max
+    task automatic worst(input string name, input string operation, input string part, input int count);
+        string terms;
+        terms = $sformatf("%s0", part);
+        for (int index = 1; index < count; index++)
+            terms = $sformatf("%s(%s, %s%0d)", operation, terms, part, index);
+        $fdisplay(deck, ".meas tran %s param='%s'", name, terms);
     endtask
 
     // a sum of many measures, in lines of 16 terms
@@ -176,10 +211,18 @@ module stimulus #(
         write_sources();
         $fdisplay(deck, "");
         $fdisplay(deck, ".param t_first_access=%0.3fn t_last_access=%0.3fn", first_access, last_access);
-        $fdisplay(deck, ".tran 0.25n %0.3fn uic", $realtime);
+        // the column bench stops at its last check, with no idle cycles after it
+        $fdisplay(deck, ".tran 0.25n %0.3fn uic", ALL_COLUMNS ? $realtime : last_access);
         total("read_errors", "q_error", checks);
         if (cell_checks > 0) total("cell_errors", "cell_error", cell_checks);
         else $fdisplay(deck, ".meas tran cell_errors param='0'");
+        if (reads > 0) begin
+            total("sae_late", "sae_late", reads);
+            worst("bl_diff_least", "min", "bl_diff", reads);
+            worst("wl_to_sae_least", "min", "wl_to_sae", reads);
+            worst("kick_most", "max", "kick", reads);
+            worst("kick_share_most", "max", "kick_share", reads);
+        end
         $fdisplay(deck, "* %0d checks of Q and %0d of cell nodes over %0d cycles", checks, cell_checks, edges);
         $fclose(deck);
         $finish;
