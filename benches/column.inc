@@ -1,108 +1,168 @@
-* The macro's periphery around column 0 of the array. The other 15 columns and the other 15 cells on each
-* row line are capacitors of the same load.
+* Column 0 of the macro with the control, decoder, row drivers and sense timing that serve it. The rest of the
+* macro is lumped into capacitors, each the charge drawn by 16 copies of the block's input over a full swing in
+* ngspice at tt and 1.8 V, divided by 16, times the number of copies left out, plus the wire the macro's own
+* netlists give the net.
 
-xdut VDD VSS CLK CS WE A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 M3 M2 M1 M0 Q3 Q2 Q1 Q0 READY CAL RESTORE ROW3 ROW2 ROW1 ROW0
-+ T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0
-+ BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
-+ BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
-+ WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
-+ sram_periphery
+* control and timing
+xcontrol CLK CS READY WE A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 M3 M2 M1 M0 CAL RESTORE ROW3 ROW2 ROW1 ROW0
++ PRE_N WL_EN ACC CUT SENSE RA3 RA2 RA1 RA0 CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3
++ WEN3 WEN2 WEN1 WEN0 DW3 DW2 DW1 DW0 VDD VSS control
+xsense_timing SENSE SAE VDD VSS sense_timing
 
-xcolumn BL0 BLB0 WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
-+ WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
-+ WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
+* rows
+xdecoder RA3 RA2 RA1 RA0 WL_EN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14
++ SEL15 VDD VSS row_decoder
+xwl0 SEL0 ACC CUT WL0 WLC0 WLB0 VDD VSS wl_driver
+xwl15 SEL15 ACC CUT WL15 WLC15 WLB15 VDD VSS wl_driver
+
+* Rows 1 to 14 share one wl_driver, whose SEL and CUT stay high for the first 15 ns and low after. That is a
+* restore of those cells with their own devices at the corner, so they hold the levels that a write leaves
+* rather than the ideal rails of their initial conditions. WL stays low, since ACC is low until the first
+* access. Its lines then sit at their hold levels.
+vhold hold_source VSS pwl(0 {vdd} 15n {vdd} 15.1n 0)
+xhold_buffer hold_source VSS VSS VDD VDD HOLD sky130_fd_sc_hd__buf_2
+xwl_hold HOLD ACC HOLD WL_HOLD WLC_HOLD WLB_HOLD VDD VSS wl_driver
+
+* column 0
+xcolumn BL0 BLB0 WL0 WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD
++ WL_HOLD WL_HOLD WL_HOLD WL15
++ WLC0 WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD
++ WLC_HOLD WLC_HOLD WLC15
++ WLB0 WLB_HOLD WLB_HOLD WLB_HOLD WLB_HOLD WLB_HOLD WLB_HOLD WLB_HOLD WLB_HOLD WLB_HOLD WLB_HOLD WLB_HOLD WLB_HOLD
++ WLB_HOLD WLB_HOLD WLB15
 + VDD VSS shield_column
 
-cbl1 BL1 VSS {c_bitline}
-cblb1 BLB1 VSS {c_bitline}
-cbl2 BL2 VSS {c_bitline}
-cblb2 BLB2 VSS {c_bitline}
-cbl3 BL3 VSS {c_bitline}
-cblb3 BLB3 VSS {c_bitline}
-cbl4 BL4 VSS {c_bitline}
-cblb4 BLB4 VSS {c_bitline}
-cbl5 BL5 VSS {c_bitline}
-cblb5 BLB5 VSS {c_bitline}
-cbl6 BL6 VSS {c_bitline}
-cblb6 BLB6 VSS {c_bitline}
-cbl7 BL7 VSS {c_bitline}
-cblb7 BLB7 VSS {c_bitline}
-cbl8 BL8 VSS {c_bitline}
-cblb8 BLB8 VSS {c_bitline}
-cbl9 BL9 VSS {c_bitline}
-cblb9 BLB9 VSS {c_bitline}
-cbl10 BL10 VSS {c_bitline}
-cblb10 BLB10 VSS {c_bitline}
-cbl11 BL11 VSS {c_bitline}
-cblb11 BLB11 VSS {c_bitline}
-cbl12 BL12 VSS {c_bitline}
-cblb12 BLB12 VSS {c_bitline}
-cbl13 BL13 VSS {c_bitline}
-cblb13 BLB13 VSS {c_bitline}
-cbl14 BL14 VSS {c_bitline}
-cblb14 BLB14 VSS {c_bitline}
-cbl15 BL15 VSS {c_bitline}
-cblb15 BLB15 VSS {c_bitline}
-cwl0 WL0 VSS {c_wl_rest}
-cwlc0 WLC0 VSS {c_wlc_rest}
-cwlb0 WLB0 VSS {c_wlb_rest}
-cwl1 WL1 VSS {c_wl_rest}
-cwlc1 WLC1 VSS {c_wlc_rest}
-cwlb1 WLB1 VSS {c_wlb_rest}
-cwl2 WL2 VSS {c_wl_rest}
-cwlc2 WLC2 VSS {c_wlc_rest}
-cwlb2 WLB2 VSS {c_wlb_rest}
-cwl3 WL3 VSS {c_wl_rest}
-cwlc3 WLC3 VSS {c_wlc_rest}
-cwlb3 WLB3 VSS {c_wlb_rest}
-cwl4 WL4 VSS {c_wl_rest}
-cwlc4 WLC4 VSS {c_wlc_rest}
-cwlb4 WLB4 VSS {c_wlb_rest}
-cwl5 WL5 VSS {c_wl_rest}
-cwlc5 WLC5 VSS {c_wlc_rest}
-cwlb5 WLB5 VSS {c_wlb_rest}
-cwl6 WL6 VSS {c_wl_rest}
-cwlc6 WLC6 VSS {c_wlc_rest}
-cwlb6 WLB6 VSS {c_wlb_rest}
-cwl7 WL7 VSS {c_wl_rest}
-cwlc7 WLC7 VSS {c_wlc_rest}
-cwlb7 WLB7 VSS {c_wlb_rest}
-cwl8 WL8 VSS {c_wl_rest}
-cwlc8 WLC8 VSS {c_wlc_rest}
-cwlb8 WLB8 VSS {c_wlb_rest}
-cwl9 WL9 VSS {c_wl_rest}
-cwlc9 WLC9 VSS {c_wlc_rest}
-cwlb9 WLB9 VSS {c_wlb_rest}
-cwl10 WL10 VSS {c_wl_rest}
-cwlc10 WLC10 VSS {c_wlc_rest}
-cwlb10 WLB10 VSS {c_wlb_rest}
-cwl11 WL11 VSS {c_wl_rest}
-cwlc11 WLC11 VSS {c_wlc_rest}
-cwlb11 WLB11 VSS {c_wlb_rest}
-cwl12 WL12 VSS {c_wl_rest}
-cwlc12 WLC12 VSS {c_wlc_rest}
-cwlb12 WLB12 VSS {c_wlb_rest}
-cwl13 WL13 VSS {c_wl_rest}
-cwlc13 WLC13 VSS {c_wlc_rest}
-cwlb13 WLB13 VSS {c_wlb_rest}
-cwl14 WL14 VSS {c_wl_rest}
-cwlc14 WLC14 VSS {c_wlc_rest}
-cwlb14 WLB14 VSS {c_wlb_rest}
-cwl15 WL15 VSS {c_wl_rest}
-cwlc15 WLC15 VSS {c_wlc_rest}
-cwlb15 WLB15 VSS {c_wlb_rest}
+* Bit 0 of the word. Columns 1 to 3 keep their precharge and mux slice, because a write to one of them leaves
+* DL0 or DLB0 low and only their precharge restores it before the next read of column 0. Their bitlines are
+* capacitors, the charge of a whole shield_column's bitline over a full swing.
+xprecharge0 BL0 BLB0 PRE_N VDD precharge
+xprecharge1 BL1 BLB1 PRE_N VDD precharge
+xprecharge2 BL2 BLB2 PRE_N VDD precharge
+xprecharge3 BL3 BLB3 PRE_N VDD precharge
+xmux0 BL0 BLB0 DL0 DLB0 CSEL0 CSELN0 VDD VSS column_mux
+xmux1 BL1 BLB1 DL0 DLB0 CSEL1 CSELN1 VDD VSS column_mux
+xmux2 BL2 BLB2 DL0 DLB0 CSEL2 CSELN2 VDD VSS column_mux
+xmux3 BL3 BLB3 DL0 DLB0 CSEL3 CSELN3 VDD VSS column_mux
+cbitline1 BL1 VSS 18f
+cbitline_b1 BLB1 VSS 18f
+cbitline2 BL2 VSS 18f
+cbitline_b2 BLB2 VSS 18f
+cbitline3 BL3 VSS 18f
+cbitline_b3 BLB3 VSS 18f
+xwrite0 DL0 DLB0 DW0 WEN0 VDD VSS write_driver
+xsense0 DL0 DLB0 SAE OUT0 OUTN0 T4 T3 T2 T1 T0 VDD VSS sense_amp
+xlatch0 OUT0 OUTN0 Q0 VDD VSS output_latch
 
-* loads standing for the rest of the array (estimates, see the column's own wire load)
-.param c_bitline=25f c_wl_rest=25f c_wlc_rest=25f c_wlb_rest=25f
+* The controller trims each amplifier from its own output bit alone, so the three absent amplifiers' outputs
+* are tied low. Amplifier 0 gets its trim from a search that is exactly the macro's.
+xtie_q1 VSS VSS VDD VDD tie_q1 Q1 sky130_fd_sc_hd__conb_1
+xtie_q2 VSS VSS VDD VDD tie_q2 Q2 sky130_fd_sc_hd__conb_1
+xtie_q3 VSS VSS VDD VDD tie_q3 Q3 sky130_fd_sc_hd__conb_1
 
-* output latches start holding 0, with the sense amplifiers precharged so that nothing upsets them
-.ic v(xdut.xlatch0.state)=0 v(xdut.xlatch0.state_n)={vdd}
-.ic v(xdut.xlatch1.state)=0 v(xdut.xlatch1.state_n)={vdd}
-.ic v(xdut.xlatch2.state)=0 v(xdut.xlatch2.state_n)={vdd}
-.ic v(xdut.xlatch3.state)=0 v(xdut.xlatch3.state_n)={vdd}
-.ic v(xdut.out0)={vdd} v(xdut.outn0)={vdd} v(xdut.xsense0.drain_dl)={vdd} v(xdut.xsense0.drain_dlb)={vdd}
-.ic v(xdut.out1)={vdd} v(xdut.outn1)={vdd} v(xdut.xsense1.drain_dl)={vdd} v(xdut.xsense1.drain_dlb)={vdd}
-.ic v(xdut.out2)={vdd} v(xdut.outn2)={vdd} v(xdut.xsense2.drain_dl)={vdd} v(xdut.xsense2.drain_dlb)={vdd}
-.ic v(xdut.out3)={vdd} v(xdut.outn3)={vdd} v(xdut.xsense3.drain_dl)={vdd} v(xdut.xsense3.drain_dlb)={vdd}
+* rows 0 and 15: 15 cells of the row at 0.75, 1.15 and 1.09 fF and the array's 19 fF of wire
+cload_wl0 WL0 VSS 30f
+cload_wlc0 WLC0 VSS 36f
+cload_wlb0 WLB0 VSS 35f
+cload_wl15 WL15 VSS 30f
+cload_wlc15 WLC15 VSS 36f
+cload_wlb15 WLB15 VSS 35f
+
+* 13 more wl_drivers on ACC at 1.98 fF and 14 on CUT at 4.68 fF, one on each idle SEL at 4.85 fF
+cload_acc ACC VSS 26f
+cload_cut CUT VSS 66f
+cload_sel1 SEL1 VSS 4.9f
+cload_sel2 SEL2 VSS 4.9f
+cload_sel3 SEL3 VSS 4.9f
+cload_sel4 SEL4 VSS 4.9f
+cload_sel5 SEL5 VSS 4.9f
+cload_sel6 SEL6 VSS 4.9f
+cload_sel7 SEL7 VSS 4.9f
+cload_sel8 SEL8 VSS 4.9f
+cload_sel9 SEL9 VSS 4.9f
+cload_sel10 SEL10 VSS 4.9f
+cload_sel11 SEL11 VSS 4.9f
+cload_sel12 SEL12 VSS 4.9f
+cload_sel13 SEL13 VSS 4.9f
+cload_sel14 SEL14 VSS 4.9f
+cload_wl_en WL_EN VSS 10f
+
+* 12 more precharge cells at 3.12 fF, three more mux slices on each select at 1.56 fF (SEL) and 2.20 fF (SEL_N)
+cload_pre PRE_N VSS 37f
+cload_csel0 CSEL0 VSS 4.7f
+cload_csel1 CSEL1 VSS 4.7f
+cload_csel2 CSEL2 VSS 4.7f
+cload_csel3 CSEL3 VSS 4.7f
+cload_cseln0 CSELN0 VSS 6.6f
+cload_cseln1 CSELN1 VSS 6.6f
+cload_cseln2 CSELN2 VSS 6.6f
+cload_cseln3 CSELN3 VSS 6.6f
+cload_dl0 DL0 VSS 5f
+cload_dlb0 DLB0 VSS 5f
+
+* three more amplifiers on SAE at 1.61 fF and the periphery's 18 fF of wire
+cload_sae SAE VSS 23f
+
+* the other write drivers (WEN 5.76 fF, D 4.94 fF) and trim inputs (sign 11.7 fF, magnitude 3.99 fF)
+cload_wen1 WEN1 VSS 5.8f
+cload_wen2 WEN2 VSS 5.8f
+cload_wen3 WEN3 VSS 5.8f
+cload_dw1 DW1 VSS 4.9f
+cload_dw2 DW2 VSS 4.9f
+cload_dw3 DW3 VSS 4.9f
+cload_t9 T9 VSS 11.7f
+cload_t14 T14 VSS 11.7f
+cload_t19 T19 VSS 11.7f
+cload_t5 T5 VSS 4f
+cload_t6 T6 VSS 4f
+cload_t7 T7 VSS 4f
+cload_t8 T8 VSS 4f
+cload_t10 T10 VSS 4f
+cload_t11 T11 VSS 4f
+cload_t12 T12 VSS 4f
+cload_t13 T13 VSS 4f
+cload_t15 T15 VSS 4f
+cload_t16 T16 VSS 4f
+cload_t17 T17 VSS 4f
+cload_t18 T18 VSS 4f
+
+* Initial state. Rows 1 to 14 hold 1, so their access devices leak on BLB and a read of 0 sees the worst case.
+* Their secondaries start at the opposite rails, as before a write, and the restore above brings them to the
+* levels the cut-off network passes. Rows 0 and 15 start holding 0 and are written before anything is judged.
+.ic v(BL0)={vdd} v(BLB0)={vdd} v(BL1)={vdd} v(BLB1)={vdd} v(BL2)={vdd} v(BLB2)={vdd} v(BL3)={vdd} v(BLB3)={vdd}
+.ic v(DL0)={vdd} v(DLB0)={vdd} v(WLB0)={vdd} v(WLB15)={vdd}
+.ic v(xcolumn.xcell0.q1)=0 v(xcolumn.xcell0.qb1)={vdd} v(xcolumn.xcell0.q2)=0 v(xcolumn.xcell0.qb2)={vdd}
++ v(xcolumn.xcell0.q3)=0 v(xcolumn.xcell0.qb3)={vdd}
+.ic v(xcolumn.xcell15.q1)=0 v(xcolumn.xcell15.qb1)={vdd} v(xcolumn.xcell15.q2)=0 v(xcolumn.xcell15.qb2)={vdd}
++ v(xcolumn.xcell15.q3)=0 v(xcolumn.xcell15.qb3)={vdd}
+.ic v(xcolumn.xcell1.q1)={vdd} v(xcolumn.xcell1.qb1)=0 v(xcolumn.xcell1.q2)=0 v(xcolumn.xcell1.qb2)={vdd}
++ v(xcolumn.xcell1.q3)=0 v(xcolumn.xcell1.qb3)={vdd}
+.ic v(xcolumn.xcell2.q1)={vdd} v(xcolumn.xcell2.qb1)=0 v(xcolumn.xcell2.q2)=0 v(xcolumn.xcell2.qb2)={vdd}
++ v(xcolumn.xcell2.q3)=0 v(xcolumn.xcell2.qb3)={vdd}
+.ic v(xcolumn.xcell3.q1)={vdd} v(xcolumn.xcell3.qb1)=0 v(xcolumn.xcell3.q2)=0 v(xcolumn.xcell3.qb2)={vdd}
++ v(xcolumn.xcell3.q3)=0 v(xcolumn.xcell3.qb3)={vdd}
+.ic v(xcolumn.xcell4.q1)={vdd} v(xcolumn.xcell4.qb1)=0 v(xcolumn.xcell4.q2)=0 v(xcolumn.xcell4.qb2)={vdd}
++ v(xcolumn.xcell4.q3)=0 v(xcolumn.xcell4.qb3)={vdd}
+.ic v(xcolumn.xcell5.q1)={vdd} v(xcolumn.xcell5.qb1)=0 v(xcolumn.xcell5.q2)=0 v(xcolumn.xcell5.qb2)={vdd}
++ v(xcolumn.xcell5.q3)=0 v(xcolumn.xcell5.qb3)={vdd}
+.ic v(xcolumn.xcell6.q1)={vdd} v(xcolumn.xcell6.qb1)=0 v(xcolumn.xcell6.q2)=0 v(xcolumn.xcell6.qb2)={vdd}
++ v(xcolumn.xcell6.q3)=0 v(xcolumn.xcell6.qb3)={vdd}
+.ic v(xcolumn.xcell7.q1)={vdd} v(xcolumn.xcell7.qb1)=0 v(xcolumn.xcell7.q2)=0 v(xcolumn.xcell7.qb2)={vdd}
++ v(xcolumn.xcell7.q3)=0 v(xcolumn.xcell7.qb3)={vdd}
+.ic v(xcolumn.xcell8.q1)={vdd} v(xcolumn.xcell8.qb1)=0 v(xcolumn.xcell8.q2)=0 v(xcolumn.xcell8.qb2)={vdd}
++ v(xcolumn.xcell8.q3)=0 v(xcolumn.xcell8.qb3)={vdd}
+.ic v(xcolumn.xcell9.q1)={vdd} v(xcolumn.xcell9.qb1)=0 v(xcolumn.xcell9.q2)=0 v(xcolumn.xcell9.qb2)={vdd}
++ v(xcolumn.xcell9.q3)=0 v(xcolumn.xcell9.qb3)={vdd}
+.ic v(xcolumn.xcell10.q1)={vdd} v(xcolumn.xcell10.qb1)=0 v(xcolumn.xcell10.q2)=0 v(xcolumn.xcell10.qb2)={vdd}
++ v(xcolumn.xcell10.q3)=0 v(xcolumn.xcell10.qb3)={vdd}
+.ic v(xcolumn.xcell11.q1)={vdd} v(xcolumn.xcell11.qb1)=0 v(xcolumn.xcell11.q2)=0 v(xcolumn.xcell11.qb2)={vdd}
++ v(xcolumn.xcell11.q3)=0 v(xcolumn.xcell11.qb3)={vdd}
+.ic v(xcolumn.xcell12.q1)={vdd} v(xcolumn.xcell12.qb1)=0 v(xcolumn.xcell12.q2)=0 v(xcolumn.xcell12.qb2)={vdd}
++ v(xcolumn.xcell12.q3)=0 v(xcolumn.xcell12.qb3)={vdd}
+.ic v(xcolumn.xcell13.q1)={vdd} v(xcolumn.xcell13.qb1)=0 v(xcolumn.xcell13.q2)=0 v(xcolumn.xcell13.qb2)={vdd}
++ v(xcolumn.xcell13.q3)=0 v(xcolumn.xcell13.qb3)={vdd}
+.ic v(xcolumn.xcell14.q1)={vdd} v(xcolumn.xcell14.qb1)=0 v(xcolumn.xcell14.q2)=0 v(xcolumn.xcell14.qb2)={vdd}
++ v(xcolumn.xcell14.q3)=0 v(xcolumn.xcell14.qb3)={vdd}
+
+* output latch holding 0, amplifier precharged, so nothing upsets them at the start
+.ic v(xlatch0.state)=0 v(xlatch0.state_n)={vdd}
+.ic v(OUT0)={vdd} v(OUTN0)={vdd} v(xsense0.drain_dl)={vdd} v(xsense0.drain_dlb)={vdd}
