@@ -129,3 +129,56 @@ Runs killed for memory
 Each ngspice run that loads the SKY130 models holds about 4 GB. With eight runs at once on a 24 GB machine the
 kernel killed one macro_function run in CI (exit -9). `make signoff` now gives signoff as many cores as memory
 allows at 4.8 GB a run.
+
+Column bench with the whole periphery
+-------------------------------------
+The first column bench instantiated the macro's whole periphery (about 2,200 transistors) around one column. With
+the supply repaired it ran for over 30 minutes at ss_cold and 1.5 V without finishing. The bench now holds one
+column with its own precharge, mux slice, write driver, amplifier and output latch, the control block, decoder,
+sense timing and three wl_drivers, and stands capacitors in for the rest (about 1,600 transistors). It takes 2.4
+to 3.8 CPU minutes a run, which is still two to four times the planned 1.2 minutes (see the bench timing note).
+This is not fixed. The control block, decoder and harness alone are 1,150 transistors, and solver settings that
+cut the time further moved single reads by more than 2 %.
+
+Data line left low by a write to a neighbour
+--------------------------------------------
+A write to column 1 of a word drives DL0 or DLB0 to ground through mux slice 1. Only the precharge of column 1
+restores it, through that slice, before the clock edge switches the mux back to column 0. A bench that kept
+column 0's slice alone and lumped the others into capacitors would have shared that low data line with BL0 at
+the next read. The column bench keeps all four precharge cells and mux slices of the data line.
+
+Freshly written secondary level and the truncation error
+--------------------------------------------------------
+With `xtrtol=7` the column bench moved single reads' bitline differential at SAE by up to 48 % against a run
+with a 9.7 ps maximum step, while the smallest differential over the run moved by less than 1 %. The cause is
+the default chgtol of 1e-14 C, which sets the truncation error allowed on nodes holding less charge than that,
+such as the secondary nodes and the inner nodes of the delay cells. The secondary 1 that a write leaves rises
+along the slow tail of the cut-off NMOS, its level sets the read current of the next read, and the coarse steps
+left it wrong by tens of millivolts. With chgtol at 3e-15 and xtrtol at 2 every read stays within 1.6 %.
+
+Reference run stopped at 67.5 ns
+--------------------------------
+The reference run of the column bench with a 10 ps maximum step stopped with "timestep too small" at 67.5 ns,
+a clock edge that lies exactly on the 10 ps grid, where an XSPICE breakpoint and the clock's own breakpoint fell
+within 1e-23 s of each other. A maximum step of 9.7 ps runs to the end, so the reference uses that.
+
+Kickback on the read bitlines
+-----------------------------
+When SAE rises, the 8 um input pair of the StrongARM couples the fall of its tail and drains onto DL and DLB,
+and the open mux slice passes it to the floating bitlines. In column_mc the high bitline falls by 157 to 192 mV
+between SAE and the decision (OUT or OUT_N at half the supply) at 1.5 V, which is 11 to 16 % of the nominal
+differential and up to 33 % of the least differential over eight mismatch samples at ss_cold. Most of it is
+common to both lines, but not all. At ss_cold and 1.35 V, waveforms of the nominal run show the high line
+falling by 135 to 151 mV and the low line by 87 to 115 mV, so a read that starts with 88 mV reaches the decision
+with 49 mV. No read failed, at 1.5 V over eight samples at each corner or at 1.35 V without mismatch. The
+proposed fix is in the periphery and is not made here: turn the selected mux slice off once SAE has risen (or
+put an isolation gate between DL and the amplifier), so that the amplifier sees only the data line's own charge,
+or add neutralising capacitors from each input to the opposite drain.
+
+Freshly written cell at 1.35 V
+------------------------------
+At ss_cold and 1.35 V without mismatch, a cell written to 1 has Q1 at only 1.02 V at the end of its write cycle,
+and the read in the next cycle gives 88 mV of bitline differential at SAE, against the 100 mV budget, with WL to
+SAE at 4.6 ns. Reads of a cell that has held its value for a cycle or more give 139 to 166 mV. The cause is the
+slow completion of a written 1 through M7 and M3 at low supply. The proposed fix is the write assist on WLC and
+WLB that is already listed as open, or wider M1 and M3; neither the cell nor the row driver is changed here.
