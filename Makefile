@@ -20,7 +20,7 @@ all: cosim initial stimulus
 
 cosim: $(COSIM_TARGETS)
 
-initial: build/ic/macro_ic.inc
+initial: build/ic/macro_ic.inc build/ic/macro_function_ic.inc
 
 stimulus: $(STIMULUS_TARGETS)
 
@@ -29,6 +29,11 @@ $(COSIM) build/stimulus build/ic:
 
 build/ic/macro_ic.inc: benches/initial_state.py | build/ic
 	python3 $< xdut.xarray $@
+
+# the complements of the words that pattern 0 of tb/macro_cpu.sv writes before its masked writes
+PRESET := 5.0=1001 5.2=0110 5.3=1100 10.0=0110 10.1=1001 10.3=0011
+build/ic/macro_function_ic.inc: benches/initial_state.py Makefile | build/ic
+	python3 $< xdut.xarray $@ $(addprefix --word ,$(PRESET))
 
 # the controller as d_cosim runs it; macro_function shortens the restore interval to 256 cycles
 $(COSIM)/sa_cal_%.vvp: $(RTL) | $(COSIM)

@@ -8,7 +8,7 @@ limpet-ram macro_function: calibration, checkerboard, inverse and masked writes 
 .include $ROOT/cells/shield_column.spice
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/macro.inc
-.include $ROOT/build/ic/macro_ic.inc
+.include $ROOT/build/ic/macro_function_ic.inc
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sa_cal_256.vvp"]
 
 * The operating point of the whole array takes many minutes, so the run starts from the initial conditions

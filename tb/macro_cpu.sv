@@ -54,15 +54,24 @@ module macro_cpu #(
     initial begin
         length = 0;
         case (PATTERN)
-            // checkerboard on one word a row, its inverse, then a masked write
+            // checkerboard on one word a row, its inverse, then masked writes to rows 5 and 10
             0: begin
                 for (int row = 0; row < 16; row++) accesses[length++] = write(row, row % 4, checkerboard(row));
                 accesses[length++] = pause();
                 for (int row = 0; row < 16; row++) accesses[length++] = read(row, row % 4);
                 for (int row = 0; row < 16; row++) accesses[length++] = write(row, row % 4, ~checkerboard(row));
                 for (int row = 0; row < 16; row++) accesses[length++] = read(row, row % 4);
+
+                // The other words of the judged rows start from the complement of these values (PRESET in the
+                // Makefile), so one write flips every cell and leaves the secondaries where a write puts them.
+                accesses[length++] = write(5, 0, 4'b0110);
+                accesses[length++] = write(5, 2, 4'b1001);
+                accesses[length++] = write(5, 3, 4'b0011);
                 accesses[length++] = write(5, 1, checkerboard(5), 4'b0101) | 17'b1;
                 accesses[length++] = read(5, 1);
+                accesses[length++] = write(10, 0, 4'b1001);
+                accesses[length++] = write(10, 1, 4'b0110);
+                accesses[length++] = write(10, 3, 4'b1100);
                 accesses[length++] = write(10, 2, 4'b0101, 4'b0101) | 17'b1;
                 accesses[length++] = read(10, 2);
             end

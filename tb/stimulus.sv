@@ -26,6 +26,7 @@ module stimulus #(
     integer      deck;
     int          checks = 0;
     int          cell_checks = 0;
+    int          levels = 0;
     int          edges = 0;
     real         first_access = -1.0;
     real         last_access = 0.0;
@@ -72,6 +73,7 @@ module stimulus #(
         if (cal) begin
             q = 4'b0000;
         end else if (accepted && write) begin
+            if (marked) level_row(address[5:2], now);
             for (int bit_index = 0; bit_index < 4; bit_index++)
                 if (mask[bit_index]) memory[address][bit_index] = data[bit_index];
             if (marked) check_row(address[5:2], now + PERIOD - 1.0);
@@ -108,6 +110,43 @@ module stimulus #(
                 cell_checks++;
             end
         end
+    endtask
+
+    // secondary levels of every cell of the row as the marked write starts: the low one and the high one
+    task automatic level_row(input logic [3:0] row_index, input real at);
+        for (int column = 0; column < 16; column++) begin
+            logic  value;
+            string cell_path, low, high;
+            value = memory[{row_index, 2'(column % 4)}][column / 4];
+            if (ALL_COLUMNS || column == 0) begin
+                cell_path = ALL_COLUMNS ? $sformatf("xdut.xarray.xcolumn%0d.xcell%0d", column, row_index)
+                                   : $sformatf("xcolumn.xcell%0d", row_index);
+                $fdisplay(deck, ".save v(%s.q2) v(%s.qb2)", cell_path, cell_path);
+                if (value) begin
+                    low = "qb2";
+                    high = "q2";
+                end else begin
+                    low = "q2";
+                    high = "qb2";
+                end
+                $fdisplay(deck, ".meas tran secondary_low%0d find v(%s.%s) at=%0.3fn", levels, cell_path, low, at);
+                $fdisplay(deck, ".meas tran secondary_high%0d find v(%s.%s) at=%0.3fn", levels, cell_path, high,
+                          at);
+                levels++;
+            end
+        end
+    endtask
+
+    // the largest or smallest of many measures, folded pairwise
+    task automatic extreme(input string name, input string function_name, input string part, input int count);
+        string folded;
+        folded = $sformatf("%s0", part);
+        for (int index = 1; index < count; index++) begin
+            $fdisplay(deck, ".meas tran %s_fold%0d param='%s(%s, %s%0d)'", name, index, function_name, folded,
+                      part, index);
+            folded = $sformatf("%s_fold%0d", name, index);
+        end
+        $fdisplay(deck, ".meas tran %s param='%s'", name, folded);
     endtask
 
     // a sum of many measures, in lines of 16 terms
@@ -180,6 +219,10 @@ module stimulus #(
         total("read_errors", "q_error", checks);
         if (cell_checks > 0) total("cell_errors", "cell_error", cell_checks);
         else $fdisplay(deck, ".meas tran cell_errors param='0'");
+        if (levels > 0) begin
+            extreme("judged_secondary_low_max", "max", "secondary_low", levels);
+            extreme("judged_secondary_high_min", "min", "secondary_high", levels);
+        end
         $fdisplay(deck, "* %0d checks of Q and %0d of cell nodes over %0d cycles", checks, cell_checks, edges);
         $fclose(deck);
         $finish;
