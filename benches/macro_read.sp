@@ -13,9 +13,10 @@ limpet-ram macro_read: read access from the clock edge to Q, far word after a re
 
 * The operating point of the whole array takes many minutes, so the run starts from the initial conditions
 * instead (uic in the generated tran line). The cell nodes are judged, so the floating secondaries need a gmin
-* below their leakage.
-.options klu gmin=1e-15
-.save v(CLK) v(Q3) v(Q2) v(Q1) v(Q0)
+* below their leakage. Bypass skips the idle cells' model evaluation, about a fifth of the run, and moved no
+* periphery delay by more than 1 % against a 10 ps reference (bench timing note).
+.options klu gmin=1e-15 bypass=1
+.save v(CLK) v(Q3) v(Q2) v(Q1) v(Q0) v(xdut.wl15) v(xdut.xperiphery.sae)
 
 * word 15.3 (0101) and word 0.0 (1010) written, then read in turn, so every bit of Q changes in each read
 .include $ROOT/build/stimulus/macro_read.inc
@@ -31,5 +32,12 @@ limpet-ram macro_read: read access from the clock edge to Q, far word after a re
 .meas tran access2 param='(t_q2 - t_clock - 25n * floor((t_q2 - t_clock) / 25n)) * 1e9'
 .meas tran access3 param='(t_q3 - t_clock - 25n * floor((t_q3 - t_clock) / 25n)) * 1e9'
 .meas tran access_ns param='max(max(access0, access1), max(access2, access3)) + (read_errors > 0) * 1000'
+
+* where the access time goes: WL of row 15 and SAE in that last read, after its clock edge
+.meas tran t_wl when v(xdut.wl15)='vdd/2' rise=last
+.meas tran t_sae when v(xdut.xperiphery.sae)='vdd/2' rise=last
+.meas tran t_read_edge param='t_clock + 25n * floor((t_q0 - t_clock) / 25n)'
+.meas tran clock_to_wl_ns param='(t_wl - t_read_edge) * 1e9'
+.meas tran clock_to_sae_ns param='(t_sae - t_read_edge) * 1e9'
 
 .end

@@ -13,8 +13,9 @@ limpet-ram supply: average supply current of the macro, alternating read and wri
 
 * The operating point of the whole array takes many minutes, so the run starts from the initial conditions
 * instead (uic in the generated tran line). The cell nodes are judged, so the floating secondaries need a gmin
-* below their leakage.
-.options klu gmin=1e-15
+* below their leakage. Bypass skips the idle cells' model evaluation, about a fifth of the run, and moved no
+* periphery delay by more than 1 % against a 10 ps reference (bench timing note).
+.options klu gmin=1e-15 bypass=1
 .save v(CLK) v(Q3) v(Q2) v(Q1) v(Q0) i(vmeter)
 
 * four writes and four reads, alternating
