@@ -14,9 +14,9 @@ COSIM_TARGETS := $(COSIM)/sa_cal_4096.vvp $(COSIM)/sa_cal_256.vvp $(COSIM)/sa_ca
 STIMULUS_TARGETS := build/stimulus/macro_function.inc build/stimulus/macro_read.inc build/stimulus/supply.inc \
                     build/stimulus/column.inc
 
-.PHONY: all cosim initial stimulus sim test ctrl_bench pytest signoff clean
+.PHONY: all cosim initial stimulus layout sim test ctrl_bench pytest signoff clean
 
-all: cosim initial stimulus
+all: cosim initial stimulus layout
 
 cosim: $(COSIM_TARGETS)
 
@@ -56,6 +56,31 @@ $(eval $(call stimulus_rule,macro_function,0,256,1))
 $(eval $(call stimulus_rule,column,1,4096,0))
 $(eval $(call stimulus_rule,macro_read,2,4096,1))
 $(eval $(call stimulus_rule,supply,3,4096,1))
+
+# core layout from the Magic scripts: cell, column and array GDS, and the cell plot
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout
+LAYOUT_COMMON := layout/common.tcl layout/build.tcl
+
+layout: $(LAYOUT)/shield_cell.gds $(LAYOUT)/shield_column.gds $(LAYOUT)/shield_array.gds
+
+$(LAYOUT):
+	mkdir -p $@
+
+$(LAYOUT)/shield_cell.gds: layout/shield_cell.tcl $(LAYOUT_COMMON) | $(LAYOUT)
+	cd $(LAYOUT) && LAYOUT_SCRIPT=shield_cell.tcl $(MAGIC) $(CURDIR)/layout/build.tcl > shield_cell.log 2>&1
+	@grep "^DRC" $(LAYOUT)/shield_cell.log
+
+$(LAYOUT)/shield_column.gds: layout/shield_column.tcl $(LAYOUT)/shield_cell.gds $(LAYOUT_COMMON)
+	cd $(LAYOUT) && LAYOUT_SCRIPT=shield_column.tcl $(MAGIC) $(CURDIR)/layout/build.tcl > shield_column.log 2>&1
+	@grep "^DRC" $(LAYOUT)/shield_column.log
+
+$(LAYOUT)/shield_array.gds: layout/shield_array.tcl $(LAYOUT)/shield_cell.gds $(LAYOUT_COMMON)
+	cd $(LAYOUT) && LAYOUT_SCRIPT=shield_array.tcl $(MAGIC) $(CURDIR)/layout/build.tcl > shield_array.log 2>&1
+	@grep "^DRC" $(LAYOUT)/shield_array.log
+
+doc/shield_cell.png: $(LAYOUT)/shield_cell.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
 
 # controller testbench in Icarus, figures for sign-off
 ctrl_bench: $(COSIM)/sa_cal_tb.vvp
