@@ -80,10 +80,16 @@ proc net_label {name layer x1 y1 x2 y2} {
     label $name c $layer
 }
 
-# save the cell and every generated device, write its GDS and report Magic's DRC count
-proc finish {name} {
+# Save the cell (with its generated devices for the bit cell alone), write its GDS and report
+# Magic's DRC count. The tilings save only their own cell, because rewriting the devices from a
+# tiling dropped their half-lambda grid and shrank every device.
+proc finish {name {devices 0}} {
     select top cell
-    writeall force
+    if {$devices} {
+        writeall force
+    } else {
+        save $name
+    }
     gds write $name.gds
     drc style drc(full)
     drc on
@@ -97,5 +103,59 @@ proc finish {name} {
         foreach area [lrange $boxes 0 [expr {[info exists ::env(DRC_LIST)] ? $::env(DRC_LIST) : 2}]] {
             puts "    [lmap value $area {expr {$value / 200.0}}]"
         }
+    }
+}
+
+# Cells in rows and columns, odd rows upside down so that neighbouring rows share a rail.
+# Supply straps in metal2 left of column 0 join the rails, and every port is labelled.
+set instance_name "cell_%d_%d"
+proc tile {columns rows} {
+    set pitch_x 9.2
+    set pitch_y 6.4
+    set rails [list]
+    for {set row 0} {$row < $rows} {incr row} {
+        for {set column 0} {$column < $columns} {incr column} {
+            set x [expr {$column * $pitch_x}]
+            set y [expr {$row * $pitch_y}]
+            box values [u $x] [u $y] [u $x] [u $y]
+            if {$row % 2} {
+                getcell shield_cell v
+            } else {
+                getcell shield_cell
+            }
+            identify [format $::instance_name $row $column]
+        }
+    }
+
+    # rails and straps
+    set strap_vdd -0.9
+    set strap_vss -0.45
+    set top [expr {$rows * $pitch_y}]
+    rect metal2 [expr {$strap_vdd - 0.15}] 0 [expr {$strap_vdd + 0.15}] $top
+    rect metal2 [expr {$strap_vss - 0.15}] 0 [expr {$strap_vss + 0.15}] $top
+    for {set edge 0} {$edge <= $rows} {incr edge} {
+        set y [expr {$edge * $pitch_y}]
+        set bottom [expr {max(0.0, $y - 0.24)}]
+        set upper [expr {min($top, $y + 0.24)}]
+        set strap [expr {$edge % 2 ? $strap_vdd : $strap_vss}]
+        rect metal1 [expr {$strap - 0.16}] $bottom 0 $upper
+        via1 $strap [expr {min(max(($bottom + $upper) / 2.0, 0.16), $top - 0.16)}]
+    }
+    port_label VDD metal2 [expr {$strap_vdd - 0.15}] 0 [expr {$strap_vdd + 0.15}] 0.5
+    port_label VSS metal2 [expr {$strap_vss - 0.15}] 0 [expr {$strap_vss + 0.15}] 0.5
+}
+
+# bitline pair of one column, labelled at the bottom edge
+proc bitline_labels {column suffix} {
+    set x [expr {$column * 9.2}]
+    port_label BL$suffix metal2 [expr {$x + 0.12}] 0 [expr {$x + 0.42}] 0.5
+    port_label BLB$suffix metal2 [expr {$x + 8.78}] 0 [expr {$x + 9.08}] 0.5
+}
+
+# WL, WLC and WLB of one row at the left edge, mirrored in odd rows
+proc row_labels {row} {
+    foreach name {WL WLC WLB} offset {2.275 2.77 4.725} {
+        set y [expr {$row % 2 ? ($row + 1) * 6.4 - $offset : $row * 6.4 + $offset}]
+        port_label $name$row metal1 0 [expr {$y - 0.13}] 0.3 [expr {$y + 0.13}]
     }
 }

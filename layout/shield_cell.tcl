@@ -52,8 +52,8 @@ set track_wlb $pmos_pad
 rect nwell 0 4.2 $width $height
 rect metal1 0 0 $width 0.24
 rect metal1 0 [expr {$height - 0.24}] $width $height
-tap psd 4.6 0.47 0.145
-tap nsd 4.6 5.95 [expr {$height - 0.145}]
+tap psd 4.6 0.47 0.2
+tap nsd 4.6 5.95 [expr {$height - 0.2}]
 
 # row lines
 rect metal1 0 [expr {$track_wl - 0.13}] $width [expr {$track_wl + 0.13}]
@@ -76,12 +76,12 @@ stack [mx 0.27] 1.79
 
 # supplies: M6, M8 sources down to VSS, M5, M7 sources up to VDD
 foreach x [list 1.78 [mx 1.78]] {
-    rect locali [expr {$x - 0.085}] 0.035 [expr {$x + 0.085}] 0.6
-    mcon $x 0.145
+    rect locali [expr {$x - 0.085}] 0.115 [expr {$x + 0.085}] 0.6
+    mcon $x 0.2
 }
 foreach x [list 2.895 [mx 2.895]] {
-    rect locali [expr {$x - 0.085}] 5.3 [expr {$x + 0.085}] [expr {$height - 0.035}]
-    mcon $x [expr {$height - 0.145}]
+    rect locali [expr {$x - 0.085}] 5.3 [expr {$x + 0.085}] [expr {$height - 0.115}]
+    mcon $x [expr {$height - 0.2}]
 }
 
 # series nodes inside each gated inverter
@@ -159,4 +159,4 @@ net_label q2 metal1 [mx 2.6] [expr {$track_qb2 - 0.13}] [mx 2.4] [expr {$track_q
 net_label qb3 locali 4.335 3.0 4.505 3.2
 net_label q3 locali [mx 4.505] 3.0 [mx 4.335] 3.2
 
-finish shield_cell
+finish shield_cell 1
