@@ -54,6 +54,12 @@ proc via1 {x y} {
     square metal2 $x $y 0.32
 }
 
+proc via2 {x y} {
+    square metal2 $x $y 0.37
+    square via2 $x $y 0.28
+    square metal3 $x $y 0.33
+}
+
 proc stack {x y} {
     mcon $x $y
     via1 $x $y
@@ -154,8 +160,8 @@ proc bitline_labels {column suffix} {
 
 # WL, WLC and WLB of one row at the left edge, mirrored in odd rows
 proc row_labels {row} {
-    foreach name {WL WLC WLB} offset {2.275 2.77 4.725} {
+    foreach name {WL WLC WLB} offset {2.275 2.77 4.725} layer {metal1 metal1 metal3} {
         set y [expr {$row % 2 ? ($row + 1) * 6.4 - $offset : $row * 6.4 + $offset}]
-        port_label $name$row metal1 0 [expr {$y - 0.13}] 0.3 [expr {$y + 0.13}]
+        port_label $name$row $layer 0 [expr {$y - 0.13}] 0.3 [expr {$y + 0.13}]
     }
 }

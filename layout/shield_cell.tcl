@@ -1,8 +1,8 @@
 # SHIELD bit cell from the kit's device generators
 #
 # The left half holds Q1's inverter and the QB cut-off pair, the right half is its
-# mirror image. Row lines and rails run in metal1, bitlines and the cross-coupling
-# in metal2, gate stubs in local interconnect.
+# mirror image. WL, WLC and the rails run in metal1, WLB in metal3, bitlines and the
+# cross-coupling in metal2, gate stubs in local interconnect.
 
 source [file join [file dirname [info script]] common.tcl]
 
@@ -58,13 +58,22 @@ tap nsd 4.6 5.95 [expr {$height - 0.2}]
 # row lines
 rect metal1 0 [expr {$track_wl - 0.13}] $width [expr {$track_wl + 0.13}]
 rect metal1 0 [expr {$track_wlc - 0.13}] $width [expr {$track_wlc + 0.13}]
-rect metal1 0 [expr {$track_wlb - 0.13}] $width [expr {$track_wlb + 0.13}]
+rect metal3 0 [expr {$track_wlb - 0.15}] $width [expr {$track_wlb + 0.15}]
 foreach x [list 1.0 [mx 1.0]] { mcon $x $nmos_pad }
 foreach x [list 4.0 [mx 4.0]] {
     rect locali [expr {$x - 0.085}] 2.19 [expr {$x + 0.085}] [expr {$track_wlc + 0.085}]
     mcon $x $track_wlc
 }
-foreach x [list 3.85 [mx 3.85]] { mcon $x $pmos_pad }
+
+# WLB runs in metal3, well above Q2 and QB2. In metal1 beside their track it coupled 0.35 fF
+# into each, enough for the rising edge of WLB at the end of a write to lift the secondary 0
+# until a 100 fC strike upset the extracted cell at ss_cold.
+foreach {pad via} [list 3.85 4.1 [mx 3.85] [mx 4.1]] {
+    mcon $pad $pmos_pad
+    rect metal1 $pad [expr {$pmos_pad - 0.145}] $via [expr {$pmos_pad + 0.145}]
+    via1 $via $pmos_pad
+    via2 $via $pmos_pad
+}
 
 # bitlines, from the outer contact of each access device
 rect metal2 0.12 0 0.42 $height
@@ -149,7 +158,7 @@ port_label BL metal2 0.12 3.0 0.42 3.4
 port_label BLB metal2 [mx 0.42] 3.0 [mx 0.12] 3.4
 port_label WL metal1 0 [expr {$track_wl - 0.13}] 0.3 [expr {$track_wl + 0.13}]
 port_label WLC metal1 0 [expr {$track_wlc - 0.13}] 0.3 [expr {$track_wlc + 0.13}]
-port_label WLB metal1 0 [expr {$track_wlb - 0.13}] 0.3 [expr {$track_wlb + 0.13}]
+port_label WLB metal3 0 [expr {$track_wlb - 0.15}] 0.3 [expr {$track_wlb + 0.15}]
 port_label VDD metal1 0 [expr {$height - 0.24}] 0.3 $height
 port_label VSS metal1 0 0 0.3 0.24
 net_label q1 metal1 5.0 [expr {$track_q1 - 0.13}] 5.2 [expr {$track_q1 + 0.13}]
