@@ -58,6 +58,7 @@ $(eval $(call stimulus_rule,macro_read,2,4096,1))
 $(eval $(call stimulus_rule,supply,3,4096,1))
 
 # core layout from the Magic scripts: cell, column and array GDS, and the cell plot
+PDK_ROOT ?= /opt/pdk
 MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 LAYOUT := build/layout
 LAYOUT_COMMON := layout/common.tcl layout/build.tcl

@@ -129,3 +129,14 @@ Runs killed for memory
 Each ngspice run that loads the SKY130 models holds about 4 GB. With eight runs at once on a 24 GB machine the
 kernel killed one macro_function run in CI (exit -9). `make signoff` now gives signoff as many cores as memory
 allows at 4.8 GB a run.
+
+WLB beside the secondary track
+------------------------------
+In the first drawn cell WLB ran in metal1 next to the metal1 track of Q2 and QB2 and coupled 0.35 fF into
+each. WLB rises by the full supply at the end of every write and restore, after the cut-off PMOS has left
+Q2 floating, so the secondary 0 came out 0.16 V higher than in the schematic (0.707 V at ss_cold). The
+seu bench on the extracted cell then counted 4 upsets at ss_cold and 1 at ff_hot for 100 fC, every one a
+strike raising a main node that held 0, whose inner NMOS gate sits at that secondary 0. With the two
+coupling capacitors removed from the extracted netlist the same run counted none. WLB now runs in metal3,
+the coupling is 0.13 fF, and the extracted cell has no upset at 100 fC at any corner (secondary 0 of
+0.625 V at ss_cold). At 1 pC it still upsets 4 cells at ss_cold, which the schematic cell does not.

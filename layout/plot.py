@@ -3,7 +3,7 @@ import os
 
 import pya
 
-layers = os.path.join(os.environ["PDK_ROOT"], "sky130A/libs.tech/klayout/tech/sky130A.lyp")
+layers = os.path.join(os.environ.get("PDK_ROOT", "/opt/pdk"), "sky130A/libs.tech/klayout/tech/sky130A.lyp")
 size = int(globals().get("size", "900"))
 
 view = pya.LayoutView()

@@ -51,8 +51,9 @@ An access is accepted only when CS and READY are both high at the rising edge of
 
 ## Results
 
-Every figure below comes from the schematic (no block is drawn yet), from `signoff sim signoff/sram.toml BENCH
---corner C` runs made while designing. The full `signoff run` of CI decides the verdict, and `signoff/pending` lists
+Every figure below comes from the schematic, from `signoff sim signoff/sram.toml BENCH --corner C` runs made
+while designing. The cell, column and array are drawn, and their own rows in `signoff/core.toml` run on the
+extracted netlists (see the core layout below), but `signoff/sram.toml` still simulates the schematics. The full `signoff run` of CI decides the verdict, and `signoff/pending` lists
 what is not met.
 
 | Row | Limit | Result | Run |
@@ -71,8 +72,20 @@ what is not met.
 | flow_setup_slack, flow_hold_slack | 0 ns | 13.9 ns and 0.074 ns, worst of ss_n40C_1v44 and ff_n40C_1v95 | ctrl_flow |
 | flow_violations | 0 | 0 | ctrl_flow |
 
+### Core layout
+
+One `signoff run signoff/core.toml` ends in SIGNOFF PASS: the cell (58.88 um2), the column (1,050.6 um2) and the
+array (15,182 um2) are clean in the PDK's KLayout deck and in Magic's full rules, and match their schematics.
+
+| Row | Limit | Result (extracted) |
+|---|---|---|
+| cell_seu_100fc | 0 upsets | 0 at tt, ss_cold and ff_hot |
+| cell_seu_1pc (stretch) | 0 upsets | 0 at tt and ff_hot, 4 at ss_cold |
+| column_read | 0 errors | 0 at tt, ss_cold and ff_hot |
+| array_area | 16,000 um2 | 15,182 um2 |
+
 Design notes are in `doc/`: the review table (`design_review.rst`), the design failures met so far
-(`failures.rst`) and the read model (`model.rst`).
+(`failures.rst`), the read model (`model.rst`) and the core layout (`layout.rst`).
 
 ## Sign-off
 
@@ -88,19 +101,21 @@ make sim     # the whole macro at typical, with the controller, through signoff 
 make test    # what CI runs: pytest, signoff run on each configuration, then the pending list
 ```
 
-`make` builds the controller and the bench processor for d_cosim (`build/cosim/`) and the initial state of the
-array. `make ctrl_bench` runs the controller's testbench in Icarus. CI is `.ci/run`, which installs numpy, scipy
-and pytest from PyPI and expects ngspice, Icarus Verilog, OpenROAD-flow-scripts and the SKY130 kit under
+`make` builds the controller and the bench processor for d_cosim (`build/cosim/`), the initial state of the
+array, and the core layout (`make layout`: Magic runs the scripts in `layout/` and writes the GDS of the cell,
+column and array to `build/layout/`). `make ctrl_bench` runs the controller's testbench in Icarus. CI is `.ci/run`, which installs numpy, scipy
+and pytest from PyPI and expects ngspice, Icarus Verilog, Magic, OpenROAD-flow-scripts and the SKY130 kit under
 `$PDK_ROOT`.
 
 ## Files
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block, the periphery and the macro |
+| cells/ | one SPICE subcircuit per block, the periphery and the macro; cells/lvs/ holds the column and array without wire capacitors for LVS |
 | benches/ | ngspice decks, one per bench, and the shared harness |
 | rtl/, tb/ | the controller, its d_cosim wrapper, the bench processor and the controller's testbench |
 | flow/ | the controller through the stock OpenROAD flow |
+| layout/ | Magic scripts of the cell, column and array, and the plot script |
 | model/ | Python model code |
 | tests/ | pytest, with cases/, fixtures/ and faults/ (deliberate bug patches) |
 | signoff/ | the configuration, the copy of the locked limits, and the pending list |
