@@ -35,6 +35,14 @@ time is that of the failing run.
      - whole macro, 82 cycles
      - not completed in a design run
      - none
+   * - seu in signoff/core.toml
+     - two-row slice of 32 extracted cells
+     - about 23 s wall
+     - signoff sim, tt
+   * - column_read
+     - extracted column, precharge, mux group, amplifier, latch, 40 ns
+     - 17 s wall at tt, 21 s at ss_cold
+     - signoff sim
    * - ctrl_bench, ctrl_flow
      - controller in Icarus; OpenROAD flow
      - seconds; 78 s wall on 2 threads
