@@ -14,10 +14,10 @@ The plot is made by ``make doc/shield_cell.png`` (KLayout with the PDK's layer c
 Bit cell
 --------
 
-The cell is 9.2 um wide and 6.4 um tall (58.88 um2). Its two halves are mirror images about the vertical
+The cell is 9.2 um wide and 6.0 um tall (55.2 um2). Its two halves are mirror images about the vertical
 centre line. The NMOS devices sit in a row along the VSS rail at the bottom, the PMOS devices in a row in
 the N-well along the VDD rail at the top, and the channel between them carries the row lines and the
-cross-coupling. Each cell has its own substrate tap and well tap under the rails.
+cross-coupling. Each cell has its own substrate tap and well tap beside the rails.
 
 .. list-table:: Placement, left to right
    :header-rows: 1
@@ -96,8 +96,8 @@ Column and array
 
 ``shield_column`` is 16 cells on one bitline pair, row 0 at the bottom, and ``shield_array`` is 16 by 16
 cells. The rails of the rows are separate pieces of metal1, so both tilings add two metal2 straps left of
-column 0, one joining every VDD rail and one every VSS rail. The column is 10.26 um by 102.4 um
-(1,050.6 um2) and the array 148.26 um by 102.4 um (15,182 um2).
+column 0, one joining every VDD rail and one every VSS rail. The column is 10.26 um by 96.0 um
+(984.96 um2) and the array 148.26 um by 96.0 um (14,233 um2).
 
 The column and array schematics in ``cells/`` carry estimated wire capacitors, which the macro benches need
 while these blocks are simulated as schematics. An ideal capacitor has no place in an LVS comparison, so
@@ -116,22 +116,22 @@ they assumed.
      - Extracted
    * - BL of the column
      - 12.8 fF
-     - 21.0 fF
+     - 20.2 fF
    * - BLB of the column
      - 12.8 fF
-     - 16.5 fF
-   * - BLB of column 0 in the array
+     - 16.0 fF
+   * - BL of column 7 in the array
      - 12.8 fF
-     - 23.1 fF
+     - 22.8 fF
    * - WL of a row in the array
      - 19 fF
-     - 38.8 fF
+     - 38.9 fF
    * - WLC of a row in the array
      - 19 fF
      - 43.8 fF
    * - WLB of a row in the array
      - 19 fF
-     - 30.8 fF
+     - 31.0 fF
 
 The extracted figures count wiring only, coupling to every other net included. Device junctions and gates
 come from the device models in both cases.
@@ -141,7 +141,7 @@ Verification
 
 ``signoff/core.toml`` is a configuration of kind analog with the corners of the specification (tt,
 ss_cold and ff_hot). The results below come from one ``signoff run -j 2 signoff/core.toml``, which ended in
-SIGNOFF PASS after 2 min 4 s of wall time, the planted fault included.
+SIGNOFF PASS after 2 min 2 s of wall time, the planted fault included.
 
 .. list-table:: Checks
    :header-rows: 1
@@ -159,13 +159,13 @@ SIGNOFF PASS after 2 min 4 s of wall time, the planted fault included.
      - 224 devices, 52 ports
      - 3,584 devices, 82 ports
    * - Area
-     - 58.88 um2
-     - 1,050.6 um2
-     - 15,182 um2
+     - 55.2 um2
+     - 984.96 um2
+     - 14,233 um2
    * - Extracted wiring, all nets
-     - 18.1 fF
-     - 300 fF
-     - 4,476 fF
+     - 18.0 fF
+     - 297 fF
+     - 4,432 fF
 
 DRC, LVS and extraction of all three blocks take about 20 s. Antenna and density rules are not run.
 
@@ -198,8 +198,8 @@ DRC, LVS and extraction of all three blocks take about 20 s. Antenna and density
      - 0
    * - array_area
      - layout
-     - 16,000 um2
-     - 15,182 um2
+     - 14,950 um2
+     - 14,233 um2
      -
      -
 
@@ -221,14 +221,16 @@ and precharge as schematics. In ``core.toml`` every cell of the slice is the ext
      - 0.377 V
      - 1.487 V
    * - extracted
-     - 0.856 V
-     - 0.625 V
-     - 0.231 V
-     - 1.119 V
+     - 0.857 V
+     - 0.627 V
+     - 0.230 V
+     - 1.118 V
 
 Both miss the 0.4 V gap of the level budget, which the write assist is meant to recover. The extracted cell
 still holds through every 100 fC strike at all three corners, but four cells upset at 1 pC at ss_cold,
-where the schematic cell held.
+where the schematic cell held. The written main 1 is 0.37 V lower on the extracted cell, because Q1
+carries 4.4 fF of wiring, most of it the metal1 track that crosses the cell to the gates of M7 and M8. It
+is still well above the threshold of the outer NMOS that it drives.
 
 ``column_read`` (``benches/column_read.sp``) reads the cell of row 14 holding 1, the cell of row 15 holding
 0 and row 14 again, through the schematic precharge, the mux group of one data line, an untrimmed sense

@@ -115,9 +115,13 @@ proc finish {name {devices 0}} {
 # Cells in rows and columns, odd rows upside down so that neighbouring rows share a rail.
 # Supply straps in metal2 left of column 0 join the rails, and every port is labelled.
 set instance_name "cell_%d_%d"
+
+# pitch of the cell's rows and the bottom edge in its own coordinates
+set cell_bottom 0.25
+set cell_height 6.0
 proc tile {columns rows} {
     set pitch_x 9.2
-    set pitch_y 6.4
+    set pitch_y $::cell_height
     set rails [list]
     for {set row 0} {$row < $rows} {incr row} {
         for {set column 0} {$column < $columns} {incr column} {
@@ -161,7 +165,8 @@ proc bitline_labels {column suffix} {
 # WL, WLC and WLB of one row at the left edge, mirrored in odd rows
 proc row_labels {row} {
     foreach name {WL WLC WLB} offset {2.275 2.77 4.725} layer {metal1 metal1 metal3} {
-        set y [expr {$row % 2 ? ($row + 1) * 6.4 - $offset : $row * 6.4 + $offset}]
+        set offset [expr {$offset - $::cell_bottom}]
+        set y [expr {$row % 2 ? ($row + 1) * $::cell_height - $offset : $row * $::cell_height + $offset}]
         port_label $name$row $layer 0 [expr {$y - 0.13}] 0.3 [expr {$y + 0.13}]
     }
 }

@@ -7,7 +7,8 @@
 source [file join [file dirname [info script]] common.tcl]
 
 set width 9.2
-set height 6.4
+set bottom 0.25
+set top 6.25
 set nmos_top 2.0
 set pmos_bottom 5.0
 
@@ -49,11 +50,11 @@ set track_qb2 4.14
 set track_wlb $pmos_pad
 
 # well, taps and rails
-rect nwell 0 4.2 $width $height
-rect metal1 0 0 $width 0.24
-rect metal1 0 [expr {$height - 0.24}] $width $height
-tap psd 4.6 0.47 0.2
-tap nsd 4.6 5.95 [expr {$height - 0.2}]
+rect nwell 0 4.2 $width $top
+rect metal1 0 $bottom $width [expr {$bottom + 0.24}]
+rect metal1 0 [expr {$top - 0.24}] $width $top
+tap psd 4.6 [expr {$bottom + 0.31}] [expr {$bottom + 0.2}]
+tap nsd 4.6 5.86 [expr {$top - 0.2}]
 
 # row lines
 rect metal1 0 [expr {$track_wl - 0.13}] $width [expr {$track_wl + 0.13}]
@@ -76,8 +77,8 @@ foreach {pad via} [list 3.85 4.1 [mx 3.85] [mx 4.1]] {
 }
 
 # bitlines, from the outer contact of each access device
-rect metal2 0.12 0 0.42 $height
-rect metal2 [mx 0.42] 0 [mx 0.12] $height
+rect metal2 0.12 $bottom 0.42 $top
+rect metal2 [mx 0.42] $bottom [mx 0.12] $top
 rect locali 0.185 1.62 0.865 1.96
 rect locali [mx 0.865] 1.62 [mx 0.185] 1.96
 stack 0.27 1.79
@@ -85,12 +86,12 @@ stack [mx 0.27] 1.79
 
 # supplies: M6, M8 sources down to VSS, M5, M7 sources up to VDD
 foreach x [list 1.78 [mx 1.78]] {
-    rect locali [expr {$x - 0.085}] 0.115 [expr {$x + 0.085}] 0.6
-    mcon $x 0.2
+    rect locali [expr {$x - 0.085}] [expr {$bottom + 0.115}] [expr {$x + 0.085}] 0.6
+    mcon $x [expr {$bottom + 0.2}]
 }
 foreach x [list 2.895 [mx 2.895]] {
-    rect locali [expr {$x - 0.085}] 5.3 [expr {$x + 0.085}] [expr {$height - 0.115}]
-    mcon $x [expr {$height - 0.2}]
+    rect locali [expr {$x - 0.085}] 5.3 [expr {$x + 0.085}] [expr {$top - 0.115}]
+    mcon $x [expr {$top - 0.2}]
 }
 
 # series nodes inside each gated inverter
@@ -159,8 +160,8 @@ port_label BLB metal2 [mx 0.42] 3.0 [mx 0.12] 3.4
 port_label WL metal1 0 [expr {$track_wl - 0.13}] 0.3 [expr {$track_wl + 0.13}]
 port_label WLC metal1 0 [expr {$track_wlc - 0.13}] 0.3 [expr {$track_wlc + 0.13}]
 port_label WLB metal3 0 [expr {$track_wlb - 0.15}] 0.3 [expr {$track_wlb + 0.15}]
-port_label VDD metal1 0 [expr {$height - 0.24}] 0.3 $height
-port_label VSS metal1 0 0 0.3 0.24
+port_label VDD metal1 0 [expr {$top - 0.24}] 0.3 $top
+port_label VSS metal1 0 $bottom 0.3 [expr {$bottom + 0.24}]
 net_label q1 metal1 5.0 [expr {$track_q1 - 0.13}] 5.2 [expr {$track_q1 + 0.13}]
 net_label qb1 metal2 5.0 [expr {$track_qb1 - 0.1}] 5.2 [expr {$track_qb1 + 0.1}]
 net_label qb2 metal1 2.4 [expr {$track_qb2 - 0.13}] 2.6 [expr {$track_qb2 + 0.13}]

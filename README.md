@@ -74,15 +74,15 @@ what is not met.
 
 ### Core layout
 
-One `signoff run signoff/core.toml` ends in SIGNOFF PASS: the cell (58.88 um2), the column (1,050.6 um2) and the
-array (15,182 um2) are clean in the PDK's KLayout deck and in Magic's full rules, and match their schematics.
+One `signoff run signoff/core.toml` ends in SIGNOFF PASS: the cell (55.2 um2), the column (984.96 um2) and the
+array (14,233 um2) are clean in the PDK's KLayout deck and in Magic's full rules, and match their schematics.
 
 | Row | Limit | Result (extracted) |
 |---|---|---|
 | cell_seu_100fc | 0 upsets | 0 at tt, ss_cold and ff_hot |
 | cell_seu_1pc (stretch) | 0 upsets | 0 at tt and ff_hot, 4 at ss_cold |
 | column_read | 0 errors | 0 at tt, ss_cold and ff_hot |
-| array_area | 16,000 um2 | 15,182 um2 |
+| array_area | 14,950 um2 | 14,233 um2 |
 
 Design notes are in `doc/`: the review table (`design_review.rst`), the design failures met so far
 (`failures.rst`), the read model (`model.rst`) and the core layout (`layout.rst`).
