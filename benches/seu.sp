@@ -9,6 +9,10 @@
 .param qstrike=1e-13
 .param istrike={qstrike/100p}
 
+* Row-line wire of the 16 cells of each row. An extracted cell carries its own piece, so runs
+* on the drawn cell set it to zero.
+.param c_row_wire=19f
+
 * Floating Q2 and QB2 leak tens of fA, so gmin is kept well below the default.
 .option gmin=1e-15 klu
 
@@ -34,12 +38,12 @@ xbuf_acc_b acc_b_in VSS VSS VDD VDD acc_b sky130_fd_sc_hd__buf_2
 xdriver_b sel_b acc_b cut_b wl_b wlc_b wlb_b VDD VSS wl_driver
 
 * row-line wire, as in shield_array
-cwl_a wl_a VSS 19f
-cwlc_a wlc_a VSS 19f
-cwlb_a wlb_a VSS 19f
-cwl_b wl_b VSS 19f
-cwlc_b wlc_b VSS 19f
-cwlb_b wlb_b VSS 19f
+cwl_a wl_a VSS {c_row_wire}
+cwlc_a wlc_a VSS {c_row_wire}
+cwlb_a wlb_a VSS {c_row_wire}
+cwl_b wl_b VSS {c_row_wire}
+cwlc_b wlc_b VSS {c_row_wire}
+cwlb_b wlb_b VSS {c_row_wire}
 
 * precharge, released in access cycles only
 vpre pre_in 0 pwl(0 0 0.1n 0 0.2n {vdd} 13.8n {vdd} 13.9n 0 25.1n 0 25.2n {vdd} 38.8n {vdd} 38.9n 0 575075.1n 0 575075.2n {vdd} 575088.8n {vdd} 575088.9n 0 575100.1n 0 575100.2n {vdd} 575113.8n {vdd} 575113.9n 0 575125.1n 0 575125.2n {vdd} 575138.8n {vdd} 575138.9n 0)
