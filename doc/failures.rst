@@ -139,4 +139,4 @@ seu bench on the extracted cell then counted 4 upsets at ss_cold and 1 at ff_hot
 strike raising a main node that held 0, whose inner NMOS gate sits at that secondary 0. With the two
 coupling capacitors removed from the extracted netlist the same run counted none. WLB now runs in metal3,
 the coupling is 0.13 fF, and the extracted cell has no upset at 100 fC at any corner (secondary 0 of
-0.627 V at ss_cold). At 1 pC it still upsets 4 cells at ss_cold, which the schematic cell does not.
+0.631 V at ss_cold). At 1 pC it still upsets 4 cells at ss_cold, which the schematic cell does not.

@@ -141,7 +141,7 @@ Verification
 
 ``signoff/core.toml`` is a configuration of kind analog with the corners of the specification (tt,
 ss_cold and ff_hot). The results below come from one ``signoff run -j 2 signoff/core.toml``, which ended in
-SIGNOFF PASS after 2 min 2 s of wall time, the planted fault included.
+SIGNOFF PASS after 1 min 51 s of wall time, the planted fault included.
 
 .. list-table:: Checks
    :header-rows: 1
@@ -204,8 +204,9 @@ DRC, LVS and extraction of all three blocks take about 20 s. Antenna and density
      -
 
 The seu bench is the one that ``signoff/sram.toml`` runs, a two-row slice of 32 cells with the WL drivers
-and precharge as schematics. In ``core.toml`` every cell of the slice is the extracted cell. It takes about
-25 s a run. The secondary levels that it prints show what the wiring costs:
+and precharge as schematics. In ``core.toml`` every cell of the slice is the extracted cell, and the
+bench's row-line capacitors (``c_row_wire``, 19 fF for the schematic) are set to zero, because each
+extracted cell carries its own piece of the row lines. It takes about 25 s a run. The secondary levels that it prints show what the wiring costs:
 
 .. list-table:: Secondary levels at the end of a write, seu at ss_cold
    :header-rows: 1
@@ -221,14 +222,14 @@ and precharge as schematics. In ``core.toml`` every cell of the slice is the ext
      - 0.377 V
      - 1.487 V
    * - extracted
-     - 0.857 V
-     - 0.627 V
-     - 0.230 V
-     - 1.118 V
+     - 0.898 V
+     - 0.631 V
+     - 0.267 V
+     - 1.026 V
 
 Both miss the 0.4 V gap of the level budget, which the write assist is meant to recover. The extracted cell
 still holds through every 100 fC strike at all three corners, but four cells upset at 1 pC at ss_cold,
-where the schematic cell held. The written main 1 is 0.37 V lower on the extracted cell, because Q1
+where the schematic cell held. The written main 1 is 0.46 V lower on the extracted cell, because Q1
 carries 4.4 fF of wiring, most of it the metal1 track that crosses the cell to the gates of M7 and M8. It
 is still well above the threshold of the outer NMOS that it drives.
 
