@@ -114,3 +114,48 @@ Bench runs
      - 
      - 35 to 44 s
      - signoff sim
+   * - macro_function
+     - whole macro with the controller
+     - ff_hot
+     - 88
+     - 3,208 s, 0 bit errors
+     - signoff sim, bypass
+   * - macro_function
+     - whole macro with the controller
+     - tt
+     - 88
+     - over 3,600 s, stopped by its 60-minute limit
+     - signoff sim, no bypass
+   * - macro_read
+     - whole macro with the controller
+     - tt
+     - 17
+     - 586 s, 2.84 ns access
+     - signoff sim, bypass
+   * - macro_read
+     - whole macro with the controller
+     - ss_cold
+     - 17
+     - 697 s, 6.13 ns access
+     - signoff sim, no bypass
+   * - seu in signoff/core.toml
+     - two-row slice of 32 extracted cells
+     - tt
+     - short
+     - about 23 s wall
+     - signoff sim
+   * - column_read
+     - extracted column, precharge, mux group, amplifier, latch, 40 ns
+     - tt, ss_cold
+     - 
+     - 17 s wall at tt, 21 s at ss_cold
+     - signoff sim
+   * - ctrl_bench, ctrl_flow
+     - controller in Icarus, OpenROAD flow
+     - 
+     - 
+     - seconds, 78 s wall on 2 threads
+     - signoff sim and flow/run.sh
+
+The operating point of the whole macro with gmin at 1e-15 had not converged after 7 minutes, so the macro and
+column benches start from their initial conditions.
