@@ -44,26 +44,52 @@ adac [d_ready d_cal d_t19 d_t18 d_t17 d_t16 d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 
 + a_t1 a_t0] to_analog
 xready_drive a_ready VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_2
 xcal_drive a_cal VSS VSS VDD VDD CAL sky130_fd_sc_hd__buf_2
-xtrim_drive19 a_t19 VSS VSS VDD VDD T19 sky130_fd_sc_hd__buf_2
-xtrim_drive18 a_t18 VSS VSS VDD VDD T18 sky130_fd_sc_hd__buf_2
-xtrim_drive17 a_t17 VSS VSS VDD VDD T17 sky130_fd_sc_hd__buf_2
-xtrim_drive16 a_t16 VSS VSS VDD VDD T16 sky130_fd_sc_hd__buf_2
-xtrim_drive15 a_t15 VSS VSS VDD VDD T15 sky130_fd_sc_hd__buf_2
-xtrim_drive14 a_t14 VSS VSS VDD VDD T14 sky130_fd_sc_hd__buf_2
-xtrim_drive13 a_t13 VSS VSS VDD VDD T13 sky130_fd_sc_hd__buf_2
-xtrim_drive12 a_t12 VSS VSS VDD VDD T12 sky130_fd_sc_hd__buf_2
-xtrim_drive11 a_t11 VSS VSS VDD VDD T11 sky130_fd_sc_hd__buf_2
-xtrim_drive10 a_t10 VSS VSS VDD VDD T10 sky130_fd_sc_hd__buf_2
-xtrim_drive9 a_t9 VSS VSS VDD VDD T9 sky130_fd_sc_hd__buf_2
-xtrim_drive8 a_t8 VSS VSS VDD VDD T8 sky130_fd_sc_hd__buf_2
-xtrim_drive7 a_t7 VSS VSS VDD VDD T7 sky130_fd_sc_hd__buf_2
-xtrim_drive6 a_t6 VSS VSS VDD VDD T6 sky130_fd_sc_hd__buf_2
-xtrim_drive5 a_t5 VSS VSS VDD VDD T5 sky130_fd_sc_hd__buf_2
-xtrim_drive4 a_t4 VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_2
-xtrim_drive3 a_t3 VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_2
-xtrim_drive2 a_t2 VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_2
-xtrim_drive1 a_t1 VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_2
-xtrim_drive0 a_t0 VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_2
+* Each trim line comes from the controller, or from a sweep source while SWEEP is high. The sweep of trim steps
+* runs unless trim_steps is 0, as in the crossing runs, where it would triple the run.
+.param trim_steps=1
+vsteps steps_flag VSS {trim_steps}
+vsweep sweep_source VSS 0
+xsweep_drive sweep_source VSS VSS VDD VDD SWEEP sky130_fd_sc_hd__buf_4
+vforce19 force19 VSS 0
+xtrim_drive19 a_t19 force19 SWEEP VSS VSS VDD VDD T19 sky130_fd_sc_hd__mux2_2
+vforce18 force18 VSS 0
+xtrim_drive18 a_t18 force18 SWEEP VSS VSS VDD VDD T18 sky130_fd_sc_hd__mux2_2
+vforce17 force17 VSS 0
+xtrim_drive17 a_t17 force17 SWEEP VSS VSS VDD VDD T17 sky130_fd_sc_hd__mux2_2
+vforce16 force16 VSS 0
+xtrim_drive16 a_t16 force16 SWEEP VSS VSS VDD VDD T16 sky130_fd_sc_hd__mux2_2
+vforce15 force15 VSS 0
+xtrim_drive15 a_t15 force15 SWEEP VSS VSS VDD VDD T15 sky130_fd_sc_hd__mux2_2
+vforce14 force14 VSS 0
+xtrim_drive14 a_t14 force14 SWEEP VSS VSS VDD VDD T14 sky130_fd_sc_hd__mux2_2
+vforce13 force13 VSS 0
+xtrim_drive13 a_t13 force13 SWEEP VSS VSS VDD VDD T13 sky130_fd_sc_hd__mux2_2
+vforce12 force12 VSS 0
+xtrim_drive12 a_t12 force12 SWEEP VSS VSS VDD VDD T12 sky130_fd_sc_hd__mux2_2
+vforce11 force11 VSS 0
+xtrim_drive11 a_t11 force11 SWEEP VSS VSS VDD VDD T11 sky130_fd_sc_hd__mux2_2
+vforce10 force10 VSS 0
+xtrim_drive10 a_t10 force10 SWEEP VSS VSS VDD VDD T10 sky130_fd_sc_hd__mux2_2
+vforce9 force9 VSS 0
+xtrim_drive9 a_t9 force9 SWEEP VSS VSS VDD VDD T9 sky130_fd_sc_hd__mux2_2
+vforce8 force8 VSS 0
+xtrim_drive8 a_t8 force8 SWEEP VSS VSS VDD VDD T8 sky130_fd_sc_hd__mux2_2
+vforce7 force7 VSS 0
+xtrim_drive7 a_t7 force7 SWEEP VSS VSS VDD VDD T7 sky130_fd_sc_hd__mux2_2
+vforce6 force6 VSS 0
+xtrim_drive6 a_t6 force6 SWEEP VSS VSS VDD VDD T6 sky130_fd_sc_hd__mux2_2
+vforce5 force5 VSS 0
+xtrim_drive5 a_t5 force5 SWEEP VSS VSS VDD VDD T5 sky130_fd_sc_hd__mux2_2
+vforce4 force4 VSS 0
+xtrim_drive4 a_t4 force4 SWEEP VSS VSS VDD VDD T4 sky130_fd_sc_hd__mux2_2
+vforce3 force3 VSS 0
+xtrim_drive3 a_t3 force3 SWEEP VSS VSS VDD VDD T3 sky130_fd_sc_hd__mux2_2
+vforce2 force2 VSS 0
+xtrim_drive2 a_t2 force2 SWEEP VSS VSS VDD VDD T2 sky130_fd_sc_hd__mux2_2
+vforce1 force1 VSS 0
+xtrim_drive1 a_t1 force1 SWEEP VSS VSS VDD VDD T1 sky130_fd_sc_hd__mux2_2
+vforce0 force0 VSS 0
+xtrim_drive0 a_t0 force0 SWEEP VSS VSS VDD VDD T0 sky130_fd_sc_hd__mux2_2
 
 * Data-line slices. Each amplifier sees its selected bitline pair through the mux, with the three unselected
 * slices of its group hanging on DL and DLB. The differential is applied through 5 kOhm on the bitlines, with
@@ -125,7 +151,7 @@ let period = 25e-9
 let cycle = 1
 let stop_time = 5e-9 + cycle * period - 1e-9
 stop when time = $&stop_time
-tran 500p 1500n
+tran 500p 3000n
 
 * settle with the controller in reset, so every trim code is zero
 let cycle = cycle + 1
@@ -278,6 +304,99 @@ foreach amp 0 1
   end
 end
 
+* Trim steps. The sweep sources take over the trim lines, and each amplifier walks nine adjacent codes
+* outward: 0 walks -7 to -15, 1 walks 0 to -8, 2 walks 0 to 8 and 3 walks 7 to 15. Each step is then found on
+* one amplifier, and the pairs -8/-7 and 7/8 are found twice. The first code takes a 9-step bisection over
+* 80 mV, and each later code a 7-step one over 20 mV around the one before, so the step resolves to 0.16 mV.
+* A threshold within one resolution of a window edge counts as clipped.
+let sweep_steps = @vsteps[dc]
+if sweep_steps gt 0.5
+  foreach amp 0 1 2 3
+    alter vbl$amp dc = $&supply
+    alter vblb$amp dc = $&supply
+  end
+  alter vsweep dc = $&supply
+  let first_code = vector(4)
+  let first_code[0] = -7
+  let first_code[1] = 0
+  let first_code[2] = 0
+  let first_code[3] = 7
+  let direction = vector(4)
+  let direction[0] = -1
+  let direction[1] = -1
+  let direction[2] = 1
+  let direction[3] = 1
+  let threshold = vector(36) * 0
+  let centre = 0 - before / 1000
+  let clipped = 0
+  let round = 0
+  while round lt 9
+    foreach amp 0 1 2 3
+      let rest = abs(first_code[$amp] + direction[$amp] * round)
+      let index = 5 * $amp + 4
+      let level = 0
+      if first_code[$amp] + direction[$amp] * round gt 0
+        let level = supply
+      end
+      alter vforce$&index dc = $&level
+      foreach bit 3 2 1 0
+        let index = 5 * $amp + $bit
+        let weight = 2^$bit
+        let level = 0
+        if rest ge weight
+          let level = supply
+          let rest = rest - weight
+        end
+        alter vforce$&index dc = $&level
+      end
+    end
+    if round eq 0
+      let half_window = 40e-3
+      let steps = 9
+    else
+      let half_window = 10e-3
+      let steps = 7
+    end
+    let low = centre - half_window
+    let high = centre + half_window
+    let step = 0
+    while step lt steps
+      let middle = (low + high) / 2
+      foreach amp 0 1 2 3
+        let level = supply + middle[$amp] / 2
+        alter vbl$amp dc = $&level
+        let level = supply - middle[$amp] / 2
+        alter vblb$amp dc = $&level
+      end
+      let cycle = cycle + 1
+      let stop_time = 5e-9 + cycle * period - 1e-9
+      stop when time = $&stop_time
+      resume
+      foreach amp 0 1 2 3
+        let decision = v(Q$amp)
+        if decision[length(decision) - 1] gt supply / 2
+          let high[$amp] = middle[$amp]
+        else
+          let low[$amp] = middle[$amp]
+        end
+      end
+      let step = step + 1
+    end
+    let resolution = 2 * half_window / 2^steps
+    foreach amp 0 1 2 3
+      let found = (low[$amp] + high[$amp]) / 2
+      if abs(found - centre[$amp]) gt half_window - resolution
+        let clipped = clipped + 1
+      end
+      let centre[$amp] = found
+      let index = 9 * $amp + round
+      let threshold[$&index] = found
+    end
+    let round = round + 1
+  end
+  alter vsweep dc = 0
+end
+
 * figures
 let offset_before_mv = vecmax(abs(before))
 let offset_after_mv = vecmax(abs(after))
@@ -318,6 +437,58 @@ let value = recode[0]
 echo "code_plus10 = $&value"
 let value = recode[1]
 echo "code_minus10 = $&value"
+
+* Each step is the offset at the lower code less that at the higher, in mV at the input, so a code that
+* moves the offset the designed way gives a positive step.
+if sweep_steps gt 0.5
+  let offset_at = -threshold * 1000
+  let step_sum = 0
+  let step_max = -1000
+  let step_min = 1000
+  let round = 1
+  foreach pair m8_m7_again m9_m8 m10_m9 m11_m10 m12_m11 m13_m12 m14_m13 m15_m14
+    let value = offset_at[round] - offset_at[round - 1]
+    echo "step_mv_$pair = $&value"
+    let step_sum = step_sum + value
+    let step_max = (step_max + value + abs(step_max - value)) / 2
+    let step_min = (step_min + value - abs(step_min - value)) / 2
+    let round = round + 1
+  end
+  let round = 1
+  foreach pair m1_0 m2_m1 m3_m2 m4_m3 m5_m4 m6_m5 m7_m6 m8_m7
+    let value = offset_at[9 + round] - offset_at[9 + round - 1]
+    echo "step_mv_$pair = $&value"
+    let step_sum = step_sum + value
+    let step_max = (step_max + value + abs(step_max - value)) / 2
+    let step_min = (step_min + value - abs(step_min - value)) / 2
+    let round = round + 1
+  end
+  let round = 1
+  foreach pair 0_p1 p1_p2 p2_p3 p3_p4 p4_p5 p5_p6 p6_p7 p7_p8
+    let value = offset_at[18 + round - 1] - offset_at[18 + round]
+    echo "step_mv_$pair = $&value"
+    let step_sum = step_sum + value
+    let step_max = (step_max + value + abs(step_max - value)) / 2
+    let step_min = (step_min + value - abs(step_min - value)) / 2
+    let round = round + 1
+  end
+  let round = 1
+  foreach pair p7_p8_again p8_p9 p9_p10 p10_p11 p11_p12 p12_p13 p13_p14 p14_p15
+    let value = offset_at[27 + round - 1] - offset_at[27 + round]
+    echo "step_mv_$pair = $&value"
+    let step_sum = step_sum + value
+    let step_max = (step_max + value + abs(step_max - value)) / 2
+    let step_min = (step_min + value - abs(step_min - value)) / 2
+    let round = round + 1
+  end
+  let step_mean_mv = step_sum / 32
+  let step_max_lsb = step_max / step_mean_mv
+  let step_min_lsb = step_min / step_mean_mv
+  echo "step_mean_mv = $&step_mean_mv"
+  echo "step_max_lsb = $&step_max_lsb"
+  echo "step_min_lsb = $&step_min_lsb"
+  echo "step_sweep_clipped = $&clipped"
+end
 .endc
 
 .end
