@@ -404,6 +404,14 @@ let hold_sec_zero = v(xa8.q2)[at_hold]
 let sample = v(xa9.qb2)[at_hold]
 let hold_sec_zero = (hold_sec_zero + sample + abs(hold_sec_zero - sample))/2
 
+* highest secondary level in the first writes of both rows, before any strike
+let sec_peak = 0
+foreach node xa0.q2 xa0.qb2 xa1.q2 xa1.qb2 xb0.q2 xb0.qb2 xb1.q2 xb1.qb2
+  let probe = 99
+  meas tran probe max v($node) from=0 to=50n
+  let sec_peak = (sec_peak + probe + abs(sec_peak - probe))/2
+end
+
 * Judge every cell from its main nodes at the end. A flag that cannot be computed
 * never reaches the passed count, so a missing node counts as an upset.
 let high = 0.75*supply
@@ -490,6 +498,7 @@ if complete
   echo "restore_sec_gap = $&restore_sec_gap"
   echo "hold_sec_one = $&hold_sec_one"
   echo "hold_sec_zero = $&hold_sec_zero"
+  echo "sec_peak = $&sec_peak"
 else
   echo transient stopped early, no figures
 end
