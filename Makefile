@@ -14,7 +14,7 @@ COSIM_TARGETS := $(COSIM)/sa_cal_4096.vvp $(COSIM)/sa_cal_256.vvp $(COSIM)/sa_ca
 STIMULUS_TARGETS := build/stimulus/macro_function.inc build/stimulus/macro_read.inc build/stimulus/supply.inc \
                     build/stimulus/column.inc
 
-.PHONY: all cosim initial stimulus sim test ctrl_bench pytest signoff clean
+.PHONY: all cosim initial stimulus sim test ctrl_bench pytest signoff crossings clean
 
 all: cosim initial stimulus
 
@@ -73,6 +73,21 @@ signoff: all
 test: pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Crossings of the supply, temperature and process ranges, outside CI. Each corner gets its own signoff sim,
+# so that its table carries the verdict of that crossing alone, with at most two ngspice runs at a time.
+CROSSING_CONFIG := crossings/sram.toml
+CROSSING_CORNERS ?= ff_hot_1v5 ss_cold_1v95 sf_cold_1v5 sf_cold_1v95 sf_hot_1v5 sf_hot_1v95 fs_cold_1v5 \
+                    fs_cold_1v95 fs_hot_1v5 fs_hot_1v95 ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES ?= seu sa_offset periphery model
+CROSSING_JOBS ?= 2
+
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
+		xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim $(CROSSING_CONFIG) $$1 --corner $$0 -j 1 \
+			--out build/crossings/$$0/$$1 > build/crossings/$$0.$$1.log 2>&1; echo "== $$1 at $$0, exit $$?"'
+	python3 -m crossings.report $(CROSSING_CONFIG) build/crossings doc/crossings.rst
 
 clean:
 	rm -rf build

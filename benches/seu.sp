@@ -404,11 +404,16 @@ let hold_sec_zero = v(xa8.q2)[at_hold]
 let sample = v(xa9.qb2)[at_hold]
 let hold_sec_zero = (hold_sec_zero + sample + abs(hold_sec_zero - sample))/2
 
-* highest secondary level in the first writes of both rows, before any strike
+* highest level of a secondary written to 1, in the first write of each row
 let sec_peak = 0
-foreach node xa0.q2 xa0.qb2 xa1.q2 xa1.qb2 xb0.q2 xb0.qb2 xb1.q2 xb1.qb2
+foreach node xa0.qb2 xa1.q2
   let probe = 99
-  meas tran probe max v($node) from=0 to=50n
+  meas tran probe max v($node) from=0.5n to=25n
+  let sec_peak = (sec_peak + probe + abs(sec_peak - probe))/2
+end
+foreach node xb0.qb2 xb1.q2
+  let probe = 99
+  meas tran probe max v($node) from=25.5n to=50n
   let sec_peak = (sec_peak + probe + abs(sec_peak - probe))/2
 end
 
@@ -485,6 +490,14 @@ let good_xb15 = (v(xb15.q1)[last] lt low) & (v(xb15.qb1)[last] gt high)
 let other_passed = other_passed + good_xb15
 let upsets = 24 - struck_passed
 let other_errors = 8 - other_passed
+
+* name the cells that ended wrong
+foreach cell xa0 xa1 xa2 xa3 xa4 xa5 xa6 xa7 xa8 xa9 xa10 xa11 xa12 xa13 xa14 xa15 xb0 xb1 xb2 xb3 xb4 xb5 xb6 xb7 xb8 xb9 xb10 xb11 xb12 xb13 xb14 xb15
+  let flag = good_$cell
+  if flag eq 0
+    echo "cell $cell ended flipped"
+  end
+end
 
 if complete
   echo "upsets = $&upsets"
