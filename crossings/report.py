@@ -73,7 +73,9 @@ def bench_run(folder, bench):
     """Figures and row statuses of one bench at one crossing, or an explanation of what is missing."""
     spec = folder / "spec"
     table = spec / "table.md"
-    logs = sorted((spec / bench).glob("*/run.log")) if (spec / bench).is_dir() else []
+    # a deck writes run.log, a command bench command.log
+    logs = sorted(list((spec / bench).glob("*/run.log")) + list((spec / bench).glob("*/command.log"))) \
+        if (spec / bench).is_dir() else []
     if not logs:
         return None, [], f"no run log in {spec / bench}"
     figures = {}

@@ -37,10 +37,10 @@ def test_broken_table_fails(text):
         report.read_statuses(text)
 
 
-def write_run(folder, bench, log, table=TABLE):
+def write_run(folder, bench, log, table=TABLE, name="run.log"):
     run = folder / "spec" / bench / "sf_cold_1v5"
     run.mkdir(parents=True)
-    (run / "run.log").write_text(log)
+    (run / name).write_text(log)
     if table is not None:
         (folder / "spec" / "table.md").write_text(table)
 
@@ -75,3 +75,9 @@ def test_results_replaced_between_markers():
     assert new.startswith("Intro") and new.endswith("Causes\n")
     with pytest.raises(report.ReportError):
         report.replace_results("Intro without markers\n", "new table\n")
+
+
+def test_command_bench_log_is_read(tmp_path):
+    write_run(tmp_path, "model", "bl_diff_error_pct = 2.32\n", name="command.log")
+    figures, statuses, problem = report.bench_run(tmp_path, "model")
+    assert figures == {"bl_diff_error_pct": 2.32} and problem is None
