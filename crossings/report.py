@@ -14,8 +14,7 @@ END = ".. crossing results end"
 FIGURES = {
     "seu": ["upsets", "sec_one", "sec_zero", "sec_gap", "restore_sec_gap", "hold_sec_one", "hold_sec_zero",
             "main_one", "sec_peak"],
-    "sa_offset": ["offset_before_mv", "offset_after_mv", "cal_cycles", "step_mean_mv", "step_max_lsb",
-                  "step_min_lsb", "code_plus10", "code_minus10"],
+    "sa_offset": ["offset_before_mv", "offset_after_mv", "cal_cycles", "code_plus10", "code_minus10"],
     "periphery": ["cell_errors", "clk_to_wl_ns", "wl_to_sae_ns", "read_split_mv", "write_0_flip_ns",
                   "write_1_flip_ns", "address_margin_ns", "bitline_precharge_ns"],
     "model": ["bl_diff_error_pct"],

@@ -129,3 +129,31 @@ Runs killed for memory
 Each ngspice run that loads the SKY130 models holds about 4 GB. With eight runs at once on a 24 GB machine the
 kernel killed one macro_function run in CI (exit -9). `make signoff` now gives signoff as many cores as memory
 allows at 4.8 GB a run.
+
+Upset in hold at sf, 85 C and 1.5 V
+-----------------------------------
+At the crossing sf_hot_1v5 a 100 fC strike on QB2 of a cell holding Q1 = 1 (seu, cell xb5, fresh hold) lifted
+QB2 from 0.41 V to 2.1 V. With QB2 high, M1 cuts the pull-up of Q1 and M2 opens its pull-down, so Q1 floats.
+It sagged to 1.31 V within 1 us and had flipped to 0 by 100 us, long before the next restore of the row. At ff,
+fs and the other crossings the same strike held. This needs a cell change, which is not made here: either
+restore the row well within the time Q1 survives a struck secondary at sf_hot (shorter restore interval), or
+make the off pull-down of Q1 leak less than the off pull-up (longer or higher-threshold M6 and M8), then rerun
+seu at every corner.
+
+Secondary 1 above the oxide limit at further crossings
+------------------------------------------------------
+The highest secondary 1 in a write reached 2.10 V at ff_hot_rc_high and 2.01 V at sf_hot_1v95, against the
+1.95 V oxide limit, as at ff_hot. The cause is the channel charge of the cut-off PMOS when WLB rises. The fix
+is the open oxide item: less charge kick on Q2 and QB2, or a lower WLB swing.
+
+Secondary gap at ss with low passives
+-------------------------------------
+At ss_cold_rc_low the secondary gap after a write was 0.377 V against the 0.4 V budget, the same as at
+ss_cold, because no block holds a kit resistor or capacitor. Write assist on WLC and WLB is the fix, as at
+ss_cold.
+
+Trimmed offset at the crossings judged as a unit slip
+-----------------------------------------------------
+Without mismatch, sa_offset prints a trimmed offset of 0.125 mV (its bisection step). signoff sim took that as
+a figure printed without its prefix and did not judge it in the first crossing runs. The crossing configuration
+now lists the figure in the bench's as_printed.
