@@ -113,7 +113,7 @@ def table(bench, corners, runs):
     """An rst list-table of one block, a line a crossing. Returns the text and the count of problems."""
     names = FIGURES[bench]
     problems = 0
-    lines = [TITLES[bench], "-" * len(TITLES[bench]), "", ".. list-table::", "   :header-rows: 1", ""]
+    lines = [TITLES[bench], "~" * len(TITLES[bench]), "", ".. list-table::", "   :header-rows: 1", ""]
     lines.append("   * - Crossing")
     lines += [f"     - {name}" for name in names]
     lines.append("     - Verdict")

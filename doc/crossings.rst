@@ -98,7 +98,7 @@ Results
 .. crossing results begin
 
 Bit cell (seu, 100 fC)
-----------------------
+~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -248,7 +248,7 @@ Bit cell (seu, 100 fC)
      - Highest secondary level in a write, against the oxide limit: missed on the schematic
 
 Sense amplifier with trim (sa_offset, nominal)
-----------------------------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -346,7 +346,7 @@ Sense amplifier with trim (sa_offset, nominal)
      - not run: no run log in build/crossings/ff_hot_rc_high/sa_offset/spec/sa_offset
 
 Periphery (periphery bench)
----------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
@@ -483,7 +483,7 @@ Periphery (periphery bench)
      - met
 
 Read model (model bench)
-------------------------
+~~~~~~~~~~~~~~~~~~~~~~~~
 
 .. list-table::
    :header-rows: 1
