@@ -317,26 +317,26 @@ Sense amplifier with trim (sa_offset, nominal)
      - -3
      - met
    * - fs_hot_1v5 (fs, 85 C, 1.5 V)
-     - none
-     - none
-     - none
-     - none
-     - none
-     - not run: no table in build/crossings/fs_hot_1v5/sa_offset/spec
+     - 0.125
+     - 0.125
+     - 7
+     - 4
+     - -4
+     - met
    * - fs_hot_1v95 (fs, 85 C, 1.95 V)
-     - none
-     - none
-     - none
-     - none
-     - none
-     - not run: no run log in build/crossings/fs_hot_1v95/sa_offset/spec/sa_offset
+     - 0.125
+     - 0.125
+     - 7
+     - 3
+     - -3
+     - met
    * - ss_cold_rc_low (ss, -20 C, 1.5 V, res and cap low)
      - none
      - none
      - none
      - none
      - none
-     - not run: no run log in build/crossings/ss_cold_rc_low/sa_offset/spec/sa_offset
+     - not run: no table in build/crossings/ss_cold_rc_low/sa_offset/spec
    * - ff_hot_rc_high (ff, 85 C, 1.95 V, res and cap high)
      - none
      - none
@@ -562,7 +562,7 @@ The tables above hold every crossing that was run. The misses, with their causes
      - The nominal offset of 0.125 mV was taken as a unit slip. The bench now lists it in as_printed, and
        these six runs must be repeated for a verdict. Their printed offsets and codes are in the table, and
        calibration took 7 cycles at each.
-   * - fs_hot_1v5, fs_hot_1v95, ss_cold_rc_low, ff_hot_rc_high
+   * - ss_cold_rc_low, ff_hot_rc_high
      - Sense amplifier
      - Not run when these tables were written
      - The runs were still going. ``make crossings CROSSING_BENCHES=sa_offset`` repeats them.
