@@ -2,7 +2,8 @@ Design review
 =============
 
 The plan was reviewed before design work by readers who had only the specification and the plan. Findings 1 to 10
-come from the first review, and findings 11 to 13 from a second reading. Each row gives the case that fails, its
+come from the first review, findings 11 to 13 from a second reading, and findings 14 to 19 from a review of the
+first circuit, made by reading its netlists and benches and rerunning macro_read at tt. Each row gives the case that fails, its
 severity, the fix that went into the design, and the run that covers it with its result so far. A result marked
 "not run" has a bench or a part that does not exist yet, and the item stands in the pending list.
 
@@ -109,3 +110,56 @@ severity, the fix that went into the design, and the run that covers it with its
      - column_mc takes WL and SAE from the macro's own periphery, with the macro's loads.
      - column_mc prints the WL-to-SAE delay beside the smallest differential at SAE; not measured yet. The
        periphery bench gives 1.04 ns at tt and 2.37 ns at ss_cold with a lumped word-line load.
+   * - 14
+     - Every bit of the macro read 0. VDD stood at the 129th place of the 130 nodes of the sram_periphery line,
+       where ngspice reads a node named like a parameter as that parameter, so the periphery and array floated
+       at 0.3 to 0.6 V.
+     - blocker
+     - Supply and ground first on the sram_periphery and sram256 lines, definition and instance. The meter that
+       only renamed the column bench's supply is gone. A pytest case fails on any subcircuit line of cells/ or
+       benches/ with a node named like a parameter at the hundredth place or beyond.
+     - macro_read reads all 16 checks right at tt, ss_cold and ff_hot (2.84, 6.13 and 2.20 ns, schematic,
+       signoff sim). macro_function passes with 0 bit errors at ff_hot (signoff sim). The pytest case fails on
+       the old netlists and passes on the new ones.
+   * - 15
+     - Read access is spent waiting. At tt WL rises 1.24 ns after CLK and SAE 1.02 ns after WL, when the
+       bitline differential is already 1.72 V.
+     - medium
+     - Size the WL-to-SAE delay to what the weakest freshly written cell needs at ss_cold under mismatch, and
+       shorten the strobe-window path, aiming at 4 ns at the worst corner.
+     - macro_read prints the WL and SAE times after CLK: 1.24 and 2.26 ns at tt. The column bench gives 995 mV
+       at SAE at ss_cold and 1.5 V after 2.37 ns from WL, nominal, so the delay line can shrink. Not resized
+       yet: the resize waits for the column bench's mismatch figures at ss_cold and ff_hot, and access stays
+       at 6.13 ns at ss_cold, inside the 8 ns limit.
+   * - 16
+     - macro_function judged half-selected cells that started at ideal rails (Q2 at 0 V, QB2 at VDD), which no
+       write leaves and which cannot be disturbed.
+     - high
+     - The other three words of each judged row start from the complement of the value a write then puts in,
+       so every judged cell is flipped by a write before the masked write. The bench measures each judged
+       cell's secondary levels as the masked write starts. 88 cycles.
+     - macro_function at ff_hot: judged cells held secondary 0 at 0.146 to 0.180 V and secondary 1 at 2.09 to
+       2.16 V before their half-select, and 0 bit errors (signoff sim, schematic).
+   * - 17
+     - The live macro costs about 50 s a cycle at tt, so macro_function did not finish inside 60 minutes, and
+       one column run at ss_cold ran over 30 minutes.
+     - high
+     - Solver settings checked against a 10 ps reference (bench timing note): trtol above 1 moves delays by up to
+       17 %, so it stays at 1, while device bypass moves none by more than 1 % and saves about a third of the
+       macro's time. macro_function gets the plan's 120 minutes. The column bench is cut to one column with the
+       macro's own control, decoder, one row driver per accessed row and sense timing.
+     - macro_read at tt: 586 s with bypass against 835 s, same access to 0.01 ps. macro_function at ff_hot:
+       3,208 s, above the 40-minute aim.
+   * - 18
+     - At SAE the high bitline of the read pair falls from 1.87 to 1.40 V within a nanosecond, kickback through
+       the open mux, which could move a decision when a weak cell gives 100 mV.
+     - medium
+     - Measure the kickback at the decision, and isolate the data lines at SAE or reduce the coupling if it
+       reaches a tenth of the differential.
+     - column_mc prints the kickback beside the smallest differential at SAE.
+   * - 19
+     - The worst trimmed offset at ff_hot was 3.9 mV against an LSB of 2.97 mV, 1.1 mV inside the limit.
+     - medium
+     - Print the step between adjacent codes at ss_cold and ff_hot, and even the units or end the search on the
+       code nearest zero if a step exceeds 1.5 LSB or the margin is under 1 mV.
+     - sa_offset prints the steps between adjacent codes.
