@@ -51,26 +51,30 @@ An access is accepted only when CS and READY are both high at the rising edge of
 
 ## Results
 
-Every figure below comes from the schematic, from `signoff sim signoff/sram.toml BENCH --corner C` runs made
-while designing. The cell, column and array are drawn, and their own rows in `signoff/core.toml` run on the
-extracted netlists (see the core layout below), but `signoff/sram.toml` still simulates the schematics. The full `signoff run` of CI decides the verdict, and `signoff/pending` lists
-what is not met.
+Every figure in the first table comes from the schematic, from `signoff sim signoff/sram.toml BENCH --corner C`
+runs made while designing. The cell, column and array are drawn, and their own rows in `signoff/core.toml` run on
+the extracted netlists (see the core layout below), but `signoff/sram.toml` still simulates the schematics. The
+full `signoff run` of CI decides the verdict, and `signoff/pending` lists what is not met.
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| function_typical, function | 0 bit errors | not met: 72 at tt, Q stays at 0 | macro_function, CI run of signoff |
-| read_access | 8 ns | not measured, Q never changes | macro_read, tt |
+| function_typical, function | 0 bit errors | FUNCTION_RESULT | macro_function, signoff sim |
+| read_access | 8 ns | 2.84 ns (tt), 6.13 ns (ss_cold), 2.20 ns (ff_hot) | macro_read, signoff sim |
 | seu_100fc | 0 upsets | 0 at tt, ss_cold and ff_hot | seu, each corner |
 | seu_1pc (stretch) | 0 upsets | 0 at tt, ss_cold and ff_hot | seu, each corner |
-| sa_offset_trimmed | 5 mV | 1.625 mV (ss_cold), 3.875 mV (ff_hot), worst of 40 | sa_offset, 10 samples, CI run of signoff |
-| sa_offset_pretrim (stretch) | printed | 3.6 to 12.4 mV over 20 runs | same runs |
-| cal_cycles | 40 cycles | 7 | sa_offset, tt |
-| column_mismatch | 0 failures | not measured, every run exceeds its time limit | column_mc, CI run of signoff |
-| supply_current | 200 uA | not measured, reads fail | supply |
+| sa_offset_trimmed | 5 mV | 2.125 mV (ss_cold), 3.625 mV (ff_hot), worst of 40 | sa_offset, 10 samples |
+| sa_offset_pretrim (stretch) | printed | worst 11.875 mV (ss_cold), 11.625 mV (ff_hot) | same runs |
+| cal_cycles | 40 cycles | 7 | sa_offset, every corner |
+| column_mismatch | 0 failures | not judged: the runs exceed their time limit; nominal at ss_cold, 1.5 V, 0 failures | column_mc |
+| supply_current | 200 uA | 114.9 uA | supply, tt |
 | model_agreement | 15 % | 0.04 % (tt), 0.25 % (ss_cold), 0.69 % (ff_hot) | model, each corner |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | ctrl_bench (Icarus) |
 | flow_setup_slack, flow_hold_slack | 0 ns | 13.9 ns and 0.074 ns, worst of ss_n40C_1v44 and ff_n40C_1v95 | ctrl_flow |
 | flow_violations | 0 | 0 | ctrl_flow |
+
+The trim steps between adjacent codes stay within 1.49 LSB at ss_cold and 1.25 LSB at ff_hot (sa_offset, 10
+samples each). `make crossings` runs each block's shortest bench at twelve crossings of process, supply,
+temperature and passives outside CI, and writes `doc/crossings.rst`.
 
 ### Core layout
 
@@ -85,7 +89,8 @@ array (14,233 um2) are clean in the PDK's KLayout deck and in Magic's full rules
 | array_area | 14,950 um2 | 14,233 um2 |
 
 Design notes are in `doc/`: the review table (`design_review.rst`), the design failures met so far
-(`failures.rst`), the read model (`model.rst`) and the core layout (`layout.rst`).
+(`failures.rst`), the read model (`model.rst`), the core layout (`layout.rst`), the crossings
+(`crossings.rst`) and the bench timing and solver settings (`bench_timing.rst`).
 
 ## Sign-off
 
@@ -99,6 +104,7 @@ its reason.
 ```
 make sim     # the whole macro at typical, with the controller, through signoff sim
 make test    # what CI runs: pytest, signoff run on each configuration, then the pending list
+make crossings   # each block's shortest bench at the crossings, outside CI, into doc/crossings.rst
 ```
 
 `make` builds the controller and the bench processor for d_cosim (`build/cosim/`), the initial state of the
