@@ -116,6 +116,12 @@ Bench runs
      - signoff sim
    * - macro_function
      - whole macro with the controller
+     - ss_cold
+     - 88
+     - 2,881 s, 0 bit errors
+     - signoff sim, bypass
+   * - macro_function
+     - whole macro with the controller
      - ff_hot
      - 88
      - 3,208 s, 0 bit errors
@@ -126,6 +132,12 @@ Bench runs
      - 88
      - over 3,600 s, stopped by its 60-minute limit
      - signoff sim, no bypass
+   * - macro_function
+     - whole macro with the controller
+     - tt
+     - 88
+     - 2,961 s, 0 bit errors
+     - signoff sim, bypass
    * - macro_read
      - whole macro with the controller
      - tt

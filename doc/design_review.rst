@@ -138,8 +138,9 @@ severity, the fix that went into the design, and the run that covers it with its
      - The other three words of each judged row start from the complement of the value a write then puts in,
        so every judged cell is flipped by a write before the masked write. The bench measures each judged
        cell's secondary levels as the masked write starts. 88 cycles.
-     - macro_function at ff_hot: judged cells held secondary 0 at 0.146 to 0.180 V and secondary 1 at 2.09 to
-       2.16 V before their half-select, and 0 bit errors (signoff sim, schematic).
+     - macro_function, signoff sim, schematic: before their half-select the judged cells held secondary 0 at
+       most 0.361 V and secondary 1 at least 1.645 V at tt, at most 0.556 V and at least 0.907 V at ss_cold,
+       and 0.146 to 0.180 V and 2.09 to 2.16 V at ff_hot. 0 bit errors at every corner.
    * - 17
      - The live macro costs about 50 s a cycle at tt, so macro_function did not finish inside 60 minutes, and
        one column run at ss_cold ran over 30 minutes.
@@ -148,8 +149,9 @@ severity, the fix that went into the design, and the run that covers it with its
        17 %, so it stays at 1, while device bypass moves none by more than 1 % and saves about a third of the
        macro's time. macro_function gets the plan's 120 minutes. The column bench is cut to one column with the
        macro's own control, decoder, one row driver per accessed row and sense timing.
-     - macro_read at tt: 586 s with bypass against 835 s, same access to 0.01 ps. macro_function at ff_hot:
-       3,208 s, above the 40-minute aim.
+     - macro_read at tt: 586 s with bypass against 835 s, same access to 0.01 ps. macro_function with bypass:
+       2,961 s at tt and 3,208 s at ff_hot, above the 40-minute aim. The column bench is not yet inside its
+       minute.
    * - 18
      - At SAE the high bitline of the read pair falls from 1.87 to 1.40 V within a nanosecond, kickback through
        the open mux, which could move a decision when a weak cell gives 100 mV.

@@ -58,7 +58,7 @@ full `signoff run` of CI decides the verdict, and `signoff/pending` lists what i
 
 | Row | Limit | Result | Run |
 |---|---|---|---|
-| function_typical, function | 0 bit errors | FUNCTION_RESULT | macro_function, signoff sim |
+| function_typical, function | 0 bit errors | 0 at tt, ss_cold and ff_hot, with calibration, forced and idle restores and two masked writes | macro_function, signoff sim |
 | read_access | 8 ns | 2.84 ns (tt), 6.13 ns (ss_cold), 2.20 ns (ff_hot) | macro_read, signoff sim |
 | seu_100fc | 0 upsets | 0 at tt, ss_cold and ff_hot | seu, each corner |
 | seu_1pc (stretch) | 0 upsets | 0 at tt, ss_cold and ff_hot | seu, each corner |
