@@ -14,13 +14,13 @@ COSIM_TARGETS := $(COSIM)/sa_cal_4096.vvp $(COSIM)/sa_cal_256.vvp $(COSIM)/sa_ca
 STIMULUS_TARGETS := build/stimulus/macro_function.inc build/stimulus/macro_read.inc build/stimulus/supply.inc \
                     build/stimulus/column.inc
 
-.PHONY: all cosim initial stimulus sim test ctrl_bench pytest signoff clean
+.PHONY: all cosim initial stimulus layout sim test ctrl_bench pytest signoff crossings clean
 
-all: cosim initial stimulus
+all: cosim initial stimulus layout
 
 cosim: $(COSIM_TARGETS)
 
-initial: build/ic/macro_ic.inc
+initial: build/ic/macro_ic.inc build/ic/macro_function_ic.inc
 
 stimulus: $(STIMULUS_TARGETS)
 
@@ -29,6 +29,11 @@ $(COSIM) build/stimulus build/ic:
 
 build/ic/macro_ic.inc: benches/initial_state.py | build/ic
 	python3 $< xdut.xarray $@
+
+# the complements of the words that pattern 0 of tb/macro_cpu.sv writes before its masked writes
+PRESET := 5.0=1001 5.2=0110 5.3=1100 10.0=0110 10.1=1001 10.3=0011
+build/ic/macro_function_ic.inc: benches/initial_state.py Makefile | build/ic
+	python3 $< xdut.xarray $@ $(addprefix --word ,$(PRESET))
 
 # the controller as d_cosim runs it; macro_function shortens the restore interval to 256 cycles
 $(COSIM)/sa_cal_%.vvp: $(RTL) | $(COSIM)
@@ -52,6 +57,32 @@ $(eval $(call stimulus_rule,column,1,4096,0))
 $(eval $(call stimulus_rule,macro_read,2,4096,1))
 $(eval $(call stimulus_rule,supply,3,4096,1))
 
+# core layout from the Magic scripts: cell, column and array GDS, and the cell plot
+PDK_ROOT ?= /opt/pdk
+MAGIC := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
+LAYOUT := build/layout
+LAYOUT_COMMON := layout/common.tcl layout/build.tcl
+
+layout: $(LAYOUT)/shield_cell.gds $(LAYOUT)/shield_column.gds $(LAYOUT)/shield_array.gds
+
+$(LAYOUT):
+	mkdir -p $@
+
+$(LAYOUT)/shield_cell.gds: layout/shield_cell.tcl $(LAYOUT_COMMON) | $(LAYOUT)
+	cd $(LAYOUT) && LAYOUT_SCRIPT=shield_cell.tcl $(MAGIC) $(CURDIR)/layout/build.tcl > shield_cell.log 2>&1
+	@grep "^DRC" $(LAYOUT)/shield_cell.log
+
+$(LAYOUT)/shield_column.gds: layout/shield_column.tcl $(LAYOUT)/shield_cell.gds $(LAYOUT_COMMON)
+	cd $(LAYOUT) && LAYOUT_SCRIPT=shield_column.tcl $(MAGIC) $(CURDIR)/layout/build.tcl > shield_column.log 2>&1
+	@grep "^DRC" $(LAYOUT)/shield_column.log
+
+$(LAYOUT)/shield_array.gds: layout/shield_array.tcl $(LAYOUT)/shield_cell.gds $(LAYOUT_COMMON)
+	cd $(LAYOUT) && LAYOUT_SCRIPT=shield_array.tcl $(MAGIC) $(CURDIR)/layout/build.tcl > shield_array.log 2>&1
+	@grep "^DRC" $(LAYOUT)/shield_array.log
+
+doc/shield_cell.png: $(LAYOUT)/shield_cell.gds layout/plot.py
+	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
+
 # controller testbench in Icarus, figures for sign-off
 ctrl_bench: $(COSIM)/sa_cal_tb.vvp
 	vvp -n $<
@@ -73,6 +104,21 @@ signoff: all
 test: pytest signoff
 	@echo "== signoff/pending"
 	@cat signoff/pending
+
+# Crossings of the supply, temperature and process ranges, outside CI. Each corner gets its own signoff sim,
+# so that its table carries the verdict of that crossing alone, with at most two ngspice runs at a time.
+CROSSING_CONFIG := crossings/sram.toml
+CROSSING_CORNERS ?= ff_hot_1v5 ss_cold_1v95 sf_cold_1v5 sf_cold_1v95 sf_hot_1v5 sf_hot_1v95 fs_cold_1v5 \
+                    fs_cold_1v95 fs_hot_1v5 fs_hot_1v95 ss_cold_rc_low ff_hot_rc_high
+CROSSING_BENCHES ?= seu sa_offset periphery model
+CROSSING_JOBS ?= 2
+
+crossings: all
+	@mkdir -p build/crossings
+	@for corner in $(CROSSING_CORNERS); do for bench in $(CROSSING_BENCHES); do echo $$corner $$bench; done; done | \
+		xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim $(CROSSING_CONFIG) $$1 --corner $$0 -j 1 \
+			--out build/crossings/$$0/$$1 > build/crossings/$$0.$$1.log 2>&1; echo "== $$1 at $$0, exit $$?"'
+	python3 -m crossings.report $(CROSSING_CONFIG) build/crossings doc/crossings.rst
 
 clean:
 	rm -rf build

@@ -9,6 +9,10 @@
 .param qstrike=1e-13
 .param istrike={qstrike/100p}
 
+* Row-line wire of the 16 cells of each row. An extracted cell carries its own piece, so runs
+* on the drawn cell set it to zero.
+.param c_row_wire=19f
+
 * Floating Q2 and QB2 leak tens of fA, so gmin is kept well below the default.
 .option gmin=1e-15 klu
 
@@ -34,12 +38,12 @@ xbuf_acc_b acc_b_in VSS VSS VDD VDD acc_b sky130_fd_sc_hd__buf_2
 xdriver_b sel_b acc_b cut_b wl_b wlc_b wlb_b VDD VSS wl_driver
 
 * row-line wire, as in shield_array
-cwl_a wl_a VSS 19f
-cwlc_a wlc_a VSS 19f
-cwlb_a wlb_a VSS 19f
-cwl_b wl_b VSS 19f
-cwlc_b wlc_b VSS 19f
-cwlb_b wlb_b VSS 19f
+cwl_a wl_a VSS {c_row_wire}
+cwlc_a wlc_a VSS {c_row_wire}
+cwlb_a wlb_a VSS {c_row_wire}
+cwl_b wl_b VSS {c_row_wire}
+cwlc_b wlc_b VSS {c_row_wire}
+cwlb_b wlb_b VSS {c_row_wire}
 
 * precharge, released in access cycles only
 vpre pre_in 0 pwl(0 0 0.1n 0 0.2n {vdd} 13.8n {vdd} 13.9n 0 25.1n 0 25.2n {vdd} 38.8n {vdd} 38.9n 0 575075.1n 0 575075.2n {vdd} 575088.8n {vdd} 575088.9n 0 575100.1n 0 575100.2n {vdd} 575113.8n {vdd} 575113.9n 0 575125.1n 0 575125.2n {vdd} 575138.8n {vdd} 575138.9n 0)
@@ -404,6 +408,19 @@ let hold_sec_zero = v(xa8.q2)[at_hold]
 let sample = v(xa9.qb2)[at_hold]
 let hold_sec_zero = (hold_sec_zero + sample + abs(hold_sec_zero - sample))/2
 
+* highest level of a secondary written to 1, in the first write of each row
+let sec_peak = 0
+foreach node xa0.qb2 xa1.q2
+  let probe = 99
+  meas tran probe max v($node) from=0.5n to=25n
+  let sec_peak = (sec_peak + probe + abs(sec_peak - probe))/2
+end
+foreach node xb0.qb2 xb1.q2
+  let probe = 99
+  meas tran probe max v($node) from=25.5n to=50n
+  let sec_peak = (sec_peak + probe + abs(sec_peak - probe))/2
+end
+
 * Judge every cell from its main nodes at the end. A flag that cannot be computed
 * never reaches the passed count, so a missing node counts as an upset.
 let high = 0.75*supply
@@ -478,6 +495,14 @@ let other_passed = other_passed + good_xb15
 let upsets = 24 - struck_passed
 let other_errors = 8 - other_passed
 
+* name the cells that ended wrong
+foreach cell xa0 xa1 xa2 xa3 xa4 xa5 xa6 xa7 xa8 xa9 xa10 xa11 xa12 xa13 xa14 xa15 xb0 xb1 xb2 xb3 xb4 xb5 xb6 xb7 xb8 xb9 xb10 xb11 xb12 xb13 xb14 xb15
+  let flag = good_$cell
+  if flag eq 0
+    echo "cell $cell ended flipped"
+  end
+end
+
 if complete
   echo "upsets = $&upsets"
   echo "other_errors = $&other_errors"
@@ -490,6 +515,7 @@ if complete
   echo "restore_sec_gap = $&restore_sec_gap"
   echo "hold_sec_one = $&hold_sec_one"
   echo "hold_sec_zero = $&hold_sec_zero"
+  echo "sec_peak = $&sec_peak"
 else
   echo transient stopped early, no figures
 end
