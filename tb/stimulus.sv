@@ -138,14 +138,6 @@ module stimulus #(
         reads++;
     endtask
 
-    // the least or greatest of many measures, as nested min or max
-    task automatic worst(input string name, input string operation, input string part, input int count);
-        string terms;
-        terms = $sformatf("%s0", part);
-        for (int index = 1; index < count; index++)
-            terms = $sformatf("%s(%s, %s%0d)", operation, terms, part, index);
-        $fdisplay(deck, ".meas tran %s param='%s'", name, terms);
-        end
     // secondary levels of every cell of the row as the marked write starts: the low one and the high one
     task automatic level_row(input logic [3:0] row_index, input real at);
         for (int column = 0; column < 16; column++) begin
@@ -256,10 +248,10 @@ module stimulus #(
         else $fdisplay(deck, ".meas tran cell_errors param='0'");
         if (reads > 0) begin
             total("sae_late", "sae_late", reads);
-            worst("bl_diff_least", "min", "bl_diff", reads);
-            worst("wl_to_sae_least", "min", "wl_to_sae", reads);
-            worst("kick_most", "max", "kick", reads);
-            worst("kick_share_most", "max", "kick_share", reads);
+            extreme("bl_diff_least", "min", "bl_diff", reads);
+            extreme("wl_to_sae_least", "min", "wl_to_sae", reads);
+            extreme("kick_most", "max", "kick", reads);
+            extreme("kick_share_most", "max", "kick_share", reads);
         end
         if (levels > 0) begin
             extreme("judged_secondary_low_max", "max", "secondary_low", levels);
