@@ -108,8 +108,10 @@ severity, the fix that went into the design, and the run that covers it with its
        macro's faster delay chain leaves a weak cell 40 mV.
      - high
      - column_mc takes WL and SAE from the macro's own periphery, with the macro's loads.
-     - column_mc prints the WL-to-SAE delay beside the smallest differential at SAE; not measured yet. The
-       periphery bench gives 1.04 ns at tt and 2.37 ns at ss_cold with a lumped word-line load.
+     - column_mc takes WL and SAE from the macro's control, decoder, row drivers and sense timing and prints
+       both: at 1.5 V, 1.35 ns and at least 1,452 mV at ff_hot, 2.25 to 2.41 ns and at least 484 mV at ss_cold,
+       over 8 mismatch samples each with 0 failures (signoff sim, schematic). The 40-sample rows do not run to
+       the end in CI yet.
    * - 14
      - Every bit of the macro read 0. VDD stood at the 129th place of the 130 nodes of the sram_periphery line,
        where ngspice reads a node named like a parameter as that parameter, so the periphery and array floated
@@ -158,10 +160,15 @@ severity, the fix that went into the design, and the run that covers it with its
      - medium
      - Measure the kickback at the decision, and isolate the data lines at SAE or reduce the coupling if it
        reaches a tenth of the differential.
-     - column_mc prints the kickback beside the smallest differential at SAE.
+     - column_mc prints the kickback: 11 to 16 % of the differential at 1.5 V nominal, up to 33 % under
+       mismatch at ss_cold, and 160 % at ss_cold and 1.35 V, where a freshly written cell gives 88 mV. It is
+       over the tenth at every corner, so the fix is due (mux slice off once SAE rises, or an isolation gate)
+       and is not made yet (pending list).
    * - 19
      - The worst trimmed offset at ff_hot was 3.9 mV against an LSB of 2.97 mV, 1.1 mV inside the limit.
      - medium
      - Print the step between adjacent codes at ss_cold and ff_hot, and even the units or end the search on the
        code nearest zero if a step exceeds 1.5 LSB or the margin is under 1 mV.
-     - sa_offset prints the steps between adjacent codes.
+     - sa_offset prints the steps between adjacent codes in each corner's nominal run. Over 10 samples the
+       largest step was 1.49 LSB at ss_cold and 1.25 LSB at ff_hot, and the worst trimmed offset 2.125 and
+       3.625 mV, so neither threshold is crossed and the trim is unchanged.

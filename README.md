@@ -65,7 +65,7 @@ full `signoff run` of CI decides the verdict, and `signoff/pending` lists what i
 | sa_offset_trimmed | 5 mV | 2.125 mV (ss_cold), 3.625 mV (ff_hot), worst of 40 | sa_offset, 10 samples |
 | sa_offset_pretrim (stretch) | printed | worst 11.875 mV (ss_cold), 11.625 mV (ff_hot) | same runs |
 | cal_cycles | 40 cycles | 7 | sa_offset, every corner |
-| column_mismatch | 0 failures | not judged: the runs exceed their time limit; nominal at ss_cold, 1.5 V, 0 failures | column_mc |
+| column_mismatch | 0 failures | not judged in CI: runs take 2.4 to 3.8 CPU minutes against their 1-minute limit; 0 failures over 8 samples each at ss_cold and ff_hot, 1.5 V | column_mc |
 | supply_current | 200 uA | 114.9 uA | supply, tt |
 | model_agreement | 15 % | 0.04 % (tt), 0.25 % (ss_cold), 0.69 % (ff_hot) | model, each corner |
 | logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | ctrl_bench (Icarus) |
