@@ -130,38 +130,38 @@ cload_t18 T18 VSS 4f
 * levels the cut-off network passes. Rows 0 and 15 start holding 0 and are written before anything is judged.
 .ic v(BL0)={vdd} v(BLB0)={vdd} v(BL1)={vdd} v(BLB1)={vdd} v(BL2)={vdd} v(BLB2)={vdd} v(BL3)={vdd} v(BLB3)={vdd}
 .ic v(DL0)={vdd} v(DLB0)={vdd} v(WLB0)={vdd} v(WLB15)={vdd}
-.ic v(xcolumn.xcell0.q1)=0 v(xcolumn.xcell0.qb1)={vdd} v(xcolumn.xcell0.q2)=0 v(xcolumn.xcell0.qb2)={vdd}
-+ v(xcolumn.xcell0.q3)=0 v(xcolumn.xcell0.qb3)={vdd}
-.ic v(xcolumn.xcell15.q1)=0 v(xcolumn.xcell15.qb1)={vdd} v(xcolumn.xcell15.q2)=0 v(xcolumn.xcell15.qb2)={vdd}
-+ v(xcolumn.xcell15.q3)=0 v(xcolumn.xcell15.qb3)={vdd}
-.ic v(xcolumn.xcell1.q1)={vdd} v(xcolumn.xcell1.qb1)=0 v(xcolumn.xcell1.q2)=0 v(xcolumn.xcell1.qb2)={vdd}
-+ v(xcolumn.xcell1.q3)=0 v(xcolumn.xcell1.qb3)={vdd}
-.ic v(xcolumn.xcell2.q1)={vdd} v(xcolumn.xcell2.qb1)=0 v(xcolumn.xcell2.q2)=0 v(xcolumn.xcell2.qb2)={vdd}
-+ v(xcolumn.xcell2.q3)=0 v(xcolumn.xcell2.qb3)={vdd}
-.ic v(xcolumn.xcell3.q1)={vdd} v(xcolumn.xcell3.qb1)=0 v(xcolumn.xcell3.q2)=0 v(xcolumn.xcell3.qb2)={vdd}
-+ v(xcolumn.xcell3.q3)=0 v(xcolumn.xcell3.qb3)={vdd}
-.ic v(xcolumn.xcell4.q1)={vdd} v(xcolumn.xcell4.qb1)=0 v(xcolumn.xcell4.q2)=0 v(xcolumn.xcell4.qb2)={vdd}
-+ v(xcolumn.xcell4.q3)=0 v(xcolumn.xcell4.qb3)={vdd}
-.ic v(xcolumn.xcell5.q1)={vdd} v(xcolumn.xcell5.qb1)=0 v(xcolumn.xcell5.q2)=0 v(xcolumn.xcell5.qb2)={vdd}
-+ v(xcolumn.xcell5.q3)=0 v(xcolumn.xcell5.qb3)={vdd}
-.ic v(xcolumn.xcell6.q1)={vdd} v(xcolumn.xcell6.qb1)=0 v(xcolumn.xcell6.q2)=0 v(xcolumn.xcell6.qb2)={vdd}
-+ v(xcolumn.xcell6.q3)=0 v(xcolumn.xcell6.qb3)={vdd}
-.ic v(xcolumn.xcell7.q1)={vdd} v(xcolumn.xcell7.qb1)=0 v(xcolumn.xcell7.q2)=0 v(xcolumn.xcell7.qb2)={vdd}
-+ v(xcolumn.xcell7.q3)=0 v(xcolumn.xcell7.qb3)={vdd}
-.ic v(xcolumn.xcell8.q1)={vdd} v(xcolumn.xcell8.qb1)=0 v(xcolumn.xcell8.q2)=0 v(xcolumn.xcell8.qb2)={vdd}
-+ v(xcolumn.xcell8.q3)=0 v(xcolumn.xcell8.qb3)={vdd}
-.ic v(xcolumn.xcell9.q1)={vdd} v(xcolumn.xcell9.qb1)=0 v(xcolumn.xcell9.q2)=0 v(xcolumn.xcell9.qb2)={vdd}
-+ v(xcolumn.xcell9.q3)=0 v(xcolumn.xcell9.qb3)={vdd}
-.ic v(xcolumn.xcell10.q1)={vdd} v(xcolumn.xcell10.qb1)=0 v(xcolumn.xcell10.q2)=0 v(xcolumn.xcell10.qb2)={vdd}
-+ v(xcolumn.xcell10.q3)=0 v(xcolumn.xcell10.qb3)={vdd}
-.ic v(xcolumn.xcell11.q1)={vdd} v(xcolumn.xcell11.qb1)=0 v(xcolumn.xcell11.q2)=0 v(xcolumn.xcell11.qb2)={vdd}
-+ v(xcolumn.xcell11.q3)=0 v(xcolumn.xcell11.qb3)={vdd}
-.ic v(xcolumn.xcell12.q1)={vdd} v(xcolumn.xcell12.qb1)=0 v(xcolumn.xcell12.q2)=0 v(xcolumn.xcell12.qb2)={vdd}
-+ v(xcolumn.xcell12.q3)=0 v(xcolumn.xcell12.qb3)={vdd}
-.ic v(xcolumn.xcell13.q1)={vdd} v(xcolumn.xcell13.qb1)=0 v(xcolumn.xcell13.q2)=0 v(xcolumn.xcell13.qb2)={vdd}
-+ v(xcolumn.xcell13.q3)=0 v(xcolumn.xcell13.qb3)={vdd}
-.ic v(xcolumn.xcell14.q1)={vdd} v(xcolumn.xcell14.qb1)=0 v(xcolumn.xcell14.q2)=0 v(xcolumn.xcell14.qb2)={vdd}
-+ v(xcolumn.xcell14.q3)=0 v(xcolumn.xcell14.qb3)={vdd}
+.ic v(xcolumn.xcell0_q1)=0 v(xcolumn.xcell0_qb1)={vdd} v(xcolumn.xcell0_q2)=0 v(xcolumn.xcell0_qb2)={vdd}
++ v(xcolumn.xcell0_q3)=0 v(xcolumn.xcell0_qb3)={vdd}
+.ic v(xcolumn.xcell15_q1)=0 v(xcolumn.xcell15_qb1)={vdd} v(xcolumn.xcell15_q2)=0 v(xcolumn.xcell15_qb2)={vdd}
++ v(xcolumn.xcell15_q3)=0 v(xcolumn.xcell15_qb3)={vdd}
+.ic v(xcolumn.xcell1_q1)={vdd} v(xcolumn.xcell1_qb1)=0 v(xcolumn.xcell1_q2)=0 v(xcolumn.xcell1_qb2)={vdd}
++ v(xcolumn.xcell1_q3)=0 v(xcolumn.xcell1_qb3)={vdd}
+.ic v(xcolumn.xcell2_q1)={vdd} v(xcolumn.xcell2_qb1)=0 v(xcolumn.xcell2_q2)=0 v(xcolumn.xcell2_qb2)={vdd}
++ v(xcolumn.xcell2_q3)=0 v(xcolumn.xcell2_qb3)={vdd}
+.ic v(xcolumn.xcell3_q1)={vdd} v(xcolumn.xcell3_qb1)=0 v(xcolumn.xcell3_q2)=0 v(xcolumn.xcell3_qb2)={vdd}
++ v(xcolumn.xcell3_q3)=0 v(xcolumn.xcell3_qb3)={vdd}
+.ic v(xcolumn.xcell4_q1)={vdd} v(xcolumn.xcell4_qb1)=0 v(xcolumn.xcell4_q2)=0 v(xcolumn.xcell4_qb2)={vdd}
++ v(xcolumn.xcell4_q3)=0 v(xcolumn.xcell4_qb3)={vdd}
+.ic v(xcolumn.xcell5_q1)={vdd} v(xcolumn.xcell5_qb1)=0 v(xcolumn.xcell5_q2)=0 v(xcolumn.xcell5_qb2)={vdd}
++ v(xcolumn.xcell5_q3)=0 v(xcolumn.xcell5_qb3)={vdd}
+.ic v(xcolumn.xcell6_q1)={vdd} v(xcolumn.xcell6_qb1)=0 v(xcolumn.xcell6_q2)=0 v(xcolumn.xcell6_qb2)={vdd}
++ v(xcolumn.xcell6_q3)=0 v(xcolumn.xcell6_qb3)={vdd}
+.ic v(xcolumn.xcell7_q1)={vdd} v(xcolumn.xcell7_qb1)=0 v(xcolumn.xcell7_q2)=0 v(xcolumn.xcell7_qb2)={vdd}
++ v(xcolumn.xcell7_q3)=0 v(xcolumn.xcell7_qb3)={vdd}
+.ic v(xcolumn.xcell8_q1)={vdd} v(xcolumn.xcell8_qb1)=0 v(xcolumn.xcell8_q2)=0 v(xcolumn.xcell8_qb2)={vdd}
++ v(xcolumn.xcell8_q3)=0 v(xcolumn.xcell8_qb3)={vdd}
+.ic v(xcolumn.xcell9_q1)={vdd} v(xcolumn.xcell9_qb1)=0 v(xcolumn.xcell9_q2)=0 v(xcolumn.xcell9_qb2)={vdd}
++ v(xcolumn.xcell9_q3)=0 v(xcolumn.xcell9_qb3)={vdd}
+.ic v(xcolumn.xcell10_q1)={vdd} v(xcolumn.xcell10_qb1)=0 v(xcolumn.xcell10_q2)=0 v(xcolumn.xcell10_qb2)={vdd}
++ v(xcolumn.xcell10_q3)=0 v(xcolumn.xcell10_qb3)={vdd}
+.ic v(xcolumn.xcell11_q1)={vdd} v(xcolumn.xcell11_qb1)=0 v(xcolumn.xcell11_q2)=0 v(xcolumn.xcell11_qb2)={vdd}
++ v(xcolumn.xcell11_q3)=0 v(xcolumn.xcell11_qb3)={vdd}
+.ic v(xcolumn.xcell12_q1)={vdd} v(xcolumn.xcell12_qb1)=0 v(xcolumn.xcell12_q2)=0 v(xcolumn.xcell12_qb2)={vdd}
++ v(xcolumn.xcell12_q3)=0 v(xcolumn.xcell12_qb3)={vdd}
+.ic v(xcolumn.xcell13_q1)={vdd} v(xcolumn.xcell13_qb1)=0 v(xcolumn.xcell13_q2)=0 v(xcolumn.xcell13_qb2)={vdd}
++ v(xcolumn.xcell13_q3)=0 v(xcolumn.xcell13_qb3)={vdd}
+.ic v(xcolumn.xcell14_q1)={vdd} v(xcolumn.xcell14_qb1)=0 v(xcolumn.xcell14_q2)=0 v(xcolumn.xcell14_qb2)={vdd}
++ v(xcolumn.xcell14_q3)=0 v(xcolumn.xcell14_qb3)={vdd}
 
 * output latch holding 0, amplifier precharged, so nothing upsets them at the start
 .ic v(xlatch0.state)=0 v(xlatch0.state_n)={vdd}

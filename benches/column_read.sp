@@ -1,7 +1,7 @@
 limpet-ram column_read: three reads of the far cells of the critical column through the periphery
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .include /opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice
-.include $ROOT/cells/lvs/shield_column.spice
+.include $ROOT/cells/shield_column.spice
 .include $ROOT/cells/shield_cell.spice
 .include $ROOT/cells/wl_driver.spice
 .include $ROOT/cells/precharge.spice

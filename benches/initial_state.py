@@ -30,12 +30,14 @@ def held(words):
 
 
 def lines(prefix, columns, rows, values=None):
+    # The array and column are simulated as extracted layouts, flat netlists that name a cell's net
+    # xcolumn3_xcell7_q1 below the block's instance.
     values = values or {}
     for column in columns:
         for row in rows:
-            cell = f"{prefix}.xcolumn{column}.xcell{row}" if column is not None else f"{prefix}.xcell{row}"
+            cell = f"{prefix}.xcolumn{column}_xcell{row}" if column is not None else f"{prefix}.xcell{row}"
             one = values.get((column, row), 0)
-            nodes = " ".join(f"v({cell}.{PARTNER[net] if one else net})={{{level}*vdd}}"
+            nodes = " ".join(f"v({cell}_{PARTNER[net] if one else net})={{{level}*vdd}}"
                              for net, level in HOLD_ZERO.items())
             yield f".ic {nodes}"
 

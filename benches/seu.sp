@@ -9,9 +9,10 @@
 .param qstrike=1e-13
 .param istrike={qstrike/100p}
 
-* Row-line wire of the 16 cells of each row. An extracted cell carries its own piece, so runs
-* on the drawn cell set it to zero.
-.param c_row_wire=19f
+* Row-line wire of the other 15 cells of each row, from the extracted array (31.0 fF on WLB, the least
+* of the three lines, less the drawn cell's own piece). signoff/core.toml sets it to zero to judge the
+* drawn cell alone.
+.param c_row_wire=29f
 
 * Floating Q2 and QB2 leak tens of fA, so gmin is kept well below the default.
 .option gmin=1e-15 klu
@@ -37,7 +38,7 @@ xbuf_cut_b cut_b_in VSS VSS VDD VDD cut_b sky130_fd_sc_hd__buf_2
 xbuf_acc_b acc_b_in VSS VSS VDD VDD acc_b sky130_fd_sc_hd__buf_2
 xdriver_b sel_b acc_b cut_b wl_b wlc_b wlb_b VDD VSS wl_driver
 
-* row-line wire, as in shield_array
+* row-line wire of the rest of the row
 cwl_a wl_a VSS {c_row_wire}
 cwlc_a wlc_a VSS {c_row_wire}
 cwlb_a wlb_a VSS {c_row_wire}

@@ -1,4 +1,4 @@
-* shield_array: 16 by 16 cells with the row-line wire load
+* shield_array as drawn: 16 by 16 cells, the row-line wire coming from extraction
 .subckt shield_array
 + BL0 BL1 BL2 BL3 BL4 BL5 BL6 BL7 BL8 BL9 BL10 BL11 BL12 BL13 BL14 BL15
 + BLB0 BLB1 BLB2 BLB3 BLB4 BLB5 BLB6 BLB7 BLB8 BLB9 BLB10 BLB11 BLB12 BLB13 BLB14 BLB15
@@ -89,53 +89,4 @@ Xcolumn15 BL15 BLB15
 + WLB0 WLB1 WLB2 WLB3 WLB4 WLB5 WLB6 WLB7 WLB8 WLB9 WLB10 WLB11 WLB12 WLB13 WLB14 WLB15
 + VDD VSS shield_column
 
-* row-line wire, 96 um of metal at 0.2 fF/um (16 cells of 6 um)
-Cwl0 WL0 VSS 19f
-Cwlc0 WLC0 VSS 19f
-Cwlb0 WLB0 VSS 19f
-Cwl1 WL1 VSS 19f
-Cwlc1 WLC1 VSS 19f
-Cwlb1 WLB1 VSS 19f
-Cwl2 WL2 VSS 19f
-Cwlc2 WLC2 VSS 19f
-Cwlb2 WLB2 VSS 19f
-Cwl3 WL3 VSS 19f
-Cwlc3 WLC3 VSS 19f
-Cwlb3 WLB3 VSS 19f
-Cwl4 WL4 VSS 19f
-Cwlc4 WLC4 VSS 19f
-Cwlb4 WLB4 VSS 19f
-Cwl5 WL5 VSS 19f
-Cwlc5 WLC5 VSS 19f
-Cwlb5 WLB5 VSS 19f
-Cwl6 WL6 VSS 19f
-Cwlc6 WLC6 VSS 19f
-Cwlb6 WLB6 VSS 19f
-Cwl7 WL7 VSS 19f
-Cwlc7 WLC7 VSS 19f
-Cwlb7 WLB7 VSS 19f
-Cwl8 WL8 VSS 19f
-Cwlc8 WLC8 VSS 19f
-Cwlb8 WLB8 VSS 19f
-Cwl9 WL9 VSS 19f
-Cwlc9 WLC9 VSS 19f
-Cwlb9 WLB9 VSS 19f
-Cwl10 WL10 VSS 19f
-Cwlc10 WLC10 VSS 19f
-Cwlb10 WLB10 VSS 19f
-Cwl11 WL11 VSS 19f
-Cwlc11 WLC11 VSS 19f
-Cwlb11 WLB11 VSS 19f
-Cwl12 WL12 VSS 19f
-Cwlc12 WLC12 VSS 19f
-Cwlb12 WLB12 VSS 19f
-Cwl13 WL13 VSS 19f
-Cwlc13 WLC13 VSS 19f
-Cwlb13 WLB13 VSS 19f
-Cwl14 WL14 VSS 19f
-Cwlc14 WLC14 VSS 19f
-Cwlb14 WLB14 VSS 19f
-Cwl15 WL15 VSS 19f
-Cwlc15 WLC15 VSS 19f
-Cwlb15 WLB15 VSS 19f
 .ends shield_array

@@ -1,4 +1,4 @@
-* shield_column: 16 cells on one bitline pair with the bitline wire load
+* shield_column as drawn: 16 cells on one bitline pair, the bitline wire coming from extraction
 .subckt shield_column BL BLB
 + WL0 WL1 WL2 WL3 WL4 WL5 WL6 WL7 WL8 WL9 WL10 WL11 WL12 WL13 WL14 WL15
 + WLC0 WLC1 WLC2 WLC3 WLC4 WLC5 WLC6 WLC7 WLC8 WLC9 WLC10 WLC11 WLC12 WLC13 WLC14 WLC15
@@ -23,13 +23,4 @@ Xcell13 BL BLB WL13 WLC13 WLB13 VDD VSS shield_cell
 Xcell14 BL BLB WL14 WLC14 WLB14 VDD VSS shield_cell
 Xcell15 BL BLB WL15 WLC15 WLB15 VDD VSS shield_cell
 
-* bitline wire, 64 um of metal at 0.2 fF/um (16 cells of 4 um), one cap per four cells
-Cbl0 BL VSS 3.2f
-Cblb0 BLB VSS 3.2f
-Cbl1 BL VSS 3.2f
-Cblb1 BLB VSS 3.2f
-Cbl2 BL VSS 3.2f
-Cblb2 BLB VSS 3.2f
-Cbl3 BL VSS 3.2f
-Cblb3 BLB VSS 3.2f
 .ends shield_column

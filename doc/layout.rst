@@ -99,13 +99,11 @@ cells. The rails of the rows are separate pieces of metal1, so both tilings add 
 column 0, one joining every VDD rail and one every VSS rail. The column is 10.26 um by 96.0 um
 (984.96 um2) and the array 148.26 um by 96.0 um (14,233 um2).
 
-The column and array schematics in ``cells/`` carry estimated wire capacitors, which the macro benches need
-while these blocks are simulated as schematics. An ideal capacitor has no place in an LVS comparison, so
-``cells/lvs/shield_column.spice`` and ``cells/lvs/shield_array.spice`` hold the same subcircuits, with the
-same ports in the same order, without the wire capacitors. ``signoff/core.toml`` compares the layouts with
-them, and the extracted netlists bring their own wire capacitance.
+The column and array netlists in ``cells/`` hold no wire capacitors. Every bench that simulates the
+column or the array runs the extracted layout, with its own wire capacitance, so the estimates that the
+schematics carried before the core was drawn are gone.
 
-Extraction shows that the estimates are low, because the drawn cell is larger than the 6 um by 4 um that
+Extraction showed that those estimates were low, because the drawn cell is larger than the 6 um by 4 um that
 they assumed.
 
 .. list-table:: Wire capacitance, estimate against extraction (``signoff run signoff/core.toml``)

@@ -103,8 +103,8 @@ module stimulus #(
             string node;
             expected = memory[{row_index, 2'(column % 4)}][column / 4];
             if (ALL_COLUMNS || column == 0) begin
-                node = ALL_COLUMNS ? $sformatf("xdut.xarray.xcolumn%0d.xcell%0d.q1", column, row_index)
-                                   : $sformatf("xcolumn.xcell%0d.q1", row_index);
+                node = ALL_COLUMNS ? $sformatf("xdut.xarray.xcolumn%0d_xcell%0d_q1", column, row_index)
+                                   : $sformatf("xcolumn.xcell%0d_q1", row_index);
                 $fdisplay(deck, ".save v(%s)", node);
                 $fdisplay(deck, ".meas tran cell_check%0d find v(%s) at=%0.3fn", cell_checks, node, at);
                 $fdisplay(deck, ".meas tran cell_error%0d param='cell_check%0d %s vdd/2'", cell_checks, cell_checks,
@@ -145,9 +145,9 @@ module stimulus #(
             string cell_path, low, high;
             value = memory[{row_index, 2'(column % 4)}][column / 4];
             if (ALL_COLUMNS || column == 0) begin
-                cell_path = ALL_COLUMNS ? $sformatf("xdut.xarray.xcolumn%0d.xcell%0d", column, row_index)
+                cell_path = ALL_COLUMNS ? $sformatf("xdut.xarray.xcolumn%0d_xcell%0d", column, row_index)
                                    : $sformatf("xcolumn.xcell%0d", row_index);
-                $fdisplay(deck, ".save v(%s.q2) v(%s.qb2)", cell_path, cell_path);
+                $fdisplay(deck, ".save v(%s_q2) v(%s_qb2)", cell_path, cell_path);
                 if (value) begin
                     low = "qb2";
                     high = "q2";
@@ -155,8 +155,8 @@ module stimulus #(
                     low = "q2";
                     high = "qb2";
                 end
-                $fdisplay(deck, ".meas tran secondary_low%0d find v(%s.%s) at=%0.3fn", levels, cell_path, low, at);
-                $fdisplay(deck, ".meas tran secondary_high%0d find v(%s.%s) at=%0.3fn", levels, cell_path, high,
+                $fdisplay(deck, ".meas tran secondary_low%0d find v(%s_%s) at=%0.3fn", levels, cell_path, low, at);
+                $fdisplay(deck, ".meas tran secondary_high%0d find v(%s_%s) at=%0.3fn", levels, cell_path, high,
                           at);
                 levels++;
             end

@@ -17,13 +17,13 @@ def test_word_bits_land_four_columns_apart():
 
 def test_cell_holding_one_swaps_every_pair():
     line, = initial_state.lines("xa", [3], [7], {(3, 7): 1})
-    assert "v(xa.xcolumn3.xcell7.qb1)={0.0*vdd}" in line and "v(xa.xcolumn3.xcell7.q1)={1.0*vdd}" in line
-    assert "v(xa.xcolumn3.xcell7.qb2)={0.0*vdd}" in line and "v(xa.xcolumn3.xcell7.q3)={1.0*vdd}" in line
+    assert "v(xa.xcolumn3_xcell7_qb1)={0.0*vdd}" in line and "v(xa.xcolumn3_xcell7_q1)={1.0*vdd}" in line
+    assert "v(xa.xcolumn3_xcell7_qb2)={0.0*vdd}" in line and "v(xa.xcolumn3_xcell7_q3)={1.0*vdd}" in line
 
 
 def test_cell_holding_zero_by_default():
     line, = initial_state.lines("xa", [3], [7], {(7, 3): 1})
-    assert "v(xa.xcolumn3.xcell7.q1)={0.0*vdd}" in line and "v(xa.xcolumn3.xcell7.qb2)={1.0*vdd}" in line
+    assert "v(xa.xcolumn3_xcell7_q1)={0.0*vdd}" in line and "v(xa.xcolumn3_xcell7_qb2)={1.0*vdd}" in line
 
 
 @pytest.mark.parametrize("text", ["5.4=1001", "16.0=1001", "5.0=101", "5.0=10x1", "5=1001", ""])

@@ -117,7 +117,7 @@ and pytest from PyPI and expects ngspice, Icarus Verilog, Magic, OpenROAD-flow-s
 
 | Folder | Contents |
 |---|---|
-| cells/ | one SPICE subcircuit per block, the periphery and the macro; cells/lvs/ holds the column and array without wire capacitors for LVS |
+| cells/ | one SPICE subcircuit per block, the periphery and the macro |
 | benches/ | ngspice decks, one per bench, and the shared harness |
 | rtl/, tb/ | the controller, its d_cosim wrapper, the bench processor and the controller's testbench |
 | flow/ | the controller through the stock OpenROAD flow |
