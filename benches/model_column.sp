@@ -61,23 +61,23 @@ xsense dl dlb sae out out_n trim trim trim trim trim VDD 0 sense_amp
 xlatch out out_n q VDD 0 output_latch
 
 * the read cell starts at the levels that the read-current run left after its write
-.ic v(xcolumn.xcell15.q1)={q1_level} v(xcolumn.xcell15.qb1)={qb1_level} v(xcolumn.xcell15.q2)={q2_level}
-.ic v(xcolumn.xcell15.qb2)={qb2_level} v(xcolumn.xcell15.q3)={q3_level} v(xcolumn.xcell15.qb3)={qb3_level}
-.ic v(xcolumn.xcell0.q1)={supply} v(xcolumn.xcell0.qb1)=0 v(xcolumn.xcell0.q2)={supply} v(xcolumn.xcell0.qb2)=0 v(xcolumn.xcell0.q3)={supply} v(xcolumn.xcell0.qb3)=0
-.ic v(xcolumn.xcell1.q1)={supply} v(xcolumn.xcell1.qb1)=0 v(xcolumn.xcell1.q2)={supply} v(xcolumn.xcell1.qb2)=0 v(xcolumn.xcell1.q3)={supply} v(xcolumn.xcell1.qb3)=0
-.ic v(xcolumn.xcell2.q1)={supply} v(xcolumn.xcell2.qb1)=0 v(xcolumn.xcell2.q2)={supply} v(xcolumn.xcell2.qb2)=0 v(xcolumn.xcell2.q3)={supply} v(xcolumn.xcell2.qb3)=0
-.ic v(xcolumn.xcell3.q1)={supply} v(xcolumn.xcell3.qb1)=0 v(xcolumn.xcell3.q2)={supply} v(xcolumn.xcell3.qb2)=0 v(xcolumn.xcell3.q3)={supply} v(xcolumn.xcell3.qb3)=0
-.ic v(xcolumn.xcell4.q1)={supply} v(xcolumn.xcell4.qb1)=0 v(xcolumn.xcell4.q2)={supply} v(xcolumn.xcell4.qb2)=0 v(xcolumn.xcell4.q3)={supply} v(xcolumn.xcell4.qb3)=0
-.ic v(xcolumn.xcell5.q1)={supply} v(xcolumn.xcell5.qb1)=0 v(xcolumn.xcell5.q2)={supply} v(xcolumn.xcell5.qb2)=0 v(xcolumn.xcell5.q3)={supply} v(xcolumn.xcell5.qb3)=0
-.ic v(xcolumn.xcell6.q1)={supply} v(xcolumn.xcell6.qb1)=0 v(xcolumn.xcell6.q2)={supply} v(xcolumn.xcell6.qb2)=0 v(xcolumn.xcell6.q3)={supply} v(xcolumn.xcell6.qb3)=0
-.ic v(xcolumn.xcell7.q1)={supply} v(xcolumn.xcell7.qb1)=0 v(xcolumn.xcell7.q2)={supply} v(xcolumn.xcell7.qb2)=0 v(xcolumn.xcell7.q3)={supply} v(xcolumn.xcell7.qb3)=0
-.ic v(xcolumn.xcell8.q1)={supply} v(xcolumn.xcell8.qb1)=0 v(xcolumn.xcell8.q2)={supply} v(xcolumn.xcell8.qb2)=0 v(xcolumn.xcell8.q3)={supply} v(xcolumn.xcell8.qb3)=0
-.ic v(xcolumn.xcell9.q1)={supply} v(xcolumn.xcell9.qb1)=0 v(xcolumn.xcell9.q2)={supply} v(xcolumn.xcell9.qb2)=0 v(xcolumn.xcell9.q3)={supply} v(xcolumn.xcell9.qb3)=0
-.ic v(xcolumn.xcell10.q1)={supply} v(xcolumn.xcell10.qb1)=0 v(xcolumn.xcell10.q2)={supply} v(xcolumn.xcell10.qb2)=0 v(xcolumn.xcell10.q3)={supply} v(xcolumn.xcell10.qb3)=0
-.ic v(xcolumn.xcell11.q1)={supply} v(xcolumn.xcell11.qb1)=0 v(xcolumn.xcell11.q2)={supply} v(xcolumn.xcell11.qb2)=0 v(xcolumn.xcell11.q3)={supply} v(xcolumn.xcell11.qb3)=0
-.ic v(xcolumn.xcell12.q1)={supply} v(xcolumn.xcell12.qb1)=0 v(xcolumn.xcell12.q2)={supply} v(xcolumn.xcell12.qb2)=0 v(xcolumn.xcell12.q3)={supply} v(xcolumn.xcell12.qb3)=0
-.ic v(xcolumn.xcell13.q1)={supply} v(xcolumn.xcell13.qb1)=0 v(xcolumn.xcell13.q2)={supply} v(xcolumn.xcell13.qb2)=0 v(xcolumn.xcell13.q3)={supply} v(xcolumn.xcell13.qb3)=0
-.ic v(xcolumn.xcell14.q1)={supply} v(xcolumn.xcell14.qb1)=0 v(xcolumn.xcell14.q2)={supply} v(xcolumn.xcell14.qb2)=0 v(xcolumn.xcell14.q3)={supply} v(xcolumn.xcell14.qb3)=0
+.ic v(xcolumn.xcell15_q1)={q1_level} v(xcolumn.xcell15_qb1)={qb1_level} v(xcolumn.xcell15_q2)={q2_level}
+.ic v(xcolumn.xcell15_qb2)={qb2_level} v(xcolumn.xcell15_q3)={q3_level} v(xcolumn.xcell15_qb3)={qb3_level}
+.ic v(xcolumn.xcell0_q1)={supply} v(xcolumn.xcell0_qb1)=0 v(xcolumn.xcell0_q2)={supply} v(xcolumn.xcell0_qb2)=0 v(xcolumn.xcell0_q3)={supply} v(xcolumn.xcell0_qb3)=0
+.ic v(xcolumn.xcell1_q1)={supply} v(xcolumn.xcell1_qb1)=0 v(xcolumn.xcell1_q2)={supply} v(xcolumn.xcell1_qb2)=0 v(xcolumn.xcell1_q3)={supply} v(xcolumn.xcell1_qb3)=0
+.ic v(xcolumn.xcell2_q1)={supply} v(xcolumn.xcell2_qb1)=0 v(xcolumn.xcell2_q2)={supply} v(xcolumn.xcell2_qb2)=0 v(xcolumn.xcell2_q3)={supply} v(xcolumn.xcell2_qb3)=0
+.ic v(xcolumn.xcell3_q1)={supply} v(xcolumn.xcell3_qb1)=0 v(xcolumn.xcell3_q2)={supply} v(xcolumn.xcell3_qb2)=0 v(xcolumn.xcell3_q3)={supply} v(xcolumn.xcell3_qb3)=0
+.ic v(xcolumn.xcell4_q1)={supply} v(xcolumn.xcell4_qb1)=0 v(xcolumn.xcell4_q2)={supply} v(xcolumn.xcell4_qb2)=0 v(xcolumn.xcell4_q3)={supply} v(xcolumn.xcell4_qb3)=0
+.ic v(xcolumn.xcell5_q1)={supply} v(xcolumn.xcell5_qb1)=0 v(xcolumn.xcell5_q2)={supply} v(xcolumn.xcell5_qb2)=0 v(xcolumn.xcell5_q3)={supply} v(xcolumn.xcell5_qb3)=0
+.ic v(xcolumn.xcell6_q1)={supply} v(xcolumn.xcell6_qb1)=0 v(xcolumn.xcell6_q2)={supply} v(xcolumn.xcell6_qb2)=0 v(xcolumn.xcell6_q3)={supply} v(xcolumn.xcell6_qb3)=0
+.ic v(xcolumn.xcell7_q1)={supply} v(xcolumn.xcell7_qb1)=0 v(xcolumn.xcell7_q2)={supply} v(xcolumn.xcell7_qb2)=0 v(xcolumn.xcell7_q3)={supply} v(xcolumn.xcell7_qb3)=0
+.ic v(xcolumn.xcell8_q1)={supply} v(xcolumn.xcell8_qb1)=0 v(xcolumn.xcell8_q2)={supply} v(xcolumn.xcell8_qb2)=0 v(xcolumn.xcell8_q3)={supply} v(xcolumn.xcell8_qb3)=0
+.ic v(xcolumn.xcell9_q1)={supply} v(xcolumn.xcell9_qb1)=0 v(xcolumn.xcell9_q2)={supply} v(xcolumn.xcell9_qb2)=0 v(xcolumn.xcell9_q3)={supply} v(xcolumn.xcell9_qb3)=0
+.ic v(xcolumn.xcell10_q1)={supply} v(xcolumn.xcell10_qb1)=0 v(xcolumn.xcell10_q2)={supply} v(xcolumn.xcell10_qb2)=0 v(xcolumn.xcell10_q3)={supply} v(xcolumn.xcell10_qb3)=0
+.ic v(xcolumn.xcell11_q1)={supply} v(xcolumn.xcell11_qb1)=0 v(xcolumn.xcell11_q2)={supply} v(xcolumn.xcell11_qb2)=0 v(xcolumn.xcell11_q3)={supply} v(xcolumn.xcell11_qb3)=0
+.ic v(xcolumn.xcell12_q1)={supply} v(xcolumn.xcell12_qb1)=0 v(xcolumn.xcell12_q2)={supply} v(xcolumn.xcell12_qb2)=0 v(xcolumn.xcell12_q3)={supply} v(xcolumn.xcell12_qb3)=0
+.ic v(xcolumn.xcell13_q1)={supply} v(xcolumn.xcell13_qb1)=0 v(xcolumn.xcell13_q2)={supply} v(xcolumn.xcell13_qb2)=0 v(xcolumn.xcell13_q3)={supply} v(xcolumn.xcell13_qb3)=0
+.ic v(xcolumn.xcell14_q1)={supply} v(xcolumn.xcell14_qb1)=0 v(xcolumn.xcell14_q2)={supply} v(xcolumn.xcell14_qb2)=0 v(xcolumn.xcell14_q3)={supply} v(xcolumn.xcell14_qb3)=0
 .ic v(xrow1.q1)={supply} v(xrow1.qb1)=0 v(xrow1.q2)={supply} v(xrow1.qb2)=0 v(xrow1.q3)={supply} v(xrow1.qb3)=0
 .ic v(xrow2.q1)={supply} v(xrow2.qb1)=0 v(xrow2.q2)={supply} v(xrow2.qb2)=0 v(xrow2.q3)={supply} v(xrow2.qb3)=0
 .ic v(xrow3.q1)={supply} v(xrow3.qb1)=0 v(xrow3.q2)={supply} v(xrow3.qb2)=0 v(xrow3.q3)={supply} v(xrow3.qb3)=0
