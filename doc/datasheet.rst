@@ -1,0 +1,199 @@
+limpet-ram datasheet
+====================
+
+limpet-ram is a 256-bit single-port SRAM macro on SKY130 for a microcontroller in low Earth orbit. It holds 64
+words of 4 bits in a 16 by 16 array of SHIELD cells, 14 transistors each, which keep a second copy of every bit on
+floating secondary nodes, so a strike on any one storage node is undone by the other copy. It runs from one supply
+of 1.5 to 1.95 V, from -20 to 85 C, with a 40 MHz clock. After reset it trims the offsets of its four StrongARM
+sense amplifiers by itself, and afterwards it restores one row of the array in every slot of its restore
+interval, which keeps the floating secondaries at their levels.
+
+.. code-block:: text
+
+            A[5:2]                                 A[1:0]
+              |                                      |
+      +-------v------+   +---------------------------v-------------+
+      | row decoder  |-->| WL drivers   | 16 x 16 SHIELD array     |
+      +--------------+   | WL WLC WLB   |                          |
+                         +---------------------------+-------------+
+                                                     | BL/BLB x 16
+                                         precharge and equalise (PMOS)
+                                         4:1 column mux x 4
+                                                     | DL/DLB x 4
+      CLK --> control (kit cells) ---> write drivers (tri-state) <-- D[3:0], M[3:0]
+              input flops              StrongARM sense amps + trim <-- TRIM[19:0]
+              delay chain -> SAE       output latches --> Q[3:0]
+      RST_N --> sa_cal controller --> TRIM, CAL, RESTORE, ROW, READY
+
+Bit i of a word sits in column 4i + A[1:0], so the four bits of a word are four columns apart and a strike that
+spreads over neighbouring cells hits at most one bit of a word.
+
+Pins
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Pin
+     - Direction
+     - Width
+     - Function
+   * - CLK
+     - in
+     - 1
+     - Clock, 40 MHz. The rising edge registers the inputs and starts an access.
+   * - RST_N
+     - in
+     - 1
+     - Reset, active low. Its release starts the trim of the sense amplifiers.
+   * - CS
+     - in
+     - 1
+     - Chip select, active high.
+   * - WE
+     - in
+     - 1
+     - 1 writes, 0 reads.
+   * - A
+     - in
+     - 6
+     - Word address. A[5:2] is the row and A[1:0] the column in each group of four.
+   * - D
+     - in
+     - 4
+     - Write data.
+   * - M
+     - in
+     - 4
+     - Write mask. A bit with M = 0 keeps its old value.
+   * - Q
+     - out
+     - 4
+     - Read data, held until the next read.
+   * - READY
+     - out
+     - 1
+     - Low during the trim and in the cycle before a forced restore.
+   * - VDD, VSS
+     - supply
+     -
+     - 1.5 to 1.95 V.
+
+The macro's netlist (``sram256``) also brings out CAL, RESTORE, ROW[3:0] and TRIM[19:0], the controller's outputs
+into the array, so that a testbench or the integrator can watch the trim codes and restores.
+
+Operation
+---------
+
+An access is accepted only when CS and READY are both high at the rising edge of CLK, and it takes one 25 ns
+cycle. The edge registers A, WE, D and M and releases the precharge. During the high half of the clock one row is
+accessed, and during the low half the bitlines are precharged again.
+
+Read
+~~~~
+
+The decoder raises WL of the addressed row. The selected cells discharge one line of each bitline pair, and the
+column mux connects the four addressed columns to the data lines. A delay line of kit cells, started with WL,
+fires SAE, the StrongARM amplifiers decide, and the output latches drive Q. The column mux opens again while SAE is
+high, so the amplifiers' kickback stays off the bitlines. Q holds its value until the next read.
+
+.. code-block:: text
+
+   CLK   __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾
+   CS    ‾‾‾‾‾‾(held high at the edge)‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   WE    ______________________________________________________
+   A     ==X== A ==X===========================================
+   WL    ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________
+   SAE   __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________
+   Q     ==== old ======X===== data at A ======================
+         |<- access ->|
+
+Write and masked write
+~~~~~~~~~~~~~~~~~~~~~~
+
+A write opens the cut-off network of the addressed row first (WLC high, WLB low), then raises WL and enables the
+write drivers of the bits whose M is 1. WL falls before WLC and WLB return, so every cell of the row, written or
+not, copies its main nodes into its secondaries with its access devices closed. A bit with M = 0 has its bitlines
+left floating at the precharge level, and its cell is half-selected exactly like the cells of the three
+unaddressed words in the row.
+
+.. code-block:: text
+
+   CLK   __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾
+   WE    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   D, M  ==X== D, M ==X========================================
+   WLC   _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________
+   WLB   ‾‾‾‾‾\______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   WL    _______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________________
+   BL    ‾‾‾‾‾‾‾‾\__(driven, M = 1)__/‾‾‾ precharge ‾‾‾‾‾‾‾‾‾‾‾‾
+
+Trim after reset
+~~~~~~~~~~~~~~~~
+
+While RST_N is low and for 7 cycles after its release, READY is low. In those cycles the controller makes dummy
+reads with no word line raised, so each amplifier sees exactly zero differential. The first decision sets the sign
+of each code and four more set its magnitude, most significant bit first. The codes are held until the next reset.
+
+Restore and READY
+~~~~~~~~~~~~~~~~~
+
+The secondaries float in hold and drift with leakage, so the controller restores one row in each slot of a
+sixteenth of its restore interval (parameter RESTORE_CYCLES of the controller, 1,024 cycles, 25.6 us at 40 MHz). A
+restore raises WLC and lowers WLB of the row with WL low, so it touches no bitline. It runs in the cycle after the
+first edge of the slot at which CS is low, and the processor loses nothing. If CS stays high until the slot's last
+cycle, the controller lowers READY right after the edge before it, the processor holds its access for one cycle,
+and the forced restore runs in that cycle.
+
+.. code-block:: text
+
+   CLK     __/‾‾\__/‾‾\__/‾‾\__/‾‾\__/‾‾\__
+   CS      ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾  (the processor keeps asking)
+   READY   ‾‾‾‾‾‾‾‾‾\_____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   access     yes    yes   no    yes   yes  (not accepted while READY is low)
+   RESTORE _______________/‾‾‾‾\__________
+   WLC(ROW)_______________/‾‾‾‾\__________
+
+Results
+-------
+
+The table gives every row of the specification at each corner: tt is 1.8 V and 27 C, ss_cold the slow devices at
+1.5 V and -20 C with high resistors and capacitors, and ff_hot the fast devices at 1.95 V and 85 C with low ones.
+A figure is the worst over the runs at that corner (the mismatch samples, both strike charges). The View column
+says whether the row ran on the schematic or with the drawn core extracted; every bench that reaches the array, the
+column or the cell runs the extracted layout. The rows of ``signoff/core.toml`` judge the drawn blocks alone.
+
+.. include:: results.rst
+
+The crossings of supply, temperature, process and passives that CI does not run are in the crossings note.
+
+Area
+----
+
+.. list-table::
+   :header-rows: 1
+
+   * - Block
+     - Area
+     - Source
+   * - SHIELD cell
+     - 55.2 um2 (9.2 by 6.0 um)
+     - drawn
+   * - Column, 16 cells
+     - 984.96 um2
+     - drawn
+   * - Array, 16 by 16 cells with its supply straps
+     - 14,233 um2
+     - drawn
+   * - Periphery (decoder, drivers, precharge, mux, write drivers, sense amplifiers, latches, control, delay line)
+     - about 5,300 um2
+     - estimate, not drawn
+   * - Controller
+     - about 5,900 um2
+     - routed by the stock OpenROAD flow (2,790 um2 of cells at 47 % utilisation)
+   * - Macro
+     - about 25,400 um2
+     - drawn array plus the two estimates
+
+The periphery estimate comes from ``python3 -m doc.area sram_periphery cells/*.spice``, which counts 158 kit
+cells (1,189 um2 by their LEF sizes) and 588 hand-drawn devices. The devices are taken at the drawn cell's density
+of 3.9 um2 each, and the sum is raised by half for placement and wiring.
