@@ -94,7 +94,7 @@ Read
 
 The decoder raises WL of the addressed row. The selected cells discharge one line of each bitline pair, and the
 column mux connects the four addressed columns to the data lines. A delay line of kit cells, started with WL,
-fires SAE, the StrongARM amplifiers decide, and the output latches drive Q. The column mux opens again while SAE is
+fires SAE, the StrongARM amplifiers decide, and the output latches drive Q. The column mux is switched off while SAE is
 high, so the amplifiers' kickback stays off the bitlines. Q holds its value until the next read.
 
 .. code-block:: text
