@@ -109,8 +109,8 @@ make crossings   # each block's shortest bench at the crossings, outside CI, int
 
 `make` builds the controller and the bench processor for d_cosim (`build/cosim/`), the initial state of the
 array, and the core layout (`make layout`: Magic runs the scripts in `layout/` and writes the GDS of the cell,
-column and array to `build/layout/`). `make ctrl_bench` runs the controller's testbench in Icarus. CI is `.ci/run`, which installs numpy, scipy
-and pytest from PyPI and expects ngspice, Icarus Verilog, Magic, OpenROAD-flow-scripts and the SKY130 kit under
+column and array to `build/layout/`). `make ctrl_bench` runs the controller's testbench in Icarus. CI is `.ci/run`, which installs numpy, scipy,
+pytest and matplotlib from PyPI and expects ngspice, Icarus Verilog, Magic, OpenROAD-flow-scripts and the SKY130 kit under
 `$PDK_ROOT`.
 
 ## Files
