@@ -21,18 +21,18 @@ vdd VDD 0 {vdd}
 vss VSS 0 0
 
 * row A: write, then restore and read after the aged strikes
-vsel_a sel_a_in 0 pwl(0 0 0.3n 0 0.4n {vdd} 13.6n {vdd} 13.7n 0 575050.3n 0 575050.4n {vdd} 575063.6n {vdd} 575063.7n 0 575100.3n 0 575100.4n {vdd} 575113.6n {vdd} 575113.7n 0)
-vcut_a cut_a_in 0 pwl(0 0 0.6n 0 0.7n {vdd} 13.2n {vdd} 13.3n 0 575050.6n 0 575050.7n {vdd} 575063.2n {vdd} 575063.3n 0)
-vacc_a acc_a_in 0 pwl(0 0 1.2n 0 1.3n {vdd} 12.6n {vdd} 12.7n 0 575101.2n 0 575101.3n {vdd} 575112.6n {vdd} 575112.7n 0)
+vsel_a sel_a_in 0 pwl(0 0 0.3n 0 0.4n {vdd} 13.6n {vdd} 13.7n 0 27300.3n 0 27300.4n {vdd} 27313.6n {vdd} 27313.7n 0 27350.3n 0 27350.4n {vdd} 27363.6n {vdd} 27363.7n 0)
+vcut_a cut_a_in 0 pwl(0 0 0.6n 0 0.7n {vdd} 13.2n {vdd} 13.3n 0 27300.6n 0 27300.7n {vdd} 27313.2n {vdd} 27313.3n 0)
+vacc_a acc_a_in 0 pwl(0 0 1.2n 0 1.3n {vdd} 12.6n {vdd} 12.7n 0 27351.2n 0 27351.3n {vdd} 27362.6n {vdd} 27362.7n 0)
 xbuf_sel_a sel_a_in VSS VSS VDD VDD sel_a sky130_fd_sc_hd__buf_2
 xbuf_cut_a cut_a_in VSS VSS VDD VDD cut_a sky130_fd_sc_hd__buf_2
 xbuf_acc_a acc_a_in VSS VSS VDD VDD acc_a sky130_fd_sc_hd__buf_2
 xdriver_a sel_a acc_a cut_a wl_a wlc_a wlb_a VDD VSS wl_driver
 
 * row B: write, then a write to another word and a read after the aged strikes
-vsel_b sel_b_in 0 pwl(0 0 25.3n 0 25.4n {vdd} 38.6n {vdd} 38.7n 0 575075.3n 0 575075.4n {vdd} 575088.6n {vdd} 575088.7n 0 575125.3n 0 575125.4n {vdd} 575138.6n {vdd} 575138.7n 0)
-vcut_b cut_b_in 0 pwl(0 0 25.6n 0 25.7n {vdd} 38.2n {vdd} 38.3n 0 575075.6n 0 575075.7n {vdd} 575088.2n {vdd} 575088.3n 0)
-vacc_b acc_b_in 0 pwl(0 0 26.2n 0 26.3n {vdd} 37.6n {vdd} 37.7n 0 575076.2n 0 575076.3n {vdd} 575087.6n {vdd} 575087.7n 0 575126.2n 0 575126.3n {vdd} 575137.6n {vdd} 575137.7n 0)
+vsel_b sel_b_in 0 pwl(0 0 25.3n 0 25.4n {vdd} 38.6n {vdd} 38.7n 0 27325.3n 0 27325.4n {vdd} 27338.6n {vdd} 27338.7n 0 27375.3n 0 27375.4n {vdd} 27388.6n {vdd} 27388.7n 0)
+vcut_b cut_b_in 0 pwl(0 0 25.6n 0 25.7n {vdd} 38.2n {vdd} 38.3n 0 27325.6n 0 27325.7n {vdd} 27338.2n {vdd} 27338.3n 0)
+vacc_b acc_b_in 0 pwl(0 0 26.2n 0 26.3n {vdd} 37.6n {vdd} 37.7n 0 27326.2n 0 27326.3n {vdd} 27337.6n {vdd} 27337.7n 0 27376.2n 0 27376.3n {vdd} 27387.6n {vdd} 27387.7n 0)
 xbuf_sel_b sel_b_in VSS VSS VDD VDD sel_b sky130_fd_sc_hd__buf_2
 xbuf_cut_b cut_b_in VSS VSS VDD VDD cut_b sky130_fd_sc_hd__buf_2
 xbuf_acc_b acc_b_in VSS VSS VDD VDD acc_b sky130_fd_sc_hd__buf_2
@@ -47,13 +47,13 @@ cwlc_b wlc_b VSS {c_row_wire}
 cwlb_b wlb_b VSS {c_row_wire}
 
 * precharge, released in access cycles only
-vpre pre_in 0 pwl(0 0 0.1n 0 0.2n {vdd} 13.8n {vdd} 13.9n 0 25.1n 0 25.2n {vdd} 38.8n {vdd} 38.9n 0 575075.1n 0 575075.2n {vdd} 575088.8n {vdd} 575088.9n 0 575100.1n 0 575100.2n {vdd} 575113.8n {vdd} 575113.9n 0 575125.1n 0 575125.2n {vdd} 575138.8n {vdd} 575138.9n 0)
+vpre pre_in 0 pwl(0 0 0.1n 0 0.2n {vdd} 13.8n {vdd} 13.9n 0 25.1n 0 25.2n {vdd} 38.8n {vdd} 38.9n 0 27325.1n 0 27325.2n {vdd} 27338.8n {vdd} 27338.9n 0 27350.1n 0 27350.2n {vdd} 27363.8n {vdd} 27363.9n 0 27375.1n 0 27375.2n {vdd} 27388.8n {vdd} 27388.9n 0)
 xbuf_pre pre_in VSS VSS VDD VDD pre_n sky130_fd_sc_hd__buf_8
 
 * write enables, and the data of the word columns, which flip in the last write
 vwen wen_in 0 pwl(0 0 1n 0 1.1n {vdd} 13n {vdd} 13.1n 0 26n 0 26.1n {vdd} 38n {vdd} 38.1n 0)
-vwen_word wen_word_in 0 pwl(0 0 1n 0 1.1n {vdd} 13n {vdd} 13.1n 0 26n 0 26.1n {vdd} 38n {vdd} 38.1n 0 575076n 0 575076.1n {vdd} 575088n {vdd} 575088.1n 0)
-vdata_word data_word_in 0 pwl(0 {vdd} 575073n {vdd} 575073.1n 0)
+vwen_word wen_word_in 0 pwl(0 0 1n 0 1.1n {vdd} 13n {vdd} 13.1n 0 26n 0 26.1n {vdd} 38n {vdd} 38.1n 0 27326n 0 27326.1n {vdd} 27338n {vdd} 27338.1n 0)
+vdata_word data_word_in 0 pwl(0 {vdd} 27323n {vdd} 27323.1n 0)
 xbuf_wen wen_in VSS VSS VDD VDD wen sky130_fd_sc_hd__buf_4
 xbuf_wen_word wen_word_in VSS VSS VDD VDD wen_word sky130_fd_sc_hd__buf_2
 xbuf_data_word data_word_in VSS VSS VDD VDD data_word sky130_fd_sc_hd__buf_2
@@ -213,9 +213,10 @@ xb15 bl15 blb15 wl_b wlc_b wlb_b VDD VSS shield_cell
 
 * Strikes, one a nanosecond along each row. Row A holds every node and value, fresh in
 * columns 0-7 and aged in 8-15, and is restored next. Row B holds Q2 and QB2 and
-* takes a write to columns 3, 7, 11 and 15 next. Q1 stores 0 in even columns. The
-* aged strikes come 575 us after the writes, one restore interval, which is a
-* tenth of the time a floating secondary 0 takes to reach its budget at ff_hot.
+* takes a write to columns 3, 7, 11 and 15 next. Q1 stores 0 in even columns. Each
+* row's next operation comes 27.29 us after its write, just over the longest wait of
+* a row for its restore (1,090 cycles of 25 ns: the restore interval, one slot and
+* the two cycles of a forced restore), and the aged strikes come just before it.
 * Charge leaves a node at 1 through an NMOS drain and enters a node at 0 through a
 * PMOS drain. Q2 and QB2 have only a PMOS drain, so theirs always enters.
 istrike_a0 VDD xa0.q1 exp(0 {istrike} 56n 45p 56n 145p)
@@ -226,22 +227,22 @@ istrike_a4 VDD xa4.q2 exp(0 {istrike} 60n 45p 60n 145p)
 istrike_a5 VDD xa5.q2 exp(0 {istrike} 61n 45p 61n 145p)
 istrike_a6 VDD xa6.qb2 exp(0 {istrike} 62n 45p 62n 145p)
 istrike_a7 VDD xa7.qb2 exp(0 {istrike} 63n 45p 63n 145p)
-istrike_a8 VDD xa8.q1 exp(0 {istrike} 575029n 45p 575029n 145p)
-istrike_a9 xa9.q1 VSS exp(0 {istrike} 575030n 45p 575030n 145p)
-istrike_a10 xa10.qb1 VSS exp(0 {istrike} 575031n 45p 575031n 145p)
-istrike_a11 VDD xa11.qb1 exp(0 {istrike} 575032n 45p 575032n 145p)
-istrike_a12 VDD xa12.q2 exp(0 {istrike} 575033n 45p 575033n 145p)
-istrike_a13 VDD xa13.q2 exp(0 {istrike} 575034n 45p 575034n 145p)
-istrike_a14 VDD xa14.qb2 exp(0 {istrike} 575035n 45p 575035n 145p)
-istrike_a15 VDD xa15.qb2 exp(0 {istrike} 575036n 45p 575036n 145p)
+istrike_a8 VDD xa8.q1 exp(0 {istrike} 27279n 45p 27279n 145p)
+istrike_a9 xa9.q1 VSS exp(0 {istrike} 27280n 45p 27280n 145p)
+istrike_a10 xa10.qb1 VSS exp(0 {istrike} 27281n 45p 27281n 145p)
+istrike_a11 VDD xa11.qb1 exp(0 {istrike} 27282n 45p 27282n 145p)
+istrike_a12 VDD xa12.q2 exp(0 {istrike} 27283n 45p 27283n 145p)
+istrike_a13 VDD xa13.q2 exp(0 {istrike} 27284n 45p 27284n 145p)
+istrike_a14 VDD xa14.qb2 exp(0 {istrike} 27285n 45p 27285n 145p)
+istrike_a15 VDD xa15.qb2 exp(0 {istrike} 27286n 45p 27286n 145p)
 istrike_b0 VDD xb0.q2 exp(0 {istrike} 65n 45p 65n 145p)
 istrike_b1 VDD xb1.q2 exp(0 {istrike} 66n 45p 66n 145p)
 istrike_b2 VDD xb2.qb2 exp(0 {istrike} 67n 45p 67n 145p)
-istrike_b4 VDD xb4.q2 exp(0 {istrike} 575038n 45p 575038n 145p)
+istrike_b4 VDD xb4.q2 exp(0 {istrike} 27288n 45p 27288n 145p)
 istrike_b5 VDD xb5.qb2 exp(0 {istrike} 68n 45p 68n 145p)
-istrike_b6 VDD xb6.qb2 exp(0 {istrike} 575039n 45p 575039n 145p)
-istrike_b9 VDD xb9.q2 exp(0 {istrike} 575040n 45p 575040n 145p)
-istrike_b13 VDD xb13.qb2 exp(0 {istrike} 575041n 45p 575041n 145p)
+istrike_b6 VDD xb6.qb2 exp(0 {istrike} 27289n 45p 27289n 145p)
+istrike_b9 VDD xb9.q2 exp(0 {istrike} 27290n 45p 27290n 145p)
+istrike_b13 VDD xb13.qb2 exp(0 {istrike} 27291n 45p 27291n 145p)
 
 * The exp sources set no breakpoints, and in hold the step would grow over a strike.
 * This isolated marker puts a time point at every strike.
@@ -249,9 +250,9 @@ vmark mark 0 pwl(0 0
 + 55.99n 0 56n 1 56.5n 1 56.51n 0 56.99n 0 57n 1 57.5n 1 57.51n 0 57.99n 0 58n 1 58.5n 1 58.51n 0 58.99n 0 59n 1 59.5n 1 59.51n 0
 + 59.99n 0 60n 1 60.5n 1 60.51n 0 60.99n 0 61n 1 61.5n 1 61.51n 0 61.99n 0 62n 1 62.5n 1 62.51n 0 62.99n 0 63n 1 63.5n 1 63.51n 0
 + 64.99n 0 65n 1 65.5n 1 65.51n 0 65.99n 0 66n 1 66.5n 1 66.51n 0 66.99n 0 67n 1 67.5n 1 67.51n 0 67.99n 0 68n 1 68.5n 1 68.51n 0
-+ 575028.99n 0 575029n 1 575029.5n 1 575029.51n 0 575029.99n 0 575030n 1 575030.5n 1 575030.51n 0 575030.99n 0 575031n 1 575031.5n 1 575031.51n 0 575031.99n 0 575032n 1 575032.5n 1 575032.51n 0
-+ 575032.99n 0 575033n 1 575033.5n 1 575033.51n 0 575033.99n 0 575034n 1 575034.5n 1 575034.51n 0 575034.99n 0 575035n 1 575035.5n 1 575035.51n 0 575035.99n 0 575036n 1 575036.5n 1 575036.51n 0
-+ 575037.99n 0 575038n 1 575038.5n 1 575038.51n 0 575038.99n 0 575039n 1 575039.5n 1 575039.51n 0 575039.99n 0 575040n 1 575040.5n 1 575040.51n 0 575040.99n 0 575041n 1 575041.5n 1 575041.51n 0
++ 27278.99n 0 27279n 1 27279.5n 1 27279.51n 0 27279.99n 0 27280n 1 27280.5n 1 27280.51n 0 27280.99n 0 27281n 1 27281.5n 1 27281.51n 0 27281.99n 0 27282n 1 27282.5n 1 27282.51n 0
++ 27282.99n 0 27283n 1 27283.5n 1 27283.51n 0 27283.99n 0 27284n 1 27284.5n 1 27284.51n 0 27284.99n 0 27285n 1 27285.5n 1 27285.51n 0 27285.99n 0 27286n 1 27286.5n 1 27286.51n 0
++ 27287.99n 0 27288n 1 27288.5n 1 27288.51n 0 27288.99n 0 27289n 1 27289.5n 1 27289.51n 0 27289.99n 0 27290n 1 27290.5n 1 27290.51n 0 27290.99n 0 27291n 1 27291.5n 1 27291.51n 0
 + )
 rmark mark 0 1meg
 
@@ -273,7 +274,7 @@ rmark mark 0 1meg
 + v(xb12.q1) v(xb12.qb1) v(xb12.q2) v(xb12.qb2) v(xb13.q1) v(xb13.qb1) v(xb13.q2) v(xb13.qb2)
 + v(xb14.q1) v(xb14.qb1) v(xb14.q2) v(xb14.qb2) v(xb15.q1) v(xb15.qb1) v(xb15.q2) v(xb15.qb2)
 
-.tran 100p 575155n 0 2u
+.tran 100p 27405n 0 2u
 
 .control
 run
@@ -294,7 +295,7 @@ while (at_fall_a lt last) & (wl_a_wave[at_fall_a] gt half)
   let at_fall_a = at_fall_a + 1
 end
 let at_fall_b = 0
-while (at_fall_b lt last) & (time[at_fall_b] lt 575080.00e-9)
+while (at_fall_b lt last) & (time[at_fall_b] lt 27330.00e-9)
   let at_fall_b = at_fall_b + 1
 end
 let wl_b_wave = v(wl_b)
@@ -313,7 +314,7 @@ while (at_write_a lt last) & (time[at_write_a] lt 20.00e-9)
   let at_write_a = at_write_a + 1
 end
 let at_write_b = 0
-while (at_write_b lt last) & (time[at_write_b] lt 575095.00e-9)
+while (at_write_b lt last) & (time[at_write_b] lt 27345.00e-9)
   let at_write_b = at_write_b + 1
 end
 let sec_one = v(xa1.q2)[at_write_a]
@@ -330,7 +331,7 @@ let sec_gap = sec_one - sec_zero
 
 * secondaries of row A after the restore, the worst of all its cells
 let at_restore = 0
-while (at_restore lt last) & (time[at_restore] lt 575070.00e-9)
+while (at_restore lt last) & (time[at_restore] lt 27320.00e-9)
   let at_restore = at_restore + 1
 end
 let restore_sec_one = v(xa0.qb2)[at_restore]
@@ -397,9 +398,9 @@ let sample = v(xa15.qb2)[at_restore]
 let restore_sec_zero = (restore_sec_zero + sample + abs(restore_sec_zero - sample))/2
 let restore_sec_gap = restore_sec_one - restore_sec_zero
 
-* secondaries after 575 us of hold, just before the aged strikes
+* secondaries after the longest hold, just before the aged strikes
 let at_hold = 0
-while (at_hold lt last) & (time[at_hold] lt 575027.00e-9)
+while (at_hold lt last) & (time[at_hold] lt 27277.00e-9)
   let at_hold = at_hold + 1
 end
 let hold_sec_one = v(xa9.q2)[at_hold]
@@ -426,7 +427,7 @@ end
 * never reaches the passed count, so a missing node counts as an upset.
 let high = 0.75*supply
 let low = 0.25*supply
-let complete = time[last] gt 575154.0e-9
+let complete = time[last] gt 27404.0e-9
 let struck_passed = 0
 let other_passed = 0
 let good_xa0 = (v(xa0.q1)[last] lt low) & (v(xa0.qb1)[last] gt high)

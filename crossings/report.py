@@ -133,6 +133,32 @@ def table(bench, corners, runs):
     return "\n".join(lines) + "\n", problems
 
 
+def drawn_blocks(config, bench, root):
+    """Blocks of a bench that the configuration gives a layout, so that the run simulates their extraction."""
+    drawn = {cell["name"] for cell in config.get("cell", []) if cell.get("layout")}
+    if "deck" in bench:
+        deck = root / bench["deck"]
+        if not deck.is_file():
+            raise ReportError(f"the deck of bench {bench['name']} is missing: {deck}")
+        used = set(re.findall(r"^\.include\s+\$ROOT/cells/(\w+)\.spice", deck.read_text(), re.MULTILINE))
+    elif "cell" in bench:
+        used = set(bench["cell"])
+    else:
+        raise ReportError(f"bench {bench['name']} has neither a deck nor a cell list")
+    return sorted(used & drawn)
+
+
+def run_note(config_path, bench_name, drawn):
+    """The sentence under a table that names its runs and the view they simulate."""
+    command = f"signoff sim {config_path} {bench_name} --corner CROSSING -j 1"
+    folder = f"build/crossings/CROSSING/{bench_name}"
+    if drawn:
+        view = f"on the extracted layout of {', '.join(drawn)}, with every other block as a schematic"
+    else:
+        view = "with every block as a schematic"
+    return f"Each line is one run of ``{command}``, kept in ``{folder}``, {view}.\n"
+
+
 def replace_results(document, results):
     if document.count(BEGIN) != 1 or document.count(END) != 1 or document.index(BEGIN) > document.index(END):
         raise ReportError(f"the document must hold one '{BEGIN}' line and one '{END}' line after it")
@@ -152,12 +178,14 @@ def main(argv=None):
     corners = config["corner"]
     benches = [bench["name"] for bench in config["bench"]]
     sections, problems = [], 0
-    for bench in benches:
+    for settings in config["bench"]:
+        bench = settings["name"]
         if bench not in FIGURES:
             raise ReportError(f"no figures are chosen for bench {bench}")
         runs = {corner["name"]: bench_run(arguments.runs / corner["name"] / bench, bench) for corner in corners}
         text, count = table(bench, corners, runs)
-        sections.append(text)
+        drawn = drawn_blocks(config, settings, Path.cwd())
+        sections.append(f"{text}\n{run_note(arguments.config, bench, drawn)}")
         problems += count
     arguments.document.write_text(replace_results(arguments.document.read_text(), "\n".join(sections)))
     print(f"{arguments.document}: {len(benches)} blocks at {len(corners)} crossings, {problems} items missed or not run")

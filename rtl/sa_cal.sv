@@ -7,8 +7,9 @@
 `timescale 1ns / 1ps
 
 module sa_cal #(
-    // 102 us at 40 MHz, under a tenth of the 1.17 ms that a floating secondary 1 takes to sag at fs_hot
-    parameter int RESTORE_CYCLES = 4096
+    // 25.6 us at 40 MHz. With its slot and a forced restore a row waits at most 27.25 us, under a tenth of the
+    // 312 us for which Q1 outlasts a strike on its secondary 0 at fs, 85 C and 1.95 V (extracted cell).
+    parameter int RESTORE_CYCLES = 1024
 ) (
     input  logic        clk,
     input  logic        rst_n,

@@ -81,3 +81,30 @@ def test_command_bench_log_is_read(tmp_path):
     write_run(tmp_path, "model", "bl_diff_error_pct = 2.32\n", name="command.log")
     figures, statuses, problem = report.bench_run(tmp_path, "model")
     assert figures == {"bl_diff_error_pct": 2.32} and problem is None
+
+
+def test_drawn_blocks_from_deck_and_cell_list(tmp_path):
+    (tmp_path / "benches").mkdir()
+    (tmp_path / "benches" / "seu.sp").write_text(
+        "* seu\n.include $ROOT/cells/shield_cell.spice\n.include $ROOT/cells/wl_driver.spice\n"
+        "* .include $ROOT/cells/shield_array.spice\n")
+    config = {"cell": [{"name": "shield_cell", "layout": "a.gds"}, {"name": "shield_array", "layout": "b.gds"},
+                       {"name": "wl_driver", "layout": ""}]}
+    assert report.drawn_blocks(config, {"name": "seu", "deck": "benches/seu.sp"}, tmp_path) == ["shield_cell"]
+    assert report.drawn_blocks(config, {"name": "model", "cell": ["wl_driver", "shield_array"]}, tmp_path) \
+        == ["shield_array"]
+    assert report.drawn_blocks({}, {"name": "seu", "deck": "benches/seu.sp"}, tmp_path) == []
+
+
+def test_drawn_blocks_missing_deck_fails(tmp_path):
+    with pytest.raises(report.ReportError):
+        report.drawn_blocks({}, {"name": "seu", "deck": "benches/none.sp"}, tmp_path)
+    with pytest.raises(report.ReportError):
+        report.drawn_blocks({}, {"name": "odd"}, tmp_path)
+
+
+def test_run_note_names_command_and_view():
+    note = report.run_note("crossings/sram.toml", "seu", ["shield_cell"])
+    assert "signoff sim crossings/sram.toml seu --corner CROSSING -j 1" in note
+    assert "build/crossings/CROSSING/seu" in note and "extracted layout of shield_cell" in note
+    assert "every block as a schematic" in report.run_note("crossings/sram.toml", "sa_offset", [])
