@@ -3,8 +3,9 @@ Crossings
 
 The three corners that CI runs put slow devices with cold and low supply, and fast devices with hot and high
 supply. The specification's ranges (1.5 to 1.95 V, -20 to 85 C) allow the other combinations too, so we run each
-block's shortest bench once at the crossings below, outside CI. Every figure on this page comes from the
-schematic.
+block's shortest bench once at the crossings below, outside CI. The bit cell, column and array are simulated
+from their extracted layouts wherever a bench holds them, and every other block from its schematic. The line
+under each table says which.
 
 .. list-table::
    :header-rows: 1
@@ -64,9 +65,9 @@ bars of the specification and of the cell's level budget (Bit cell, in the archi
      - Why this bench
    * - Bit cell
      - seu at 100 fC
-     - About a minute. It strikes every storage node in both hold states and prints the secondary levels
-       after a write, after a restore and after a restore interval of hold, and the highest secondary level
-       in a write (the oxide limit is 1.95 V).
+     - About 25 s. It strikes every storage node in both hold states and prints the secondary levels
+       after a write, after a restore and after the longest hold before a restore (27.29 us), and the
+       highest secondary level in a write (the oxide limit is 1.95 V).
    * - Sense amplifier with trim
      - sa_offset, nominal, with ``trim_steps = 0``
      - Four amplifiers calibrated by the controller. The sweep of trim steps is left out at the crossings
@@ -116,136 +117,138 @@ Bit cell (seu, 100 fC)
      - Verdict
    * - ff_hot_1v5 (ff, 85 C, 1.5 V, res and cap low)
      - 0
-     - 1.484
-     - 0.1266
-     - 1.358
-     - 1.374
-     - 1.409
-     - 0.1579
-     - 1.484
-     - 1.516
+     - 1.303
+     - 0.1726
+     - 1.13
+     - 1.146
+     - 1.259
+     - 0.1809
+     - 1.465
+     - 1.332
      - met
    * - ss_cold_1v95 (ss, -20 C, 1.95 V, res and cap high)
      - 0
-     - 1.577
-     - 0.5686
-     - 1.009
-     - 1.02
-     - 1.577
-     - 0.591
-     - 1.929
-     - 1.578
+     - 1.415
+     - 0.6178
+     - 0.7976
+     - 0.8111
+     - 1.415
+     - 0.6231
+     - 1.902
+     - 1.447
      - met
    * - sf_cold_1v5 (sf, -20 C, 1.5 V)
-     - 0
-     - 1.078
-     - 0.6288
-     - 0.4491
-     - 0.5523
-     - 1.078
-     - 0.6461
-     - 1.247
-     - 1.078
-     - met
+     - 4
+     - 0.9569
+     - 0.6289
+     - 0.3279
+     - -0.4963
+     - 1.004
+     - 0.7257
+     - 0.92
+     - 0.9825
+     - Upsets for a 100 fC strike at Q1, QB1, Q2 or QB2 in hold, either stored value: missed on the schematic; Secondary 1 less secondary 0 at the end of a write, level budget: missed on the schematic; Secondary 1 less secondary 0 at the end of a restore, level budget: missed on the schematic
    * - sf_cold_1v95 (sf, -20 C, 1.95 V)
      - 0
-     - 1.783
-     - 0.6244
-     - 1.158
-     - 1.168
-     - 1.783
-     - 0.6305
-     - 1.928
-     - 1.783
+     - 1.592
+     - 0.6714
+     - 0.9206
+     - 0.9344
+     - 1.593
+     - 0.6792
+     - 1.898
+     - 1.617
      - met
    * - sf_hot_1v5 (sf, 85 C, 1.5 V)
-     - 1
-     - 1.381
-     - 0.4047
-     - 0.9767
-     - 0.9982
-     - 1.278
-     - 0.4445
-     - 1.486
-     - 1.383
-     - Upsets for a 100 fC strike at Q1, QB1, Q2 or QB2 in hold, either stored value: missed on the schematic
+     - 0
+     - 1.222
+     - 0.456
+     - 0.7663
+     - 0.7924
+     - 1.224
+     - 0.4698
+     - 1.455
+     - 1.248
+     - met
    * - sf_hot_1v95 (sf, 85 C, 1.95 V)
      - 0
-     - 2.01
-     - 0.4642
-     - 1.545
-     - 1.557
-     - 1.875
-     - 0.5025
-     - 1.929
-     - 2.014
-     - Highest secondary level in a write, against the oxide limit: missed on the schematic
+     - 1.765
+     - 0.5142
+     - 1.251
+     - 1.265
+     - 1.762
+     - 0.5214
+     - 1.9
+     - 1.791
+     - met
    * - fs_cold_1v5 (fs, -20 C, 1.5 V)
      - 0
-     - 1.102
-     - 0.2211
-     - 0.8809
-     - 0.8894
-     - 1.095
-     - 0.2359
-     - 1.486
-     - 1.102
+     - 0.9547
+     - 0.2647
+     - 0.6899
+     - 0.6957
+     - 0.9499
+     - 0.2668
+     - 1.462
+     - 0.9869
      - met
    * - fs_cold_1v95 (fs, -20 C, 1.95 V)
      - 0
-     - 1.748
-     - 0.2684
-     - 1.479
      - 1.492
-     - 1.66
-     - 0.2718
-     - 1.93
-     - 1.748
+     - 0.316
+     - 1.176
+     - 1.188
+     - 1.488
+     - 0.3165
+     - 1.901
+     - 1.523
      - met
    * - fs_hot_1v5 (fs, 85 C, 1.5 V)
      - 0
-     - 1.302
-     - 0.08032
-     - 1.222
-     - 1.243
-     - 1.217
-     - 0.1114
-     - 1.487
-     - 1.347
+     - 1.127
+     - 0.1234
+     - 1.003
+     - 1.023
+     - 1.075
+     - 0.1295
+     - 1.467
+     - 1.158
      - met
    * - fs_hot_1v95 (fs, 85 C, 1.95 V)
      - 0
-     - 1.911
-     - 0.1256
-     - 1.785
-     - 1.801
-     - 1.847
-     - 0.1459
-     - 1.931
-     - 1.942
+     - 1.663
+     - 0.1772
+     - 1.485
+     - 1.502
+     - 1.609
+     - 0.1805
+     - 1.906
+     - 1.693
      - met
    * - ss_cold_rc_low (ss, -20 C, 1.5 V, res and cap low)
      - 0
-     - 0.9249
-     - 0.548
-     - 0.3768
-     - 0.4399
-     - 0.9492
-     - 0.5792
-     - 1.487
-     - 0.951
-     - Secondary 1 less secondary 0 at the end of a write, level budget: missed on the schematic
+     - 0.8565
+     - 0.6199
+     - 0.2366
+     - 0.3448
+     - 0.8713
+     - 0.6636
+     - 1.118
+     - 1.321
+     - Secondary 1 less secondary 0 at the end of a write, level budget: missed on the schematic; Secondary 1 less secondary 0 at the end of a restore, level budget: missed on the schematic
    * - ff_hot_rc_high (ff, 85 C, 1.95 V, res and cap high)
      - 0
-     - 2.091
-     - 0.1776
-     - 1.913
-     - 1.924
-     - 1.941
-     - 0.2009
-     - 1.933
-     - 2.095
-     - Highest secondary level in a write, against the oxide limit: missed on the schematic
+     - 1.824
+     - 0.2279
+     - 1.596
+     - 1.604
+     - 1.799
+     - 0.2314
+     - 1.904
+     - 1.864
+     - met
+
+Each line is one run of ``signoff sim crossings/sram.toml seu --corner CROSSING -j 1``, kept in ``build/crossings/CROSSING/seu``, on the extracted layout of shield_cell, with every other block as a schematic.
 
 Sense amplifier with trim (sa_offset, nominal)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -266,7 +269,7 @@ Sense amplifier with trim (sa_offset, nominal)
      - 7
      - 4
      - -4
-     - Worst offset of the four amplifiers after trim, nominal: not measured
+     - met
    * - ss_cold_1v95 (ss, -20 C, 1.95 V, res and cap high)
      - 0.125
      - 15.88
@@ -280,28 +283,28 @@ Sense amplifier with trim (sa_offset, nominal)
      - 7
      - 7
      - -7
-     - Worst offset of the four amplifiers after trim, nominal: not measured
+     - met
    * - sf_cold_1v95 (sf, -20 C, 1.95 V)
      - 0.125
      - 0.125
      - 7
      - 3
      - -3
-     - Worst offset of the four amplifiers after trim, nominal: not measured
+     - met
    * - sf_hot_1v5 (sf, 85 C, 1.5 V)
      - 0.125
      - 0.125
      - 7
      - 4
      - -4
-     - Worst offset of the four amplifiers after trim, nominal: not measured
+     - met
    * - sf_hot_1v95 (sf, 85 C, 1.95 V)
      - 0.125
      - 0.125
      - 7
      - 3
      - -3
-     - Worst offset of the four amplifiers after trim, nominal: not measured
+     - met
    * - fs_cold_1v5 (fs, -20 C, 1.5 V)
      - 0.125
      - 0.125
@@ -345,6 +348,8 @@ Sense amplifier with trim (sa_offset, nominal)
      - -3
      - met
 
+Each line is one run of ``signoff sim crossings/sram.toml sa_offset --corner CROSSING -j 1``, kept in ``build/crossings/CROSSING/sa_offset``, with every block as a schematic.
+
 Periphery (periphery bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
@@ -363,124 +368,126 @@ Periphery (periphery bench)
      - Verdict
    * - ff_hot_1v5 (ff, 85 C, 1.5 V, res and cap low)
      - 0
-     - 1.468
-     - 1.37
-     - 1489
-     - 0.1309
-     - 0.5113
+     - 1.492
+     - 1.346
+     - 1460
+     - 0.202
+     - 0.7515
      - 0.2195
-     - 0.9197
+     - 0.9365
      - met
    * - ss_cold_1v95 (ss, -20 C, 1.95 V, res and cap high)
      - 0
-     - 1.305
-     - 1.008
-     - 1819
-     - 0.123
-     - 0.5414
+     - 1.327
+     - 0.987
+     - 1724
+     - 0.1849
+     - 0.7884
      - 0.1833
-     - 0.9402
+     - 0.9564
      - met
    * - sf_cold_1v5 (sf, -20 C, 1.5 V)
-     - 0
-     - 2.236
-     - 2.356
-     - 1520
-     - 0.1457
-     - 0.8141
+     - 1
+     - 2.275
+     - 2.317
+     - 1508
+     - 0.2212
+     - 1.179
      - 0.3377
-     - 1.476
-     - met
+     - 1.502
+     - Cells of the periphery bench that end a write or read with the wrong value: missed on the schematic
    * - sf_cold_1v95 (sf, -20 C, 1.95 V)
      - 0
-     - 1.163
-     - 0.9318
-     - 1949
-     - 0.08293
-     - 0.2592
+     - 1.184
+     - 0.9101
+     - 1928
+     - 0.1318
+     - 0.3786
      - 0.1906
-     - 0.9166
+     - 0.9331
      - met
    * - sf_hot_1v5 (sf, 85 C, 1.5 V)
      - 0
-     - 1.849
-     - 1.777
-     - 1513
-     - 0.1383
-     - 0.5466
+     - 1.88
+     - 1.746
+     - 1500
+     - 0.2125
+     - 0.7842
      - 0.2959
-     - 1.208
+     - 1.229
      - met
    * - sf_hot_1v95 (sf, 85 C, 1.95 V)
      - 0
-     - 1.152
-     - 0.9414
-     - 1897
-     - 0.09153
-     - 0.2592
+     - 1.173
+     - 0.9209
+     - 1859
+     - 0.1465
+     - 0.384
      - 0.185
-     - 0.8802
+     - 0.8958
      - met
    * - fs_cold_1v5 (fs, -20 C, 1.5 V)
      - 0
-     - 1.788
-     - 1.635
-     - 1078
-     - 0.2005
-     - 0.9353
+     - 1.816
+     - 1.608
+     - 559.6
+     - 0.2973
+     - 1.492
      - 0.2717
-     - 1.063
+     - 1.081
      - met
    * - fs_cold_1v95 (fs, -20 C, 1.95 V)
      - 0
-     - 1.03
-     - 0.826
-     - 1762
-     - 0.1122
-     - 0.4222
+     - 1.047
+     - 0.8088
+     - 1627
+     - 0.1706
+     - 0.6277
      - 0.1368
-     - 0.7393
+     - 0.7532
      - met
    * - fs_hot_1v5 (fs, 85 C, 1.5 V)
      - 0
-     - 1.77
-     - 1.487
-     - 1237
-     - 0.2031
-     - 0.7607
+     - 1.793
+     - 1.463
+     - 1010
+     - 0.3058
+     - 1.181
      - 0.264
-     - 0.9923
+     - 1.009
      - met
    * - fs_hot_1v95 (fs, 85 C, 1.95 V)
      - 0
-     - 1.12
-     - 0.8878
-     - 1657
-     - 0.1266
-     - 0.402
+     - 1.137
+     - 0.8708
+     - 1556
+     - 0.1927
+     - 0.5977
      - 0.1583
-     - 0.7504
+     - 0.7635
      - met
    * - ss_cold_rc_low (ss, -20 C, 1.5 V, res and cap low)
      - 0
-     - 2.528
-     - 2.365
-     - 532.8
-     - 0.2303
-     - 2.706
+     - 2.567
+     - 2.326
+     - 494.7
+     - 0.3355
+     - 4.627
      - 0.3603
-     - 1.494
+     - 1.519
      - met
    * - ff_hot_rc_high (ff, 85 C, 1.95 V, res and cap high)
      - 0
-     - 0.9873
-     - 0.8014
-     - 1861
-     - 0.087
-     - 0.2553
+     - 1.005
+     - 0.7837
+     - 1813
      - 0.139
-     - 0.706
+     - 0.3697
+     - 0.139
+     - 0.7189
      - met
+
+Each line is one run of ``signoff sim crossings/sram.toml periphery --corner CROSSING -j 1``, kept in ``build/crossings/CROSSING/periphery``, on the extracted layout of shield_cell, with every other block as a schematic.
 
 Read model (model bench)
 ~~~~~~~~~~~~~~~~~~~~~~~~
@@ -492,41 +499,43 @@ Read model (model bench)
      - bl_diff_error_pct
      - Verdict
    * - ff_hot_1v5 (ff, 85 C, 1.5 V, res and cap low)
-     - 1.098
+     - 0.6355
      - met
    * - ss_cold_1v95 (ss, -20 C, 1.95 V, res and cap high)
-     - 0.08094
+     - 0.002628
      - met
    * - sf_cold_1v5 (sf, -20 C, 1.5 V)
-     - 2.32
+     - 1.493
      - met
    * - sf_cold_1v95 (sf, -20 C, 1.95 V)
-     - 0.9817
+     - 0.8173
      - met
    * - sf_hot_1v5 (sf, 85 C, 1.5 V)
-     - 0.7046
+     - 1.474
      - met
    * - sf_hot_1v95 (sf, 85 C, 1.95 V)
-     - 1.431
+     - 0.254
      - met
    * - fs_cold_1v5 (fs, -20 C, 1.5 V)
-     - 0.02032
+     - 5.008
      - met
    * - fs_cold_1v95 (fs, -20 C, 1.95 V)
-     - 0.1222
+     - 0.0342
      - met
    * - fs_hot_1v5 (fs, 85 C, 1.5 V)
-     - 0.1818
+     - 0.2657
      - met
    * - fs_hot_1v95 (fs, 85 C, 1.95 V)
-     - 0.4389
+     - 0.1917
      - met
    * - ss_cold_rc_low (ss, -20 C, 1.5 V, res and cap low)
-     - 0.2529
+     - 5.824
      - met
    * - ff_hot_rc_high (ff, 85 C, 1.95 V, res and cap high)
-     - 0.7005
+     - 0.237
      - met
+
+Each line is one run of ``signoff sim crossings/sram.toml model --corner CROSSING -j 1``, kept in ``build/crossings/CROSSING/model``, on the extracted layout of shield_cell, with every other block as a schematic.
 
 .. crossing results end
 
@@ -542,28 +551,37 @@ The tables above hold every crossing that was run. The misses, with their causes
      - Block
      - Miss
      - Cause and proposed fix
-   * - sf_hot_1v5
+   * - sf_cold_1v5
      - Bit cell
-     - 1 upset at 100 fC (cell xb5, QB2 struck while at 0)
-     - The struck QB2 turns M1 off and M2 on, so Q1 floats and leaks to 0 within 100 us of hold. A cell
-       change is needed: a restore interval shorter than that time at sf_hot, or less leakage in the off
-       pull-down (M6, M8).
-   * - sf_hot_1v95, ff_hot_rc_high
-     - Bit cell
-     - Secondary 1 peaks at 2.01 and 2.10 V in a write, above the 1.95 V oxide limit
-     - Channel charge of the cut-off PMOS when WLB rises, the open oxide item of ff_hot.
+     - 4 upsets at 100 fC (cells xa0, xa3, xa8 and xa11), and a secondary gap of 0.328 V after a write
+     - Every upset is a strike that raises a main node at 0, whose inner NMOS has the secondary 0 (0.63 to
+       0.73 V) on its gate. The level budget misses here, as at ss_cold. Three changes of the WLB driver left
+       the gap at 0.319 to 0.354 V and all 4 upsets (Design failures, secondary gap at ss_cold). Write assist
+       or a cell change is needed.
+   * - sf_cold_1v5
+     - Periphery
+     - 1 cell error: the cell written to 1 has Q1 at 1.01 V when its read starts, 11 ns after WL falls,
+       against its 1.2 V check
+     - The extracted cell completes a written 1 slowly through M5 and M1 at this crossing (0.92 V when WL
+       falls in seu). The read that follows split the data lines by 1.51 V. Same fix as the upsets above.
    * - ss_cold_rc_low
      - Bit cell
-     - Secondary gap 0.377 V after a write, against 0.4 V
-     - As at ss_cold. Write assist on WLC and WLB.
-   * - ff_hot_1v5, ss_cold_1v95, sf_cold_1v5, sf_cold_1v95, sf_hot_1v5, sf_hot_1v95
+     - Secondary gap 0.237 V after a write and 0.345 V after a restore, against 0.4 V
+     - The same figures as ss_cold, because no block holds a kit resistor or capacitor. Write assist.
+   * - ss_cold_1v95
      - Sense amplifier
-     - Trimmed offset not judged
-     - The nominal offset of 0.125 mV was taken as a unit slip. The bench now lists it in as_printed, and
-       these six runs must be repeated for a verdict. Their printed offsets and codes are in the table, and
-       calibration took 7 cycles at each.
+     - Trimmed offset 15.875 mV with no input offset, code -8 on all four amplifiers
+     - The first magnitude bit looks kept whatever the input (codes 8 and -8 for +10 and -10 mV). The cause is
+       to be found in the amplifier and its timing at this crossing.
 
-Note that sf_cold_1v5 passes its gap with 0.449 V and a secondary 0 of 0.63 V, the highest of all crossings, so
-it is the crossing to watch when the cell changes. The periphery wrote and read every cell right at every
-crossing, with WL to SAE between 0.80 ns (ff_hot_rc_high) and 2.37 ns (ss_cold_rc_low), and the model agreed
-with the transistors within 2.4 %.
+Two misses of the schematic cell are gone on the extracted cell. The upset at sf_hot_1v5 (a struck QB2 letting
+Q1 float) did not happen even over the earlier hold of 575 us, and the highest secondary 1 in a write is 1.864 V at
+ff_hot_rc_high and 1.791 V at sf_hot_1v95, under the oxide limit. The same kind of upset appeared at fs_hot_1v95
+while the seu bench held its rows for 575 us, where Q1 flipped 312 us after the strike. The controller now
+restores every row within 27.25 us, and the bench holds each row for 27.29 us, so fs_hot_1v95 has no upset.
+
+The periphery wrote and read every cell right at every crossing but sf_cold_1v5, with WL to SAE between
+0.78 ns (ff_hot_rc_high) and 2.33 ns (ss_cold_rc_low). Those delays, measured with the extracted cell in place,
+are now the crossings' ``t_sense_ns``, and with them the model agreed with the transistors within 5.9 %. Note
+that signoff sim words every status as "on the schematic" in a configuration of kind models, even where a run
+simulates an extracted layout. The netlist in each run's ``netlists`` folder is the one simulated.

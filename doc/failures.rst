@@ -221,3 +221,110 @@ Trimmed offset at the crossings judged as a unit slip
 Without mismatch, sa_offset prints a trimmed offset of 0.125 mV (its bisection step). signoff sim took that as
 a figure printed without its prefix and did not judge it in the first crossing runs. The crossing configuration
 now lists the figure in the bench's as_printed.
+
+Restore interval against a struck secondary 0
+---------------------------------------------
+On the extracted cell the upset of sf_hot_1v5 is gone (the cell held for the seu bench's whole hold of 575 us),
+but the same strike upset a cell at fs_hot_1v95: QB2 of cell xb5, holding 0 beside Q1 = 1, was lifted to
+2.64 V, and Q1, floating between M1 and M6, stayed above 1.78 V for 300 us and flipped at 312 us (waveforms of
+a copy of the crossing run ``signoff sim crossings/sram.toml seu --corner fs_hot_1v95``). The bench held each
+row for 575 us before its next operation, which is not what the controller does. With a restore interval of
+4,096 cycles a row waits at most 4,354 cycles (108.85 us at 40 MHz) for its restore, only 2.9 times less than
+the 312 us. The restore interval is now 1,024 cycles (25.6 us), so a row waits at most 1,090 cycles (27.25 us),
+under a tenth of the time Q1 outlasts the strike. The seu bench now follows every write with the row's next
+operation 27.29 us later, and the aged strikes land just before it. With both changes fs_hot_1v95 has no upset
+and the only crossing with upsets is sf_cold_1v5 (below). A restore now comes every 64 cycles instead of every
+256. The controller went through the flow again with 13.4 ns of setup slack, 0.077 ns of hold slack and no
+violation (``signoff sim signoff/sram.toml ctrl_flow``).
+
+Upsets at sf, -20 C and 1.5 V on the extracted cell
+---------------------------------------------------
+At sf_cold_1v5 the extracted cell upsets 4 times at 100 fC (cells xa0, xa3, xa8 and xa11), where the schematic
+cell had none. Every one is a strike that raises a main node holding 0, so the inner NMOS that the secondary 0
+drives (M4 or M2) must stay off. The write leaves a secondary 1 of 0.957 V and a secondary 0 of 0.629 V, a gap
+of 0.328 V against the 0.4 V budget, and the secondary 0 reaches 0.726 V within a restore interval of hold. The
+written main node is at 0.92 V when WL falls (1.25 V on the schematic), because the extracted Q1 is slower to
+complete through M5 and M1. This is the level budget of the open write assist item, at a crossing where the
+cut-off NMOS passes little and the cut-off PMOS holds the 0 high. The three row-driver changes of the next entry
+left all 4 upsets in place (gap 0.319 to 0.354 V), so the fix is write assist or a cell change. The periphery
+bench fails at the same crossing for the same slow completion: cell xcell5, written to 1, has Q1 at 1.01 V
+when its read starts, 11 ns after WL falls, below the 1.2 V check, and reaches 1.44 V only by the end of the
+run. That read still split the data lines by 1.51 V.
+
+Secondary gap at ss_cold on the extracted cell
+----------------------------------------------
+On the extracted cell the gap after a write is 0.237 V at ss_cold and ss_cold_rc_low (0.345 V after a restore),
+against 0.4 V. Three changes of the WLB driver in wl_driver were tried, each with seu at ss_cold and ff_hot
+(signoff/sram.toml) and at sf_cold_1v5 (crossings):
+
+.. list-table::
+   :header-rows: 1
+
+   * - WLB driver
+     - Gap after a write at ss_cold
+     - Gap after a restore at ss_cold
+     - Gap and upsets at sf_cold_1v5
+     - Highest secondary at ff_hot
+   * - as built (XP4 and XP5 w 2.0)
+     - 0.237 V
+     - 0.345 V
+     - 0.328 V, 4
+     - 1.864 V
+   * - slow rise (XP4 and XP5 w 0.42)
+     - 0.295 V
+     - 0.349 V
+     - 0.334 V, 4
+     - 1.835 V
+   * - slower rise (XP4 and XP5 w 0.42, l 0.6)
+     - 0.282 V
+     - 0.368 V
+     - 0.354 V, 4
+     - 1.819 V
+   * - high level one threshold below VDD (NMOS pull-up)
+     - 0.232 V
+     - 0.341 V
+     - 0.319 V, 4
+     - 1.724 V
+
+A slower WLB keeps the cut-off network open for about 3 ns longer after WL falls and gains up to 58 mV, but it
+also lowers the written main node at ss_cold from 1.12 to 0.99 V. A smaller WLB swing takes 0.14 V off the
+highest secondary at ff_hot but does nothing for the gap, since the secondary 1 drops with the secondary 0. The
+levels are set by the thresholds of the cut-off pair at 1.5 V, so no edge or level between ground and VDD on
+WLB gives 0.4 V. Write assist needs WLB below ground or WLC above VDD, and a bootstrap that swings by a fixed
+share of VDD would take the 0.3 V it needs at 1.5 V to about 0.4 V at 1.95 V, which puts 2.2 to 2.3 V across
+the cut-off devices and the driver's own gates. The assist must therefore be limited by the supply, which one
+row driver cannot do alone. The driver is left as built.
+
+Secondary 1 in a write on the extracted cell
+--------------------------------------------
+On the extracted cell the highest secondary 1 in a write is 1.864 V at ff_hot and ff_hot_rc_high and 1.791 V at
+sf_hot_1v95, below the 1.95 V oxide limit, where the schematic cell reached 2.09, 2.10 and 2.01 V. The drawn Q2,
+Q3 and their wiring hold more charge, so the channel charge that the cut-off PMOS gives up when WLB rises moves
+them less. A secondary 1 that a strike has lifted above VDD is the exception. The cut-off NMOS cannot pull it
+back below VDD, so it stays above the limit through the next restore or write of its row and only leaks down in
+hold. In copies of the seu runs at ff_hot and fs_hot_1v95, a secondary 1 struck 27 us before the restore of its
+row sat at 2.14 V and peaked at 2.16 to 2.17 V in that restore (cell xa5), and one struck 16 ns before sat at
+2.46 V (cell xa13). A struck secondary 0 of the 575 us run took about 100 us to leak from 2.64 V to 1.98 V. That
+is a stress of up to about 100 us per strike, not of normal operation.
+
+Secondary levels of the column bench before the first write
+-----------------------------------------------------------
+The column bench at tt printed secondary_high0 and secondary_high4 at 2.34 and 2.32 V, where its other level
+measures were 1.43 to 1.46 V. Each is measured as a marked write starts, and these two are the first writes of
+rows 15 and 0, whose cells start from initial conditions with QB2 at VDD. A copy of the bench with extra
+measures (``signoff sim`` of a copy of the configuration with 10 minutes, tt, ``--samples 0``) showed QB3 of
+cell 15 at 2.55 V 4 ps into the run and QB2 at 2.45 V after 0.1 ns, as the nodes without initial conditions
+settle, and QB2 of both cells still at 2.39 V at 20 ns, long before any access. No row line moved by more than
+0.1 V in that time, and WLB15 stayed at VDD until the first write at 231 ns. The two figures are therefore the
+bench's start-up state and not a level that a write leaves. The extracted cell has no such overshoot at tt in
+normal operation (highest secondary 1.47 V in seu at tt). The column bench should start QB2 and QB3 of rows 0
+and 15 at the levels a write leaves, or leave the first write of each row out of its level measures. It belongs
+to another block and is not changed here.
+
+Trimmed offset at ss, -20 C and 1.95 V
+--------------------------------------
+Judged at last, sa_offset at ss_cold_1v95 trims all four amplifiers to code -8 with no offset at their inputs,
+which leaves 15.875 mV against the 5 mV limit, and it gives codes 8 and -8 for +10 and -10 mV, where 5 and -5
+are expected with a 2 mV step. The most significant magnitude bit looks kept whatever the input, as if the
+decision that follows the sign decision did not see the trim at this crossing. The other five crossings rerun here met
+with 0.125 mV. The sense amplifier and its timing belong to other blocks and are not changed here.
