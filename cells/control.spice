@@ -1,5 +1,7 @@
 * limpet-ram control: input flops, row address select and the strobes of one cycle
-.subckt control CLK CS READY WE A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 M3 M2 M1 M0 CAL RESTORE ROW3 ROW2 ROW1 ROW0 PRE_N WL_EN ACC CUT SENSE RA3 RA2 RA1 RA0 CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3 WEN3 WEN2 WEN1 WEN0 DW3 DW2 DW1 DW0 VDD VSS
+.subckt control VDD VSS CLK CS READY WE A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 M3 M2 M1 M0 CAL RESTORE ROW3 ROW2 ROW1 ROW0
++ SAE PRE_N WL_EN ACC CUT SENSE RA3 RA2 RA1 RA0 CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3
++ WEN3 WEN2 WEN1 WEN0 DW3 DW2 DW1 DW0
 
 * clock
 xclk CLK VSS VSS VDD VDD clk_b sky130_fd_sc_hd__clkbuf_4 $ 19 flop clocks, the replica and the window gates
@@ -41,10 +43,11 @@ xsense_on read_cycle cal_cycle VSS VSS VDD VDD sense_on sky130_fd_sc_hd__or2_1
 * a latch held open, whose D to Q delay is a little longer than the clock to Q
 * delay of the address flops at every corner, and it follows the clock with no
 * state, so the window is closed from power-up until the first rising edge.
+* From the replica's a22o WL_EN is one inverter later than the predecoded address.
 xreplica_latch clk_b VDD VSS VSS VDD VDD replica_q sky130_fd_sc_hd__dlxtp_1
 xreplica_ra replica_q VDD VSS VSS VSS VSS VDD VDD replica_ra sky130_fd_sc_hd__a22o_1
 xreplica_inv replica_ra VSS VSS VDD VDD replica_ra_n sky130_fd_sc_hd__inv_1
-xopen replica_ra_n VDD VSS VSS VDD VDD clk_open sky130_fd_sc_hd__and2b_4 $ ten strobe gates and the delay line
+xopen replica_ra_n VSS VSS VDD VDD clk_open sky130_fd_sc_hd__inv_4 $ ten strobe gates and the delay line, one stage behind the predecoder
 creplica_q replica_q VSS 5f $ three more address gates, for margin
 
 * write and precharge delay
@@ -78,19 +81,28 @@ xsense_buf sense_gate VSS VSS VDD VDD SENSE sky130_fd_sc_hd__buf_2 $ one delay l
 xpre clk_b clk_late VSS VSS VDD VDD pre_n_gate sky130_fd_sc_hd__or2_1
 xpre_buf pre_n_gate VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_8 $ 16 precharge cells and 100 um
 
-* column select, static from the latched address
+* column select from the latched address
 xcol0 a1_q a0_q VSS VSS VDD VDD col0 sky130_fd_sc_hd__nor2_1
 xcol1 a1_q a0_q VSS VSS VDD VDD col1 sky130_fd_sc_hd__and2b_1
 xcol2 a0_q a1_q VSS VSS VDD VDD col2 sky130_fd_sc_hd__and2b_1
 xcol3 a1_q a0_q VSS VSS VDD VDD col3 sky130_fd_sc_hd__and2_1
-xcsel0 col0 VSS VSS VDD VDD CSEL0 sky130_fd_sc_hd__buf_2 $ four mux slices and 100 um
-xcsel1 col1 VSS VSS VDD VDD CSEL1 sky130_fd_sc_hd__buf_2 $ four mux slices and 100 um
-xcsel2 col2 VSS VSS VDD VDD CSEL2 sky130_fd_sc_hd__buf_2 $ four mux slices and 100 um
-xcsel3 col3 VSS VSS VDD VDD CSEL3 sky130_fd_sc_hd__buf_2 $ four mux slices and 100 um
-xcseln0 col0 VSS VSS VDD VDD CSELN0 sky130_fd_sc_hd__inv_2 $ four mux slices and 100 um
-xcseln1 col1 VSS VSS VDD VDD CSELN1 sky130_fd_sc_hd__inv_2 $ four mux slices and 100 um
-xcseln2 col2 VSS VSS VDD VDD CSELN2 sky130_fd_sc_hd__inv_2 $ four mux slices and 100 um
-xcseln3 col3 VSS VSS VDD VDD CSELN3 sky130_fd_sc_hd__inv_2 $ four mux slices and 100 um
+xcol_n0 col0 VSS VSS VDD VDD col_n0 sky130_fd_sc_hd__inv_1
+xcol_n1 col1 VSS VSS VDD VDD col_n1 sky130_fd_sc_hd__inv_1
+xcol_n2 col2 VSS VSS VDD VDD col_n2 sky130_fd_sc_hd__inv_1
+xcol_n3 col3 VSS VSS VDD VDD col_n3 sky130_fd_sc_hd__inv_1
+
+* Every mux slice opens only while SAE is low, so the data lines leave the bitlines as the amplifiers fire
+* and their kickback stays off the bitlines. SAE rises only in read and calibration cycles, so writes keep
+* their slice open throughout. CSEL falls one gate after SAE and CSELN rises two gates after it.
+xsae_n SAE VSS VSS VDD VDD sae_n sky130_fd_sc_hd__inv_2 $ four select gates, one stage behind SAE
+xcsel0 col_n0 SAE VSS VSS VDD VDD CSEL0 sky130_fd_sc_hd__nor2_2 $ four mux slices and 100 um, one stage from SAE
+xcsel1 col_n1 SAE VSS VSS VDD VDD CSEL1 sky130_fd_sc_hd__nor2_2 $ four mux slices and 100 um, one stage from SAE
+xcsel2 col_n2 SAE VSS VSS VDD VDD CSEL2 sky130_fd_sc_hd__nor2_2 $ four mux slices and 100 um, one stage from SAE
+xcsel3 col_n3 SAE VSS VSS VDD VDD CSEL3 sky130_fd_sc_hd__nor2_2 $ four mux slices and 100 um, one stage from SAE
+xcseln0 col0 sae_n VSS VSS VDD VDD CSELN0 sky130_fd_sc_hd__nand2_2 $ four mux slices and 100 um
+xcseln1 col1 sae_n VSS VSS VDD VDD CSELN1 sky130_fd_sc_hd__nand2_2 $ four mux slices and 100 um
+xcseln2 col2 sae_n VSS VSS VDD VDD CSELN2 sky130_fd_sc_hd__nand2_2 $ four mux slices and 100 um
+xcseln3 col3 sae_n VSS VSS VDD VDD CSELN3 sky130_fd_sc_hd__nand2_2 $ four mux slices and 100 um
 
 * write enables and data
 xwen3 write_cycle m3_q clk_open VSS VSS VDD VDD wen3_gate sky130_fd_sc_hd__and3_1
