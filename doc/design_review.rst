@@ -128,11 +128,14 @@ severity, the fix that went into the design, and the run that covers it with its
        bitline differential is already 1.72 V.
      - medium
      - Size the WL-to-SAE delay to what the weakest freshly written cell needs at ss_cold under mismatch, and
-       shorten the strobe-window path, aiming at 4 ns at the worst corner.
-     - macro_read prints the WL and SAE times after CLK: 1.24 and 2.26 ns at tt. The column bench gives 995 mV
-       at SAE at ss_cold and 1.5 V after 2.37 ns from WL, nominal, so the delay line can shrink. Not resized
-       yet: the resize waits for the column bench's mismatch figures at ss_cold and ff_hot, and access stays
-       at 6.13 ns at ss_cold, inside the 8 ns limit.
+       shorten the strobe-window path, aiming at 4 ns at the worst corner. The delay line is now a
+       clkdlybuf4s50 and a clkdlybuf4s25 before its buf_4, and the window opens through an inv_4 in place of
+       the and2b_4, two stages earlier and still one stage behind the predecoded address.
+     - column_mc, extracted column, 1.5 V, two samples a corner: WL to SAE 0.78 to 0.82 ns at ss_cold and
+       0.42 to 0.45 ns at ff_hot, smallest differential at SAE 257 and 722 mV. The weakest read at ss_cold
+       passes 100 mV 0.22 ns after WL, so SAE comes 3.6 times that late. macro_read at ss_cold (schematic
+       periphery, extracted array): access 4.36 ns, WL 2.36 ns and SAE 3.15 ns after CLK, against 6.07, 2.53
+       and 4.92 ns. The 4 ns aim is not met.
    * - 16
      - macro_function judged half-selected cells that started at ideal rails (Q2 at 0 V, QB2 at VDD), which no
        write leaves and which cannot be disturbed.
@@ -158,12 +161,12 @@ severity, the fix that went into the design, and the run that covers it with its
      - At SAE the high bitline of the read pair falls from 1.87 to 1.40 V within a nanosecond, kickback through
        the open mux, which could move a decision when a weak cell gives 100 mV.
      - medium
-     - Measure the kickback at the decision, and isolate the data lines at SAE or reduce the coupling if it
-       reaches a tenth of the differential.
-     - column_mc prints the kickback: 11 to 16 % of the differential at 1.5 V nominal, up to 33 % under
-       mismatch at ss_cold, and 160 % at ss_cold and 1.35 V, where a freshly written cell gives 88 mV. It is
-       over the tenth at every corner, so the fix is due (mux slice off once SAE rises, or an isolation gate)
-       and is not made yet (pending list).
+     - Measure the kickback at the decision. It reached a tenth of the differential, so the control now gates
+       every column select with SAE and the selected mux slice is off while SAE is high. SAE rises only in
+       read and calibration cycles, so a write keeps its slice open.
+     - column_mc, extracted column, 1.5 V, two samples a corner: the high bitline moves by at most 13.1 mV
+       (4.6 %) at ss_cold and 42.0 mV (5.1 %) at ff_hot between SAE and the decision, against 11 to 33 %
+       before. Not yet run over 40 samples or at 1.35 V.
    * - 19
      - The worst trimmed offset at ff_hot was 3.9 mV against an LSB of 2.97 mV, 1.1 mV inside the limit.
      - medium

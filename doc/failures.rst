@@ -170,10 +170,13 @@ between SAE and the decision (OUT or OUT_N at half the supply) at 1.5 V, which i
 differential and up to 33 % of the least differential over eight mismatch samples at ss_cold. Most of it is
 common to both lines, but not all. At ss_cold and 1.35 V, waveforms of the nominal run show the high line
 falling by 135 to 151 mV and the low line by 87 to 115 mV, so a read that starts with 88 mV reaches the decision
-with 49 mV. No read failed, at 1.5 V over eight samples at each corner or at 1.35 V without mismatch. The
-proposed fix is in the periphery and is not made here: turn the selected mux slice off once SAE has risen (or
-put an isolation gate between DL and the amplifier), so that the amplifier sees only the data line's own charge,
-or add neutralising capacitors from each input to the opposite drain.
+with 49 mV. No read failed, at 1.5 V over eight samples at each corner or at 1.35 V without mismatch.
+
+The control now gates every column select with SAE, so the selected mux slice opens only while SAE is low. CSEL
+falls one gate after SAE and CSELN rises two gates after it, about when the amplifier's own buffer turns its
+tail on, so a small part of the kickback still reaches the bitline before the slice is off. In column_mc
+(extracted column, 1.5 V, two samples a corner) the high bitline now moves by at most 13.1 mV at ss_cold and
+42.0 mV at ff_hot between SAE and the decision, which is 4.6 % and 5.1 % of those reads' differential.
 
 Freshly written cell at 1.35 V
 ------------------------------

@@ -59,7 +59,7 @@ full `signoff run` of CI decides the verdict, and `signoff/pending` lists what i
 | Row | Limit | Result | Run |
 |---|---|---|---|
 | function_typical, function | 0 bit errors | 0 at tt, ss_cold and ff_hot, with calibration, forced and idle restores and two masked writes | macro_function, signoff sim |
-| read_access | 8 ns | 2.84 ns (tt), 6.07 ns (ss_cold), 2.20 ns (ff_hot); WL 1.24, 2.53 and 0.98 ns and SAE 2.26, 4.92 and 1.74 ns after CLK | macro_read, CI run of signoff |
+| read_access | 8 ns | 4.36 ns (ss_cold), with WL 2.36 ns and SAE 3.15 ns after CLK | macro_read, signoff sim |
 | seu_100fc | 0 upsets | 0 at tt, ss_cold and ff_hot | seu, each corner |
 | seu_1pc (stretch) | 0 upsets | 0 at tt, ss_cold and ff_hot | seu, each corner |
 | sa_offset_trimmed | 5 mV | 2.125 mV (ss_cold), 3.625 mV (ff_hot), worst of 40 | sa_offset, 10 samples |
