@@ -1,7 +1,37 @@
 * Column 0 of the macro with the control, decoder, row drivers and sense timing that serve it. The rest of the
 * macro is lumped into capacitors, each the charge drawn by 16 copies of the block's input over a full swing in
 * ngspice at tt and 1.8 V, divided by 16, times the number of copies left out, plus the wire the macro's own
-* netlists give the net.
+* netlists give the net. Row and bitline wire comes from the extracted array (shield_array in signoff/core.toml).
+
+* supply and clock
+vsupply VDD 0 {vdd}
+vground VSS 0 0
+vclock clock_in VSS pulse(0 {vdd} 5n 100p 100p 12.4n 25n)
+xclock clock_in VSS VSS VDD VDD CLK sky130_fd_sc_hd__buf_8
+
+* Controller as in the macro harness, with kit buffers on the outputs that reach a transistor here. The trim
+* outputs of amplifiers 1 to 3 drive nothing in this bench, so they end at the bridge, and the three absent
+* amplifiers' outputs are tied low at its input. The controller trims each amplifier from its own output bit.
+aadc [CLK RST_N CS VSS VSS VSS Q0] [d_clk d_rst_n d_cs d_q3 d_q2 d_q1 d_q0] to_digital
+.model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
+acontroller [d_clk d_rst_n d_cs d_q3 d_q2 d_q1 d_q0]
++ [d_ready d_cal d_restore d_row3 d_row2 d_row1 d_row0 d_t19 d_t18 d_t17 d_t16 d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] controller
+adac [d_ready d_cal d_restore d_row3 d_row2 d_row1 d_row0 d_t19 d_t18 d_t17 d_t16 d_t15 d_t14 d_t13 d_t12 d_t11 d_t10 d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0]
++ [a_ready a_cal a_restore a_row3 a_row2 a_row1 a_row0 a_t19 a_t18 a_t17 a_t16 a_t15 a_t14 a_t13 a_t12 a_t11 a_t10 a_t9 a_t8 a_t7 a_t6 a_t5 a_t4 a_t3 a_t2 a_t1 a_t0] to_analog
+.model to_analog dac_bridge out_low=0 out_high={vdd} t_rise=100p t_fall=100p
+xbuf_ready a_ready VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_2
+xbuf_cal a_cal VSS VSS VDD VDD CAL sky130_fd_sc_hd__buf_2
+xbuf_restore a_restore VSS VSS VDD VDD RESTORE sky130_fd_sc_hd__buf_2
+xbuf_row3 a_row3 VSS VSS VDD VDD ROW3 sky130_fd_sc_hd__buf_2
+xbuf_row2 a_row2 VSS VSS VDD VDD ROW2 sky130_fd_sc_hd__buf_2
+xbuf_row1 a_row1 VSS VSS VDD VDD ROW1 sky130_fd_sc_hd__buf_2
+xbuf_row0 a_row0 VSS VSS VDD VDD ROW0 sky130_fd_sc_hd__buf_2
+xbuf_t4 a_t4 VSS VSS VDD VDD T4 sky130_fd_sc_hd__buf_2
+xbuf_t3 a_t3 VSS VSS VDD VDD T3 sky130_fd_sc_hd__buf_2
+xbuf_t2 a_t2 VSS VSS VDD VDD T2 sky130_fd_sc_hd__buf_2
+xbuf_t1 a_t1 VSS VSS VDD VDD T1 sky130_fd_sc_hd__buf_2
+xbuf_t0 a_t0 VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_2
+xload_q0 Q0 VSS VSS VDD VDD q_load0 sky130_fd_sc_hd__inv_1
 
 * control and timing
 xcontrol CLK CS READY WE A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 M3 M2 M1 M0 CAL RESTORE ROW3 ROW2 ROW1 ROW0
@@ -34,7 +64,8 @@ xcolumn BL0 BLB0 WL0 WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_
 
 * Bit 0 of the word. Columns 1 to 3 keep their precharge and mux slice, because a write to one of them leaves
 * DL0 or DLB0 low and only their precharge restores it before the next read of column 0. Their bitlines are
-* capacitors, the charge of a whole shield_column's bitline over a full swing.
+* capacitors: the 5.0 fF (BL) and 5.1 fF (BLB) that the extracted column's devices draw over a full swing at tt
+* and 1.8 V, plus the extracted wire of BL1 to BL3 (22.8 fF) and BLB1 to BLB3 (22.2 fF) in the array.
 xprecharge0 BL0 BLB0 PRE_N VDD precharge
 xprecharge1 BL1 BLB1 PRE_N VDD precharge
 xprecharge2 BL2 BLB2 PRE_N VDD precharge
@@ -43,29 +74,28 @@ xmux0 BL0 BLB0 DL0 DLB0 CSEL0 CSELN0 VDD VSS column_mux
 xmux1 BL1 BLB1 DL0 DLB0 CSEL1 CSELN1 VDD VSS column_mux
 xmux2 BL2 BLB2 DL0 DLB0 CSEL2 CSELN2 VDD VSS column_mux
 xmux3 BL3 BLB3 DL0 DLB0 CSEL3 CSELN3 VDD VSS column_mux
-cbitline1 BL1 VSS 18f
-cbitline_b1 BLB1 VSS 18f
-cbitline2 BL2 VSS 18f
-cbitline_b2 BLB2 VSS 18f
-cbitline3 BL3 VSS 18f
-cbitline_b3 BLB3 VSS 18f
+cbitline1 BL1 VSS 27.9f
+cbitline_b1 BLB1 VSS 27.3f
+cbitline2 BL2 VSS 27.9f
+cbitline_b2 BLB2 VSS 27.3f
+cbitline3 BL3 VSS 27.9f
+cbitline_b3 BLB3 VSS 27.3f
+
+* BLB0 of the array carries 22.2 fF of wire, because column 1 lies beside it, and the lone column 16.0 fF.
+* BL0 is the array's edge and carries 20.2 fF in both.
+cbitline_b0 BLB0 VSS 6.2f
 xwrite0 DL0 DLB0 DW0 WEN0 VDD VSS write_driver
 xsense0 DL0 DLB0 SAE OUT0 OUTN0 T4 T3 T2 T1 T0 VDD VSS sense_amp
 xlatch0 OUT0 OUTN0 Q0 VDD VSS output_latch
 
-* The controller trims each amplifier from its own output bit alone, so the three absent amplifiers' outputs
-* are tied low. Amplifier 0 gets its trim from a search that is exactly the macro's.
-xtie_q1 VSS VSS VDD VDD tie_q1 Q1 sky130_fd_sc_hd__conb_1
-xtie_q2 VSS VSS VDD VDD tie_q2 Q2 sky130_fd_sc_hd__conb_1
-xtie_q3 VSS VSS VDD VDD tie_q3 Q3 sky130_fd_sc_hd__conb_1
-
-* rows 0 and 15: 15 cells of the row at 0.75, 1.15 and 1.09 fF and the array's 19 fF of wire
-cload_wl0 WL0 VSS 30f
-cload_wlc0 WLC0 VSS 36f
-cload_wlb0 WLB0 VSS 35f
-cload_wl15 WL15 VSS 30f
-cload_wlc15 WLC15 VSS 36f
-cload_wlb15 WLB15 VSS 35f
+* Rows 0 and 15: 15 more cells at 0.75, 1.15 and 1.09 fF, and the array's extracted row line (38.9, 43.8 and
+* 31.2 fF on WL, WLC and WLB) less the 2.47, 2.75 and 1.98 fF that the extracted column carries itself.
+cload_wl0 WL0 VSS 47.7f
+cload_wlc0 WLC0 VSS 58.3f
+cload_wlb0 WLB0 VSS 45.5f
+cload_wl15 WL15 VSS 47.7f
+cload_wlc15 WLC15 VSS 58.3f
+cload_wlb15 WLB15 VSS 45.5f
 
 * 13 more wl_drivers on ACC at 1.98 fF and 14 on CUT at 4.68 fF, one on each idle SEL at 4.85 fF
 cload_acc ACC VSS 26f
@@ -102,28 +132,13 @@ cload_dlb0 DLB0 VSS 5f
 * three more amplifiers on SAE at 1.61 fF and the periphery's 18 fF of wire
 cload_sae SAE VSS 23f
 
-* the other write drivers (WEN 5.76 fF, D 4.94 fF) and trim inputs (sign 11.7 fF, magnitude 3.99 fF)
+* the other write drivers (WEN 5.76 fF, D 4.94 fF)
 cload_wen1 WEN1 VSS 5.8f
 cload_wen2 WEN2 VSS 5.8f
 cload_wen3 WEN3 VSS 5.8f
 cload_dw1 DW1 VSS 4.9f
 cload_dw2 DW2 VSS 4.9f
 cload_dw3 DW3 VSS 4.9f
-cload_t9 T9 VSS 11.7f
-cload_t14 T14 VSS 11.7f
-cload_t19 T19 VSS 11.7f
-cload_t5 T5 VSS 4f
-cload_t6 T6 VSS 4f
-cload_t7 T7 VSS 4f
-cload_t8 T8 VSS 4f
-cload_t10 T10 VSS 4f
-cload_t11 T11 VSS 4f
-cload_t12 T12 VSS 4f
-cload_t13 T13 VSS 4f
-cload_t15 T15 VSS 4f
-cload_t16 T16 VSS 4f
-cload_t17 T17 VSS 4f
-cload_t18 T18 VSS 4f
 
 * Initial state. Rows 1 to 14 hold 1, so their access devices leak on BLB and a read of 0 sees the worst case.
 * Their secondaries start at the opposite rails, as before a write, and the restore above brings them to the

@@ -76,20 +76,18 @@ module macro_cpu #(
                 accesses[length++] = read(10, 2);
             end
 
-            // Bit 0 of column 0, far row 15 then near row 0. Each write is read in the next cycle, and writes
-            // to words 15.1 and 15.2 half-select the cell while it holds 1 and then 0.
+            // Bit 0 of column 0, far row 15 and then near row 0. Each write of the cell is read in the next
+            // cycle, and writes to words 15.1 and 15.2 half-select it while it holds 1 and then 0. The cell is
+            // checked at the end of every write, so no read follows a half-select.
             1: begin
                 accesses[length++] = write(15, 0, 4'b1111) | 17'b1;
                 accesses[length++] = read(15, 0);
                 accesses[length++] = write(15, 1, 4'b0000) | 17'b1;
-                accesses[length++] = read(15, 0);
                 accesses[length++] = write(15, 0, 4'b0000) | 17'b1;
                 accesses[length++] = read(15, 0);
                 accesses[length++] = write(15, 2, 4'b1111) | 17'b1;
-                accesses[length++] = read(15, 0);
                 accesses[length++] = write(0, 0, 4'b1111) | 17'b1;
                 accesses[length++] = read(0, 0);
-                accesses[length++] = read(15, 0);
             end
 
             // far word written, then read after a read of the opposite data

@@ -15,7 +15,7 @@ module stimulus #(
     localparam real EDGE = 0.1;
 
     logic        clk = 1'b0;
-    logic        rst_n, cs, we, mark, done;
+    logic        rst_n, cpu_rst_n, early_rst_n, cs, we, mark, done;
     logic [5:0]  a;
     logic [3:0]  d, m, q;
     logic [7:0]  errors;
@@ -43,12 +43,24 @@ module stimulus #(
         end
     end
 
+    // The column bench pulses reset before the first edge, so calibration starts at that edge. The pulse falls
+    // at 2 ns, so the controller's asynchronous reset has an edge to act on in Icarus and in d_cosim alike,
+    // whatever either makes of its input at time 0.
+    initial begin
+        early_rst_n = 1'b0;
+        #1.0 early_rst_n = 1'b1;
+        #1.0 early_rst_n = 1'b0;
+        #1.0 early_rst_n = 1'b1;
+    end
+
+    assign rst_n = ALL_COLUMNS ? cpu_rst_n : early_rst_n;
+
     sa_cal #(.RESTORE_CYCLES(RESTORE_CYCLES)) controller (
         .clk, .rst_n, .cs, .q, .cal, .trim, .restore, .row, .ready
     );
 
-    macro_cpu #(.PATTERN(PATTERN), .RESET_CYCLES(2)) cpu (
-        .clk, .ready, .q, .rst_n, .cs, .we, .a, .d, .m, .mark, .done, .errors
+    macro_cpu #(.PATTERN(PATTERN), .RESET_CYCLES(ALL_COLUMNS ? 2 : 0)) cpu (
+        .clk, .ready, .q, .rst_n(cpu_rst_n), .cs, .we, .a, .d, .m, .mark, .done, .errors
     );
 
     // behavioural macro, and the checks of each access
