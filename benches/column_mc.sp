@@ -11,12 +11,12 @@ limpet-ram column_mc: the critical column under mismatch, with the macro's contr
 * need a gmin below their leakage.
 .options klu gmin=1e-15
 
-* Solver settings, each checked against the same deck with a 9.7 ps maximum step and trtol 1, which they move
-* by at most 1.6 % on any read's differential, WL to SAE delay or kickback. The d_cosim controller would
-* otherwise force trtol to 1. A chgtol below the default keeps the truncation error of the small cell and delay
-* cell nodes in check, where the default let a freshly written secondary level, and so the next read's
-* differential, move by up to 20 %. Bypass skips device evaluations whose terminals have not moved.
-.options xtrtol=2 chgtol=3e-15 bypass=1 nostepsizelimit
+* Solver settings, checked against the same deck with a 9.7 ps maximum step and trtol 1, which they move by at
+* most 1.4 % on any read's differential, WL to SAE delay or kickback. The d_cosim controller would otherwise
+* force trtol to 1. A chgtol below the default keeps the truncation error of the small cell and delay cell nodes
+* in check, where the default let a freshly written secondary level, and so the next read's differential, move
+* by up to 20 %, and 3e-15 by 2.1 %. Bypass skips device evaluations whose terminals have not moved.
+.options xtrtol=2 chgtol=2e-15 bypass=1 nostepsizelimit
 
 .save v(CLK) v(SAE) v(BL0) v(BLB0) v(OUT0) v(OUTN0) v(Q0)
 

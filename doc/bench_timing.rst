@@ -115,11 +115,11 @@ Bench runs
      - 35 to 44 s
      - signoff sim
    * - column_mc
-     - one column with its own column circuits, control, decoder and sense timing, 20 cycles
-     - 
-     - 20
-     - 186 s at tt and 221 s at ss_cold, both at 1.5 V (see below)
-     - its deck by hand, from signoff sim at each corner, no mismatch
+     - one column with its own column circuits, control, decoder and sense timing, 15 cycles
+     - ss_cold, 1.5 V
+     - 15
+     - 188 to 210 s over eight mismatch samples (see below)
+     - signoff sim, three at once
    * - macro_function
      - whole macro with the controller
      - ss_cold
@@ -183,43 +183,203 @@ Column bench
 
 The column bench holds column 0 with its precharge and mux slice, the three other slices of its data line with
 their precharge, one write driver, one amplifier and its output latch, the control block, the row decoder, the
-sense timing, and wl_drivers for rows 0 and 15 and for the held rows. That is about 1,600 transistors and 9,800
-circuit equations, and the run covers 20 cycles: two of reset, seven of calibration and eleven accesses. It
-stops at the last check of Q.
+sense timing, and wl_drivers for rows 0 and 15 and for the held rows. It carries its own copy of the harness,
+without the kit buffers on the trim outputs of amplifiers 1 to 3, which drive nothing here. That is 1,709
+transistors, of which the control block has 846, the column 224 and the decoder 200.
 
-We ran the deck that `signoff sim` writes by hand under `/usr/bin/time`, with `.options acct` added, while other
-simulations kept the machine at a load of 5 to 7. The CPU time of the same deck moved by up to 1.8 times with the
-load, so the iteration count is the better measure between settings.
+The run is 15 cycles. Reset is a pulse before the first clock edge, so the controller's seven cycles of
+calibration start at 5 ns, and the eight accesses follow from 180 ns: a write of 1 to word 15.0 and its read, a
+write to word 15.1 (a half-select of the cell holding 1), a write of 0 and its read, a write to word 15.2 (a
+half-select holding 0), and a write of 1 to word 0.0 and its read. The cell is checked at the end of every
+write, and the run stops at the last check of Q, at 380 ns.
+
+Where the time goes
+~~~~~~~~~~~~~~~~~~~
+
+We cut the previous deck (two reset cycles, seven of calibration and eleven accesses, 505 ns) at ss_cold and
+1.5 V into stretches with ``.options acct``. Every cycle costs about the same, whatever it does, because each
+clock edge sets the control block's 16 flops, its window gates and delay cells and the sense timing moving. The
+restore of the held rows, which ends at 15 ns, costs about 25 time points.
 
 .. list-table::
    :header-rows: 1
 
-   * - Run
-     - CPU
+   * - Stretch of the previous deck
+     - Cycles
      - Time points (accepted)
      - Iterations
-     - Peak memory
-   * - tt, 1.5 V, no mismatch
-     - 186 s
-     - 8,611 (6,106)
-     - 35,975
-     - 1.19 GB
-   * - ss_cold, 1.5 V, no mismatch
-     - 221 s
-     - 9,048 (6,450)
-     - 38,644
-     - 1.20 GB
+   * - 0 to 55 ns, reset and the hold restore
+     - 2
+     - 742 (544)
+     - 3,148
+   * - 55 to 230 ns, calibration
+     - 7
+     - 3,157 (2,223)
+     - 13,508
+   * - 230 to 505 ns, accesses
+     - 11
+     - 5,149 (3,683)
+     - about 22,000
 
-In `signoff sim` with three runs at once, the analysis took 146 to 172 s a run over the six nominal runs (tt,
-ss_cold and ff_hot at 1.5 and 1.35 V) and 146 to 227 s over the 16 mismatch runs at 1.5 V. This is two to four
-times the planned 1.2 CPU minutes a run. The plan counted 400 transistors for this bench, and the control block
-(651), the decoder (200) and the shared harness with its kit buffers (about 300) were not in that count.
+The shorter run drops the reset cycles, the reads that followed each half-select and the last read of word
+15.0. Those reads never gave the least differential or the shortest WL to SAE time (970 and 991 mV against 804
+mV at ss_cold), and the largest kickback of a read after a half-select was within 1 % of the largest of a read
+after a write.
+
+Each attempt below ran the deck that ``signoff sim`` writes, by hand at ss_cold and 1.5 V with no mismatch and
+chgtol at 3e-15, three at once while the machine's load was 7 to 10. The CPU time of one iteration moved from
+5.7 to 9.1 ms with that load, so the iteration count is the measure to compare. The last row is the deck as it
+is committed, with chgtol at 2e-15 (see below).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Deck
+     - Iterations
+     - Time points (accepted)
+     - Analysis CPU
+     - Kept
+   * - previous deck, 20 cycles, 1,811 transistors
+     - 38,644
+     - 9,048 (6,450)
+     - 221 to 298 s
+     -
+   * - 15 cycles, own harness, 1,709 transistors
+     - 29,860
+     - 7,020 (5,009)
+     - 195 to 273 s
+     - with a tighter chgtol
+   * - same, decoder cut to the gates of rows 0 and 15
+     - 29,897
+     - 7,048 (5,024)
+     - 171 s
+     - no
+   * - same, stimulus pins without their kit buffers
+     - 29,472
+     - 6,955 (4,956)
+     - 170 s
+     - no
+   * - same, reltol 2e-3
+     - 21,989
+     - 4,813 (3,519)
+     - 150 s
+     - no, least differential +5.3 %
+   * - same, Gear integration
+     - 42,804
+     - 11,047 (7,600)
+     - 340 s
+     - no
+   * - same, newtrunc
+     - 29,860
+     - 7,020 (5,009)
+     - 274 s
+     - no, no effect
+   * - 15 cycles, chgtol 2e-15
+     - 34,159
+     - 8,373 (5,871)
+     - 147 s
+     - yes
+
+A run still takes 3 to 4 CPU minutes at ss_cold, against the 1 minute that the plan gave it. The two cuts of
+devices leave the iterations as they were and remove 8 % and 6 % of the transistors, so they can save at most
+that much, and neither was kept: the first needs a copy of the decoder's gates in the bench, and the second
+changes the edges that reach the control block's flops. The iterations of one cycle are set by its clock edges,
+and the control block, half the deck, is needed in every cycle.
+
+Mismatch runs
+~~~~~~~~~~~~~
+
+The committed deck, run with ``signoff sim signoff/sram.toml column_mc`` at 1.5 V with ``--samples 8`` on the
+extracted column (ss_cold with ``-j 3``, ff_hot with ``-j 2``), and the nominal run at ss_cold and 1.35 V. Each
+run peaked at 1.13 GB.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Runs
+     - Failures
+     - bl_diff_min_mv
+     - wl_to_sae_ns
+     - kickback_mv (share)
+     - Analysis CPU a run
+     - Wall time
+   * - ss_cold, 1.5 V, samples 1 to 8
+     - 0 in each
+     - 217.1 to 652.4
+     - 2.202 to 2.347
+     - 131.9 to 136.8 (20 to 63 %)
+     - 134 to 168 s
+     - 7 min 43 s for the eight
+   * - ff_hot, 1.5 V, samples 1 to 8
+     - 0 in each
+     - 1,290 to 1,413
+     - 1.245 to 1.307
+     - 161.1 to 165.5 (11 to 13 %)
+     - 122 to 193 s
+     - 10 min 39 s for the eight
+   * - ss_cold, 1.35 V, nominal
+     - 2
+     - 93.7
+     - 4.430
+     - 120.9 (129 %)
+     - 118 s
+     - 2 min 4 s
+
+The two failures at 1.35 V are the cell checks after the writes of 1 (see the failure notes). The bench's limit in
+signoff/sram.toml is 15 minutes a run, about three times the slowest run we have seen on a loaded machine.
 
 Solver settings
 ~~~~~~~~~~~~~~~
 
-The deck sets `xtrtol=2 chgtol=3e-15 bypass=1 nostepsizelimit`. The reference is the same deck with a maximum
-step of 9.7 ps and trtol 1, which is what the d_cosim controller forces when xtrtol is not set. A maximum step of
+The settings were first chosen on the previous deck, with two reset cycles, eleven accesses and the schematic
+estimates of the row and bitline loads (the second table below). On the present deck we ran the reference again,
+the nominal run at ss_cold and 1.5 V with a 9.7 ps maximum step, trtol 1 and no bypass. It took 107,252
+iterations at 39,465 time points, 832 s of analysis and 1.13 GB. There chgtol at 3e-15 moved the differential of
+the read of 0 by 2.1 %, so the deck now sets 2e-15, at 14 % more iterations.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Settings, present deck, ss_cold at 1.5 V
+     - bl_diff_min_mv
+     - wl_to_sae_ns
+     - kickback_mv
+     - Worst single read
+     - Iterations
+     - Analysis CPU
+   * - reference, 9.7 ps, trtol 1, no bypass
+     - 615.8
+     - 2.287
+     - 134.8
+     -
+     - 107,252
+     - 832 s
+   * - xtrtol 2, chgtol 3e-15, bypass, no step limit
+     - -0.50 %
+     - +0.61 %
+     - +0.17 %
+     - 2.1 %
+     - 29,860
+     - 273 s
+   * - xtrtol 2, chgtol 2e-15, bypass, no step limit (chosen)
+     - +1.03 %
+     - +0.54 %
+     - +0.11 %
+     - 1.4 %
+     - 34,159
+     - 147 s
+   * - xtrtol 2, chgtol 1e-15, bypass, no step limit
+     - -0.29 %
+     - +0.05 %
+     - +0.04 %
+     - 1.7 %
+     - 40,018
+     - 198 s
+
+Every run peaked at 1.13 GB. The CPU times come from runs made at different loads and compare poorly.
+
+On the previous deck, the reference was the same deck with a maximum step of 9.7 ps and trtol 1, which is what
+the d_cosim controller forces when xtrtol is not set. A maximum step of
 exactly 10 ps stops at a clock edge (see the failure notes). Each row below compares the three figures, and the
 worst of the six reads' own differential, WL to SAE delay and kickback, against the reference at the same corner.
 

@@ -137,8 +137,11 @@ the supply repaired it ran for over 30 minutes at ss_cold and 1.5 V without fini
 column with its own precharge, mux slice, write driver, amplifier and output latch, the control block, decoder,
 sense timing and three wl_drivers, and stands capacitors in for the rest (about 1,600 transistors). It takes 2.4
 to 3.8 CPU minutes a run, which is still two to four times the planned 1.2 minutes (see the bench timing note).
-This is not fixed. The control block, decoder and harness alone are 1,150 transistors, and solver settings that
-cut the time further moved single reads by more than 2 %.
+A shorter run (15 cycles against 20) and a harness without the unused trim buffers cut the iterations by 23 %
+and the transistors to 1,709. A tighter chgtol, which the shorter deck needed to stay within 2 % of its
+reference, took back half of that, and a run at ss_cold still takes 3 to 4 CPU minutes on a loaded machine.
+This is not fixed. Every cycle costs about the same, the control block alone is 846 transistors, and solver settings
+that cut the time further moved single reads by more than 2 %.
 
 Data line left low by a write to a neighbour
 --------------------------------------------
@@ -146,6 +149,24 @@ A write to column 1 of a word drives DL0 or DLB0 to ground through mux slice 1. 
 restores it, through that slice, before the clock edge switches the mux back to column 0. A bench that kept
 column 0's slice alone and lumped the others into capacitors would have shared that low data line with BL0 at
 the next read. The column bench keeps all four precharge cells and mux slices of the data line.
+
+Column bench lighter than the array
+-----------------------------------
+The column bench simulates the extracted shield_column alone, where BLB lies at the edge of the layout and
+carries 16.0 fF of wire. In the extracted array, column 1 lies beside BLB0, which carries 22.2 fF (9.7 fF of it
+to BL1). A read of 1, which discharges BLB0, therefore saw 6.2 fF less on its falling line than in the macro,
+about a fifth of the line. The bench now puts the 6.2 fF difference on BLB0 to ground, next to the extracted
+loads of the absent columns and row lines. With both, the least differential of the nominal run at ss_cold and
+1.5 V fell to 613 mV, and the reads of 1 fell by about 190 mV.
+
+Written 1 below half the supply at 1.35 V
+-----------------------------------------
+In the nominal column_mc run at ss_cold and 1.35 V, Q1 of a cell just written to 1 stood at 0.66 V at the end
+of its cycle, below the 0.675 V that the cell check asks for, in both writes of 1 (rows 15 and 0). The reads
+that follow return 1, with 93 mV of differential. The previous deck, with its 20 cycles and the schematic
+estimates of the loads, gave the same two failures and 0.67 V, so neither the shorter run nor the extracted
+loads caused it. The extracted cell's written 1 was already low at 1.5 V (Core layout, Verification), and we have
+not traced how it rises after WL closes. This is not fixed: the column_mismatch_1v35 row fails.
 
 Freshly written secondary level and the truncation error
 --------------------------------------------------------
