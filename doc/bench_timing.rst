@@ -317,6 +317,13 @@ run peaked at 1.13 GB.
      - 161.1 to 165.5 (11 to 13 %)
      - 122 to 193 s
      - 10 min 39 s for the eight
+   * - ss_cold, 1.5 V, samples 1 to 40, ``-j 3``
+     - 0 in each
+     - 217.1 to 687.3
+     - 2.202 to 2.366
+     - 131.1 to 138.6 (20 to 63 %)
+     - 112 to 174 s
+     - 32 min for the forty
    * - ss_cold, 1.35 V, nominal
      - 2
      - 93.7
