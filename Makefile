@@ -14,9 +14,9 @@ COSIM_TARGETS := $(COSIM)/sa_cal_4096.vvp $(COSIM)/sa_cal_256.vvp $(COSIM)/sa_ca
 STIMULUS_TARGETS := build/stimulus/macro_function.inc build/stimulus/macro_read.inc build/stimulus/supply.inc \
                     build/stimulus/column.inc
 
-.PHONY: all cosim initial stimulus layout sim test ctrl_bench pytest signoff crossings clean
+.PHONY: all cosim initial stimulus layout extract sim test ctrl_bench pytest signoff crossings clean
 
-all: cosim initial stimulus layout
+all: cosim initial stimulus layout extract
 
 cosim: $(COSIM_TARGETS)
 
@@ -79,6 +79,17 @@ $(LAYOUT)/shield_column.gds: layout/shield_column.tcl $(LAYOUT)/shield_cell.gds 
 $(LAYOUT)/shield_array.gds: layout/shield_array.tcl $(LAYOUT)/shield_cell.gds $(LAYOUT_COMMON)
 	cd $(LAYOUT) && LAYOUT_SCRIPT=shield_array.tcl $(MAGIC) $(CURDIR)/layout/build.tcl > shield_array.log 2>&1
 	@grep "^DRC" $(LAYOUT)/shield_array.log
+
+# Magic's extraction of the column and array through signoff extract, then the coupling that no cell owns moved
+# to ground, for the benches to simulate (signoff/sram.toml names these files)
+EXTRACTED := build/extracted
+extract: $(EXTRACTED)/shield_column_decoupled.spice $(EXTRACTED)/shield_array_decoupled.spice
+
+$(EXTRACTED)/%.spice: $(LAYOUT)/%.gds $(LAYOUT)/shield_cell.gds cells/%.spice cells/shield_cell.spice
+	signoff extract signoff/core.toml $*
+
+$(EXTRACTED)/%_decoupled.spice: $(EXTRACTED)/%.spice layout/decouple.py
+	python3 -m layout.decouple $< $@
 
 doc/shield_cell.png: $(LAYOUT)/shield_cell.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@

@@ -352,3 +352,15 @@ which leaves 15.875 mV against the 5 mV limit, and it gives codes 8 and -8 for +
 are expected with a 2 mV step. The most significant magnitude bit looks kept whatever the input, as if the
 decision that follows the sign decision did not see the trim at this crossing. The other five crossings rerun here met
 with 0.125 mV. The sense amplifier and its timing belong to other blocks and are not changed here.
+
+Extracted array twice as slow
+-----------------------------
+
+With the drawn array in place, macro_read at tt took more than 16 CPU minutes against 8.5 minutes for the
+same deck whose array coupling was moved to ground, and macro_function at tt ran past 100 CPU minutes against
+about 50 on the schematic. Magic extracts 27,449 coupling capacitors in the array, most of them a few
+hundredths of a femtofarad between a bitline or a neighbour and the nodes of every cell. Every precharge and
+read then moves the nodes of all 256 cells a little, so ngspice's device bypass no longer skips the idle ones.
+The column and array are now simulated from ``layout/decouple.py``, which keeps the coupling inside each cell
+and between a cell and the row lines of its own row (WLB into Q2, for one) and moves every other coupling
+capacitor to ground on both of its nets, so no net loses capacitance.

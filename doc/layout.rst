@@ -101,7 +101,10 @@ column 0, one joining every VDD rail and one every VSS rail. The column is 10.26
 
 The column and array netlists in ``cells/`` hold no wire capacitors. Every bench that simulates the
 column or the array runs the extracted layout, with its own wire capacitance, so the estimates that the
-schematics carried before the core was drawn are gone.
+schematics carried before the core was drawn are gone. ``make extract`` takes Magic's extraction of the
+column and array (``signoff extract``) and moves to ground every coupling capacitor that no single cell owns,
+keeping the coupling inside each cell and between a cell and its own row lines. The full coupling made the
+macro benches twice as slow, because the bitlines then disturb every idle cell (see the failure notes).
 
 Extraction showed that those estimates were low, because the drawn cell is larger than the 6 um by 4 um that
 they assumed.
