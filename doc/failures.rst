@@ -356,11 +356,15 @@ with 0.125 mV. The sense amplifier and its timing belong to other blocks and are
 Extracted array twice as slow
 -----------------------------
 
-With the drawn array in place, macro_read at tt took more than 16 CPU minutes against 8.5 minutes for the
-same deck whose array coupling was moved to ground, and macro_function at tt ran past 100 CPU minutes against
-about 50 on the schematic. Magic extracts 27,449 coupling capacitors in the array, most of them a few
+With the drawn array in place, macro_read at tt had not finished after 27 CPU minutes, where the same deck took
+507 s of analysis with all of the array's coupling moved to ground, and macro_function at tt was stopped after
+115 CPU minutes, against 2,961 s on the schematic array with wire estimates (signoff sim runs, two to six runs
+sharing the machine). Magic extracts 27,449 coupling capacitors in the array, most of them a few
 hundredths of a femtofarad between a bitline or a neighbour and the nodes of every cell. Every precharge and
 read then moves the nodes of all 256 cells a little, so ngspice's device bypass no longer skips the idle ones.
 The column and array are now simulated from ``layout/decouple.py``, which keeps the coupling inside each cell
 and between a cell and the row lines of its own row (WLB into Q2, for one) and moves every other coupling
 capacitor to ground on both of its nets, so no net loses capacitance.
+With that, macro_read at tt took 730 s of analysis and gave 2.08 ns of access (signoff sim, with the resized
+delay line), and the column bench at ss_cold moved by 1.2 % in its least differential and 0.2 % of the
+differential in kickback against the full coupling.
