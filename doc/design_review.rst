@@ -155,8 +155,11 @@ severity, the fix that went into the design, and the run that covers it with its
        macro's time. macro_function gets the plan's 120 minutes. The column bench is cut to one column with the
        macro's own control, decoder, one row driver per accessed row and sense timing.
      - macro_read at tt: 586 s with bypass against 835 s, same access to 0.01 ps. macro_function with bypass:
-       2,961 s at tt and 3,208 s at ff_hot, above the 40-minute aim. The column bench is not yet inside its
-       minute.
+       2,961 s at tt and 3,208 s at ff_hot on the schematic array, above the 40-minute aim. With the drawn
+       array, Magic's full coupling doubled the macro runs (macro_read at tt past 27 CPU minutes), so the
+       coupling that no cell owns goes to ground: 730 s at tt. The column bench runs 15 cycles in 112 to 174
+       CPU seconds at ss_cold (40 samples, 0 failures), still above its minute, so CI holds it to half a
+       minute and the row is pending.
    * - 18
      - At SAE the high bitline of the read pair falls from 1.87 to 1.40 V within a nanosecond, kickback through
        the open mux, which could move a decision when a weak cell gives 100 mV.
