@@ -43,6 +43,16 @@ def offsets(values_path):
     return {corner: {sample: tuple(pair) for sample, pair in samples.items()} for corner, samples in table.items()}
 
 
+def finish(figure, axes, labels, title, columns, output):
+    axes.set_xlabel(labels[0])
+    axes.set_ylabel(labels[1])
+    axes.set_title(title, fontsize=9)
+    axes.legend(fontsize=7, ncol=columns)
+    axes.grid(alpha=0.3)
+    figure.tight_layout()
+    figure.savefig(output)
+
+
 def plot_offsets(table, limit_mv, label, output):
     figure, axes = plt.subplots(figsize=(6, 3.4), dpi=110)
     for corner, marker in zip(sorted(table), "os^"):
@@ -51,13 +61,8 @@ def plot_offsets(table, limit_mv, label, output):
                   label=f"{corner}, before trim")
         axes.plot(samples, [table[corner][s][1] for s in samples], marker, label=f"{corner}, after trim")
     axes.axhline(limit_mv, color="0.4", linestyle="--", linewidth=1, label=f"limit after trim, {limit_mv:g} mV")
-    axes.set_xlabel("mismatch sample")
-    axes.set_ylabel("worst offset of 4 amplifiers (mV)")
-    axes.set_title(f"Sense-amplifier offset, schematic ({label})", fontsize=9)
-    axes.legend(fontsize=7, ncol=2)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
+    finish(figure, axes, ("mismatch sample", "worst offset of 4 amplifiers (mV)"),
+           f"Sense-amplifier offset, schematic ({label})", 2, output)
 
 
 def read_table(path, names):
@@ -79,13 +84,7 @@ def plot_read(waves, start_ns, stop_ns, label, output):
     for name, (times, values) in waves.items():
         axes.plot([t * 1e9 for t in times], values, linewidth=1.2, label=name)
     axes.set_xlim(start_ns, stop_ns)
-    axes.set_xlabel("time (ns)")
-    axes.set_ylabel("V")
-    axes.set_title(f"Read of a 0 in the critical column ({label})", fontsize=9)
-    axes.legend(fontsize=7, ncol=3)
-    axes.grid(alpha=0.3)
-    figure.tight_layout()
-    figure.savefig(output)
+    finish(figure, axes, ("time (ns)", "V"), f"Read in the critical column ({label})", 3, output)
 
 
 def main(argv=None):
