@@ -164,10 +164,65 @@ column or the cell runs the extracted layout. The rows of ``signoff/core.toml`` 
 
 .. include:: results.rst
 
-The crossings of supply, temperature, process and passives that CI does not run are in the crossings note.
+Note that signoff labels every run of the sign-off configuration "schematic" in its values table, which the View
+column repeats. The cell netlist of each run (cells.spice in its folder) shows that the seu bench simulated the
+cell as Magic extracted it, and the macro and column benches the array and column as ``make extract`` wrote them.
+The column rows are not measured in CI (see the pending list). In ``signoff sim`` the column bench gave 0
+failures over 40 mismatch samples at ss_cold and 8 at ff_hot at 1.5 V, and 2 failures at ss_cold and 1.35 V.
+
+Timing
+~~~~~~
+
+.. list-table:: Read timing after the rising edge of CLK (macro_read, CI run of commit 4aa2f13)
+   :header-rows: 1
+
+   * - Corner
+     - WL
+     - SAE
+     - Q (access)
+   * - tt
+     - 1.16 ns
+     - 1.48 ns
+     - 2.08 ns
+   * - ss_cold
+     - 2.37 ns
+     - 3.15 ns
+     - 4.41 ns
+   * - ff_hot
+     - 0.93 ns
+     - 1.16 ns
+     - 1.62 ns
+
+The delay from WL to SAE is sized so that the weakest freshly written cell at ss_cold gives at least 2.4 times the
+105 mV the amplifier needs (column bench, two samples). The aim of 4 ns at the worst corner is missed by 0.41 ns.
+
+Supply current, radiation and trim
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The macro draws 128.6 uA at tt with alternating reads and writes at 40 MHz (supply bench), against 200 uA.
+
+No cell upsets for a 100 fC strike on Q1, QB1, Q2 or QB2, in either stored value, at any corner, on the
+extracted cell. At 1 pC (a stretch goal) four strikes upset the cell at ss_cold, where the secondary levels are
+only 0.24 V apart after a write, and none at tt or ff_hot.
+
+Calibration ends 7 cycles after reset. Over 10 mismatch samples of the four amplifiers, the worst offset is
+11.9 mV before trim and 2.1 mV (ss_cold) and 3.6 mV (ff_hot) after, against 5 mV.
+
+.. figure:: sa_offset.png
+
+   Worst offset of the four amplifiers in each sample, before and after trim (``python3 doc/plots.py offsets``,
+   from the sa_offset runs of the CI run of commit 4aa2f13, schematic).
+
+The crossings of supply, temperature, process and passives that CI does not run are in the crossings note. At
+sf, -20 C and 1.5 V the extracted cell upsets at 100 fC, and at ss, -20 C and 1.95 V the trim misses, both in the
+pending list.
 
 Area
 ----
+
+.. figure:: shield_cell.png
+
+   The drawn SHIELD cell, 9.2 by 6.0 um (``make layout``, plotted by ``layout/plot.py``).
 
 .. list-table::
    :header-rows: 1

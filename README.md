@@ -51,42 +51,28 @@ An access is accepted only when CS and READY are both high at the rising edge of
 
 ## Results
 
-Every figure in the first table comes from the schematic, from `signoff sim signoff/sram.toml BENCH --corner C`
-runs made while designing. The cell, column and array are drawn, and their own rows in `signoff/core.toml` run on
-the extracted netlists (see the core layout below), but `signoff/sram.toml` still simulates the schematics. The
-full `signoff run` of CI decides the verdict, and `signoff/pending` lists what is not met.
+The datasheet (`doc/datasheet.rst`) is the integrator's reference: pins, timing sketches, every row of the
+specification at each corner, area, supply current, radiation and trim results. The figures below come from the
+clean-clone CI run of commit 4aa2f13 (`signoff run`, 79 minutes on 8 cores), with the cell, column and array
+simulated from their extracted layouts.
 
-| Row | Limit | Result | Run |
-|---|---|---|---|
-| function_typical, function | 0 bit errors | 0 at tt, ss_cold and ff_hot, with calibration, forced and idle restores and two masked writes | macro_function, signoff sim |
-| read_access | 8 ns | 4.36 ns (ss_cold), with WL 2.36 ns and SAE 3.15 ns after CLK | macro_read, signoff sim |
-| seu_100fc | 0 upsets | 0 at tt, ss_cold and ff_hot | seu, each corner |
-| seu_1pc (stretch) | 0 upsets | 0 at tt, ss_cold and ff_hot | seu, each corner |
-| sa_offset_trimmed | 5 mV | 2.125 mV (ss_cold), 3.625 mV (ff_hot), worst of 40 | sa_offset, 10 samples |
-| sa_offset_pretrim (stretch) | printed | worst 11.875 mV (ss_cold), 11.625 mV (ff_hot) | same runs |
-| cal_cycles | 40 cycles | 7 | sa_offset, every corner |
-| column_mismatch | 0 failures | not judged in CI: runs take 2.4 to 3.8 CPU minutes against their 1-minute limit; 0 failures over 8 samples each at ss_cold and ff_hot, 1.5 V | column_mc |
-| supply_current | 200 uA | 114.9 uA | supply, tt |
-| model_agreement | 15 % | 0.04 % (tt), 0.25 % (ss_cold), 0.69 % (ff_hot) | model, each corner |
-| logic_bench, logic_reset | 0 | 0 failures, 0 unknown outputs | ctrl_bench (Icarus) |
-| flow_setup_slack, flow_hold_slack | 0 ns | 13.9 ns and 0.074 ns, worst of ss_n40C_1v44 and ff_n40C_1v95 | ctrl_flow |
-| flow_violations | 0 | 0 | ctrl_flow |
+| Row | Limit | tt | ss_cold | ff_hot |
+|---|---|---|---|---|
+| function_typical, function | 0 bit errors | 0 | 0 | 0 |
+| read_access | 8 ns | 2.08 ns | 4.41 ns | 1.62 ns |
+| seu_100fc | 0 upsets | 0 | 0 | 0 |
+| seu_1pc (stretch) | 0 upsets | 0 | 4 | 0 |
+| sa_offset_trimmed, 10 samples | 5 mV | | 2.125 mV | 3.625 mV |
+| cal_cycles | 40 cycles | 7 | 7 | 7 |
+| supply_current | 200 uA | 128.6 uA | | |
+| model_agreement | 15 % | 0.07 % | 6.2 % | 0.12 % |
+| column_mismatch, 40 samples | 0 failures | | not measured in CI | not measured in CI |
 
-The trim steps between adjacent codes stay within 1.49 LSB at ss_cold and 1.25 LSB at ff_hot (sa_offset, 10
-samples each). `make crossings` runs each block's shortest bench at twelve crossings of process, supply,
-temperature and passives outside CI, and writes `doc/crossings.rst`.
-
-### Core layout
-
-One `signoff run signoff/core.toml` ends in SIGNOFF PASS: the cell (55.2 um2), the column (984.96 um2) and the
-array (14,233 um2) are clean in the PDK's KLayout deck and in Magic's full rules, and match their schematics.
-
-| Row | Limit | Result (extracted) |
-|---|---|---|
-| cell_seu_100fc | 0 upsets | 0 at tt, ss_cold and ff_hot |
-| cell_seu_1pc (stretch) | 0 upsets | 0 at tt and ff_hot, 4 at ss_cold |
-| column_read | 0 errors | 0 at tt, ss_cold and ff_hot |
-| array_area | 14,950 um2 | 14,233 um2 |
+The controller's testbench has 0 failures and 0 unknown outputs after reset, and the routed controller has 13.4 ns
+of setup slack, 0.077 ns of hold slack and no violations. `signoff run signoff/core.toml` ends in SIGNOFF PASS: the
+cell (55.2 um2), the column (984.96 um2) and the array (14,233 um2) are DRC clean and LVS matched, with 0 upsets
+at 100 fC and 0 column read errors at every corner on the extracted blocks. What is not met is in
+`signoff/pending`.
 
 Design notes are in `doc/`: the review table (`design_review.rst`), the design failures met so far
 (`failures.rst`), the read model (`model.rst`), the core layout (`layout.rst`), the crossings
