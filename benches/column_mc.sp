@@ -3,6 +3,7 @@ limpet-ram column_mc: the critical column under mismatch, with the macro's contr
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.5
 .include $ROOT/cells/shield_column.spice
+.include $ROOT/benches/harness_controller.inc
 .include $ROOT/benches/column.inc
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sa_cal_4096.vvp"]
 

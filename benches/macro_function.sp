@@ -6,6 +6,7 @@ limpet-ram macro_function: calibration, checkerboard, inverse and masked writes 
 .include $ROOT/cells/sram_periphery.spice
 .include $ROOT/cells/shield_array.spice
 .include $ROOT/cells/shield_column.spice
+.include $ROOT/benches/harness_controller.inc
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/macro.inc
 .include $ROOT/build/ic/macro_function_ic.inc
