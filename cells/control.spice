@@ -86,10 +86,10 @@ xcol0 a1_q a0_q VSS VSS VDD VDD col0 sky130_fd_sc_hd__nor2_1
 xcol1 a1_q a0_q VSS VSS VDD VDD col1 sky130_fd_sc_hd__and2b_1
 xcol2 a0_q a1_q VSS VSS VDD VDD col2 sky130_fd_sc_hd__and2b_1
 xcol3 a1_q a0_q VSS VSS VDD VDD col3 sky130_fd_sc_hd__and2_1
-xcol_n0 col0 VSS VSS VDD VDD col_n0 sky130_fd_sc_hd__inv_1
-xcol_n1 col1 VSS VSS VDD VDD col_n1 sky130_fd_sc_hd__inv_1
-xcol_n2 col2 VSS VSS VDD VDD col_n2 sky130_fd_sc_hd__inv_1
-xcol_n3 col3 VSS VSS VDD VDD col_n3 sky130_fd_sc_hd__inv_1
+xcol_n0 col0 VSS VSS VDD VDD col_n0 sky130_fd_sc_hd__inv_1 $ one nor2_2 input, so the select waits on SAE alone
+xcol_n1 col1 VSS VSS VDD VDD col_n1 sky130_fd_sc_hd__inv_1 $ one nor2_2 input, so the select waits on SAE alone
+xcol_n2 col2 VSS VSS VDD VDD col_n2 sky130_fd_sc_hd__inv_1 $ one nor2_2 input, so the select waits on SAE alone
+xcol_n3 col3 VSS VSS VDD VDD col_n3 sky130_fd_sc_hd__inv_1 $ one nor2_2 input, so the select waits on SAE alone
 
 * Every mux slice opens only while SAE is low, so the data lines leave the bitlines as the amplifiers fire
 * and their kickback stays off the bitlines. SAE rises only in read and calibration cycles, so writes keep

@@ -1,7 +1,7 @@
 * limpet-ram sense enable delay line
 .subckt sense_timing WL_EN SAE VDD VSS
 
-* clkdlybuf cells slow down with the cell read current at the slow corner, and dlygate4sd3 hardly does
+* clkdlybuf cells slow down with the cell read current at the slow corner, where a dlygate hardly does
 xdly0 WL_EN VSS VSS VDD VDD dly0 sky130_fd_sc_hd__clkdlybuf4s50_1 $ with dly1, about twice 100 mV and offset for the weakest cell at ss_cold
 xdly1 dly0 VSS VSS VDD VDD dly1 sky130_fd_sc_hd__clkdlybuf4s25_1 $ half the s50 delay, where a second s50 gave three times the need
 xdrive dly1 VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4 $ four sense amplifiers and 100 um
