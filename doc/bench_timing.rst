@@ -183,9 +183,10 @@ Column bench
 
 The column bench holds column 0 with its precharge and mux slice, the three other slices of its data line with
 their precharge, one write driver, one amplifier and its output latch, the control block, the row decoder, the
-sense timing, and wl_drivers for rows 0 and 15 and for the held rows. It carries its own copy of the harness,
-without the kit buffers on the trim outputs of amplifiers 1 to 3, which drive nothing here. That is 1,709
-transistors, of which the control block has 846, the column 224 and the decoder 200.
+sense timing, and wl_drivers for rows 0 and 15 and for the held rows. It takes the supply, clock and controller from the
+harness part that the macro benches share (``benches/harness_controller.inc``), without the kit buffers on the
+trim outputs of amplifiers 1 to 3, which drive nothing here, and ties the three absent amplifiers' outputs low
+with kit tie cells. That is about 1,709 transistors, of which the control block has 846, the column 224 and the decoder 200.
 
 The run is 15 cycles. Reset is a pulse before the first clock edge, so the controller's seven cycles of
 calibration start at 5 ns, and the eight accesses follow from 180 ns: a write of 1 to word 15.0 and its read, a
@@ -448,3 +449,7 @@ At ff_hot and 1.5 V the reference gives 1475.6 mV, 1.341 ns and 190.1 mV, and th
 The smallest differential hides most of the error of the coarse settings, because it is the least of six reads
 and the reads that move most are not always the least. With mismatch the least read changes, so the settings
 were chosen on the worst single read.
+
+With the shared harness part in place of the bench's own copy, the nominal run at ss_cold and 1.5 V gave the
+same figures to the last printed digit (211.8 mV, 0.754 ns, 4.73 % kickback, 0 failures) in 77 s of analysis
+(``signoff sim`` on a copy of the configuration with a 15-minute limit, machine otherwise idle).
