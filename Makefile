@@ -94,9 +94,10 @@ $(EXTRACTED)/%_decoupled.spice: $(EXTRACTED)/%.spice layout/decouple.py
 doc/shield_cell.png: $(LAYOUT)/shield_cell.gds layout/plot.py
 	klayout -zz -r layout/plot.py -rd gds=$< -rd png=$@
 
-# controller testbench in Icarus, figures for sign-off
+# controller testbench in Icarus, figures for sign-off; its VCD feeds doc/timing_diagrams.py
 ctrl_bench: $(COSIM)/sa_cal_tb.vvp
-	vvp -n $<
+	@mkdir -p build/ctrl
+	vvp -n $< +figures=tb/model_figures.txt +vcd=build/ctrl/sa_cal_tb.vcd
 
 # the whole macro at typical
 sim: all
