@@ -13,5 +13,6 @@ export PLACE_DENSITY = 0.6
 export CORNERS = slow fast
 export SLOW_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ss_n40C_1v44.lib
 export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__ff_n40C_1v95.lib
-export HOLD_SLACK_MARGIN = 0.1
+# At 0.1 ns the routed block kept only 0.077 ns of hold slack under the 5% derate (trim[7] back to itself at ff).
+export HOLD_SLACK_MARGIN = 0.3
 export SETUP_SLACK_MARGIN = 0.2

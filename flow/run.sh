@@ -14,9 +14,14 @@ make -s -C "$work" -f "$FLOW_HOME/Makefile" DESIGN_CONFIG="$root/flow/config.mk"
     || { tail -30 "$work/flow.log"; exit 1; }
 
 # slack, worst of the two corners
+paths=$work/worst_paths.log
+: > "$paths"
 for lib in sky130_fd_sc_hd__ss_n40C_1v44.lib sky130_fd_sc_hd__ff_n40C_1v95.lib; do
-    LIBERTY=$libs/$lib WORK_HOME=$work openroad -no_splash -exit "$root/flow/slack.tcl" > "$work/slack_$lib.log" 2>&1
+    LIBERTY=$libs/$lib WORK_HOME=$work PATHS=$work/paths_$lib.txt openroad -no_splash -exit "$root/flow/slack.tcl" \
+        > "$work/slack_$lib.log" 2>&1
     grep -E '^(setup|hold)_slack_ns = ' "$work/slack_$lib.log" || { cat "$work/slack_$lib.log"; exit 1; }
+    [ -s "$work/paths_$lib.txt" ] || { echo "no path report for $lib" >&2; exit 1; }
+    { echo "Worst setup and hold paths at $lib, 5% derate"; cat "$work/paths_$lib.txt"; } >> "$paths"
 done > "$work/slack.txt"
 for figure in setup_slack_ns hold_slack_ns; do
     grep "^$figure = " "$work/slack.txt" | awk -v name="$figure" '
@@ -31,3 +36,11 @@ routing=$(grep -c 'violation type' "$drc" || true)
 antenna=$(grep -oE 'Found [0-9]+ net violations' "$logs/5_2_route.log" | tail -1 | grep -oE '[0-9]+')
 [ -n "$antenna" ] || { echo "no antenna check in the route log"; exit 1; }
 echo "violations = $((routing + antenna))"
+
+# The path reports go to the log as well, with any "=" taken out so that no line of theirs reads as a figure.
+if [ -n "${SIGNOFF_DIR:-}" ] && [ -d "$SIGNOFF_DIR" ]; then
+    cp "$paths" "$SIGNOFF_DIR/worst_paths.log"
+    paths=$SIGNOFF_DIR/worst_paths.log
+fi
+echo "worst paths: $paths"
+tr '=' ':' < "$paths"
