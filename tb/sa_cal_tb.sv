@@ -284,8 +284,8 @@ module sa_cal_tb;
 
         // two idle slots, the access pattern, then 20 restore intervals with CS held high
         for (int index = 0; index < 16; index++) age[index] = 0;
-        repeat (2 * SLOT_CYCLES) @(negedge clk);
-        pattern_on = 1'b1;
+        repeat (2 * SLOT_CYCLES) @(posedge clk);
+        pattern_on <= #2 1'b1;
         wait (done === 1'b1);
         force cpu_cs = 1'b1;
         force we = 1'b0;
