@@ -153,6 +153,13 @@ and the forced restore runs in that cycle.
    RESTORE _______________/‾‾‾‾\__________
    WLC(ROW)_______________/‾‾‾‾\__________
 
+.. figure:: timing_diagrams.png
+
+   Pin timing of a read, a write, a masked write, reset with calibration, and a forced restore, drawn by
+   ``python3 doc/timing_diagrams.py`` from the controller testbench's waveforms (``make ctrl_bench``, Icarus).
+   The macro in that testbench is behavioural, so Q changes at a fixed time in the cycle there; the transistor
+   macro's access time is in the table under Timing.
+
 Results
 -------
 
@@ -243,10 +250,10 @@ Area
      - about 5,300 um2
      - estimate, not drawn
    * - Controller
-     - about 5,900 um2
-     - routed by the stock OpenROAD flow (2,790 um2 of cells at 47 % utilisation)
+     - about 5,200 um2
+     - routed by the stock OpenROAD flow (3,098 um2 of cells at 60 % utilisation, ``signoff sim`` of ctrl_flow)
    * - Macro
-     - about 25,400 um2
+     - about 24,700 um2
      - drawn array plus the two estimates
 
 The periphery estimate comes from ``python3 -m doc.area sram_periphery cells/*.spice``, which counts 158 kit
