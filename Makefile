@@ -14,7 +14,7 @@ COSIM_TARGETS := $(COSIM)/sa_cal_4096.vvp $(COSIM)/sa_cal_256.vvp $(COSIM)/sa_ca
 STIMULUS_TARGETS := build/stimulus/macro_function.inc build/stimulus/macro_read.inc build/stimulus/supply.inc \
                     build/stimulus/column.inc
 
-.PHONY: all cosim initial stimulus layout extract sim test ctrl_bench pytest signoff crossings clean
+.PHONY: all cosim initial stimulus layout extract sim test ctrl_bench pytest signoff crossings read_plot clean
 
 all: cosim initial stimulus layout extract
 
@@ -131,6 +131,19 @@ crossings: all
 		xargs -P $(CROSSING_JOBS) -L 1 sh -c 'signoff sim $(CROSSING_CONFIG) $$1 --corner $$0 -j 1 \
 			--out build/crossings/$$0/$$1 > build/crossings/$$0.$$1.log 2>&1; echo "== $$1 at $$0, exit $$?"'
 	python3 -m crossings.report $(CROSSING_CONFIG) build/crossings doc/crossings.rst
+
+# The datasheet's read at tt, outside CI: one signoff sim of macro_read, whose deck is run again with the drawn
+# nodes written out, because signoff keeps no waveforms.
+READ_RUN := build/plots/macro_read
+READ_NODES := v(CLK) v(xdut.wl15) v(xdut.bl3) v(xdut.blb3) v(xdut.xperiphery.sae) v(Q0)
+
+read_plot: all
+	signoff sim signoff/sram.toml macro_read --corner tt --out $(READ_RUN)
+	cd $(READ_RUN)/spec/macro_read/tt && sed -e '/^\.save /s/$$/ $(READ_NODES)/' -e '/^\.end$$/d' run.sp > wave.sp \
+		&& printf '.control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata wave.txt $(READ_NODES)\n.endc\n.end\n' >> wave.sp \
+		&& ngspice -b wave.sp > wave.log 2>&1
+	python3 doc/plots.py read $(READ_RUN)/spec/macro_read/tt/wave.txt --names "$(shell echo '$(READ_NODES)' | tr ' ' ',')" \
+		--window 354,360 --label "macro_read at tt, extracted array, last read" doc/read_tt.png
 
 clean:
 	rm -rf build

@@ -200,6 +200,13 @@ Timing
      - 1.16 ns
      - 1.62 ns
 
+.. figure:: read_tt.png
+
+   The last read of macro_read at tt, row 15, bit 0 reading a 1 from column 3 (BLB3 falls), with the array
+   extracted and the periphery from its schematic. Its access time is 2.08 ns, as in the CI run. Made by the
+   steps of ``make read_plot``: a ``signoff sim`` of macro_read at tt, its deck run again by ngspice with the
+   drawn nodes written out, and ``python3 doc/plots.py read``.
+
 The delay from WL to SAE is sized so that the weakest freshly written cell at ss_cold gives at least 2.4 times the
 105 mV the amplifier needs (column bench, two samples). The aim of 4 ns at the worst corner is missed by 0.41 ns.
 

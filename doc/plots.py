@@ -66,25 +66,41 @@ def plot_offsets(table, limit_mv, label, output):
 
 
 def read_table(path, names):
-    """Columns of an ngspice wrdata file (time then value, for each vector) as {name: (times, values)}."""
-    rows = []
+    """Named vectors of an ngspice wrdata file written with wr_singlescale and wr_vecnames, as {name: (times,
+    values)}."""
     try:
-        for line in Path(path).read_text().splitlines():
-            if line.strip():
-                rows.append([float(word) for word in line.split()])
-    except (OSError, ValueError) as error:
+        lines = [line.split() for line in Path(path).read_text().splitlines() if line.strip()]
+    except OSError as error:
         raise PlotError(f"{path}: {error}")
-    if not rows or any(len(row) != 2 * len(names) for row in rows):
-        raise PlotError(f"{path}: expected {2 * len(names)} columns for {', '.join(names)}")
-    return {name: ([row[2 * k] for row in rows], [row[2 * k + 1] for row in rows]) for k, name in enumerate(names)}
+    if not lines or lines[0][0] != "time":
+        raise PlotError(f"{path}: no header line of vector names starting with time")
+    header = lines[0]
+    missing = [name for name in names if name not in header]
+    if missing:
+        raise PlotError(f"{path}: no vector {', '.join(missing)}")
+    try:
+        rows = [[float(word) for word in line] for line in lines[1:]]
+    except ValueError as error:
+        raise PlotError(f"{path}: {error}")
+    if not rows or any(len(row) != len(header) for row in rows):
+        raise PlotError(f"{path}: every line must hold {len(header)} numbers")
+    times = [row[0] for row in rows]
+    return {name: (times, [row[header.index(name)] for row in rows]) for name in names}
+
+
+def signal_name(vector):
+    """v(xdut.xperiphery.sae) is drawn as SAE."""
+    return vector.removeprefix("v(").removesuffix(")").split(".")[-1].upper()
 
 
 def plot_read(waves, start_ns, stop_ns, label, output):
-    figure, axes = plt.subplots(figsize=(6, 3.4), dpi=110)
+    figure, axes = plt.subplots(figsize=(6, 3.6), dpi=110)
     for name, (times, values) in waves.items():
-        axes.plot([t * 1e9 for t in times], values, linewidth=1.2, label=name)
+        axes.plot([t * 1e9 for t in times], values, linewidth=1.2, label=signal_name(name))
     axes.set_xlim(start_ns, stop_ns)
-    finish(figure, axes, ("time (ns)", "V"), f"Read in the critical column ({label})", 3, output)
+    top = max(max(values) for _, values in waves.values())
+    axes.set_ylim(-0.1 * top, 1.35 * top)
+    finish(figure, axes, ("time (ns)", "V"), f"A read ({label})", len(waves), output)
 
 
 def main(argv=None):
@@ -97,7 +113,7 @@ def main(argv=None):
     offset.add_argument("output")
     read = commands.add_parser("read")
     read.add_argument("table", help="wrdata output")
-    read.add_argument("--names", required=True, help="vectors in the file, with commas between them")
+    read.add_argument("--names", required=True, help="vectors to draw, with commas between them")
     read.add_argument("--window", required=True, help="START,STOP in ns")
     read.add_argument("--label", required=True)
     read.add_argument("output")

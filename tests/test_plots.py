@@ -37,16 +37,35 @@ def test_a_missing_table_fails(tmp_path):
         plots.offsets(tmp_path / "values.csv")
 
 
-def test_read_table_splits_time_and_value_per_vector(tmp_path):
+def test_read_table_picks_vectors_by_name(tmp_path):
     path = tmp_path / "read.txt"
-    path.write_text(" 0 0.1 0 1.8\n 1e-9 0.2 1e-9 1.7\n")
-    waves = plots.read_table(path, ["SAE", "BL"])
-    assert waves["SAE"] == ([0.0, 1e-9], [0.1, 0.2])
-    assert waves["BL"] == ([0.0, 1e-9], [1.8, 1.7])
+    path.write_text(" time v(bl) v(xdut.xperiphery.sae)\n 0 1.8 0.1\n 1e-9 1.7 0.2\n")
+    waves = plots.read_table(path, ["v(xdut.xperiphery.sae)", "v(bl)"])
+    assert waves["v(xdut.xperiphery.sae)"] == ([0.0, 1e-9], [0.1, 0.2])
+    assert waves["v(bl)"] == ([0.0, 1e-9], [1.8, 1.7])
 
 
-def test_read_table_with_a_missing_column_fails(tmp_path):
+def test_signal_names_drop_the_hierarchy():
+    assert plots.signal_name("v(xdut.xperiphery.sae)") == "SAE"
+    assert plots.signal_name("v(Q0)") == "Q0"
+
+
+def test_read_table_without_a_named_vector_fails(tmp_path):
     path = tmp_path / "read.txt"
-    path.write_text(" 0 0.1 0\n")
+    path.write_text(" time v(bl)\n 0 1.8\n")
     with pytest.raises(plots.PlotError):
-        plots.read_table(path, ["SAE", "BL"])
+        plots.read_table(path, ["v(sae)"])
+
+
+def test_read_table_with_a_short_line_fails(tmp_path):
+    path = tmp_path / "read.txt"
+    path.write_text(" time v(bl) v(sae)\n 0 1.8 0.1\n 1e-9 1.7\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_table(path, ["v(sae)"])
+
+
+def test_read_table_without_a_header_fails(tmp_path):
+    path = tmp_path / "read.txt"
+    path.write_text(" 0 1.8 0.1\n")
+    with pytest.raises(plots.PlotError):
+        plots.read_table(path, ["v(sae)"])
