@@ -16,13 +16,11 @@ xclock clock_in VSS VSS VDD VDD CLK sky130_fd_sc_hd__buf_8
 * precharge while CLK is low
 xprecharge_drive CLK VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_4
 
-* SAE about 2 ns after each rising edge of CLK
-xsae_delay1 CLK VSS VSS VDD VDD sae_chain1 sky130_fd_sc_hd__dlygate4sd3_1
-xsae_delay2 sae_chain1 VSS VSS VDD VDD sae_chain2 sky130_fd_sc_hd__dlygate4sd3_1
-xsae_delay3 sae_chain2 VSS VSS VDD VDD sae_chain3 sky130_fd_sc_hd__dlygate4sd3_1
-xsae_delay4 sae_chain3 VSS VSS VDD VDD sae_chain4 sky130_fd_sc_hd__dlygate4sd3_1
-xsae_delay5 sae_chain4 VSS VSS VDD VDD sae_chain5 sky130_fd_sc_hd__dlygate4sd3_1
-xsae_drive sae_chain5 VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
+* SAE 3 ns after each rising edge of CLK, at every corner. The trim lines move 1.2 ns after the edge and the
+* drains then need about 1 ns to settle. A chain of kit delay cells fired after only 1.17 ns at ss, -20 C and
+* 1.95 V, so the amplifier decided on a code that was still arriving.
+vsae_source sae_source VSS pulse(0 {vdd} 8n 100p 100p 12.4n 25n)
+xsae_drive sae_source VSS VSS VDD VDD SAE sky130_fd_sc_hd__buf_4
 
 * reset and chip select, stepped by the control section below
 vreset reset_source VSS 0

@@ -347,11 +347,42 @@ to another block and is not changed here.
 
 Trimmed offset at ss, -20 C and 1.95 V
 --------------------------------------
-Judged at last, sa_offset at ss_cold_1v95 trims all four amplifiers to code -8 with no offset at their inputs,
-which leaves 15.875 mV against the 5 mV limit, and it gives codes 8 and -8 for +10 and -10 mV, where 5 and -5
-are expected with a 2 mV step. The most significant magnitude bit looks kept whatever the input, as if the
-decision that follows the sign decision did not see the trim at this crossing. The other five crossings rerun here met
-with 0.125 mV. The sense amplifier and its timing belong to other blocks and are not changed here.
+Judged at last, sa_offset at ss_cold_1v95 trimmed all four amplifiers to code -8 with no offset at their
+inputs, which left 15.875 mV against the 5 mV limit, and it gave codes 8 and -8 for +10 and -10 mV.
+
+Waveforms of a copy of the crossing run showed a race in the bench, not in the amplifier. The controller's trim
+lines cross half the supply 1.2 ns after CLK (d_cosim's output delay and the bridges), and the drains need
+about 1 ns after a code change to settle. The bench took SAE from CLK through five dlygate4sd3 cells, which
+fire 1.17 ns after CLK at this crossing, so every calibration decision was taken while the new code was still
+arriving. With DL = DLB the amplifiers decided 0 at codes 0 and -8 and 1 at -12, -10 and -9, and the
+controller kept bit 3 alone. Held at -8, the code moved the offset past the 16 mV bisection window, so the
+trim units themselves worked.
+
+The bench now fires SAE from its own pulse source 3 ns after the clock edge at every corner, about where the
+macro's dummy read puts it at ss_cold. Results, nominal, ``--samples 0``:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Run
+     - Offset after trim
+     - Codes for +10 and -10 mV
+   * - crossing ss_cold_1v95, delay-cell SAE
+     - 15.875 mV
+     - 8, -8
+   * - crossing ss_cold_1v95, SAE at 3 ns
+     - 0.125 mV
+     - 3, -3
+   * - ss_cold (signoff/sram.toml), SAE at 3 ns
+     - 0.125 mV
+     - 7, -7
+   * - ff_hot (signoff/sram.toml), SAE at 3 ns
+     - 0.125 mV
+     - 2, -2
+
+The trim steps that the ss_cold and ff_hot runs measure are 1.0 to 1.5 mV and 1.8 to 3.5 mV. Note that the
+macro benches run the same controller with the same 1 ns output delay, so a dummy read whose SAE comes less
+than about 2.2 ns after CLK would meet the same race.
 
 Extracted array twice as slow
 -----------------------------
