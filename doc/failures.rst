@@ -165,8 +165,55 @@ In the nominal column_mc run at ss_cold and 1.35 V, Q1 of a cell just written to
 of its cycle, below the 0.675 V that the cell check asks for, in both writes of 1 (rows 15 and 0). The reads
 that follow return 1, with 93 mV of differential. The previous deck, with its 20 cycles and the schematic
 estimates of the loads, gave the same two failures and 0.67 V, so neither the shorter run nor the extracted
-loads caused it. The extracted cell's written 1 was already low at 1.5 V (Core layout, Verification), and we have
-not traced how it rises after WL closes. This is not fixed: the column_mismatch_1v35 row fails.
+loads caused it. The extracted cell's written 1 was already low at 1.5 V (Core layout, Verification).
+
+Waveforms of a copy of that run show how the write of row 15 ends. While WL is high (187.1 to 194.9 ns) QB1
+falls to 0 within a nanosecond, but Q1 reaches only 0.60 V, about as high as the access NMOS passes a 1.
+The pull-up through M5 and M1 adds little, because M1's gate QB2 stays at the 0.55 V that the cut-off PMOS
+leaves. When WLC falls at 196.3 ns it pulls Q1 down from 0.60 to 0.47 V, through 0.82 fF between the WLC track
+and the Q1 track, which run in metal1 0.19 um apart. Q1 then climbs at about 30 mV/ns and is at 0.673 V at the
+check (204 ns).
+
+Three changes were tried at ss_cold and 1.35 V without mismatch. The first was built and run with ``signoff sim
+build/runs/dev.toml column_mc --corner ss_cold --samples 0 --at vdd=1.35`` (a copy of signoff/sram.toml with a
+15-minute limit), the other two in copies of that run with the extracted column netlist edited.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Failures
+     - Q1 at the two checks
+     - Least differential
+   * - as built
+     - 2
+     - 0.673, 0.672 V
+     - 92 mV
+   * - WLC in metal3 (WLC to Q1 0.36 fF)
+     - 0
+     - 0.694, 0.694 V
+     - 93 mV
+   * - M5 and M7 at l 0.4 (netlist copy)
+     - 0
+     - 0.707, 0.705 V
+     - 80 mV
+   * - M1 and M3 in lvt at l 0.35 (netlist copy)
+     - 0
+     - 1.350, 1.350 V
+     - 91 mV
+
+WLC in metal3 passed the checks for keeping a cell change: ``signoff run signoff/core.toml`` ended in SIGNOFF
+PASS, seu at 100 fC had no upset at tt, ss_cold and ff_hot, and column_mc at 1.5 V had no failure, with a least
+differential of 243 mV at ss_cold and 617 mV at ff_hot. It is still not kept, because seu at 1 pC at ff_hot
+(signoff/sram.toml) then upset cell xb5, which the built cell holds. QB2 of that cell is struck to 4 V beside
+Q1 = 1, Q1 floats between M1 and M6, and it flipped between 10 and 20 us, before the row's next operation at
+27.3 us. The metal3 WLC takes 0.46 fF off Q1, and with it part of the time Q1 survives. The change is worth
+making together with capacitance added back to Q1, then with the 40 samples of the row, whose nominal margin
+is only 19 mV. Shorter M5 and M7 raise the written 1 but cost 12 mV of read differential, against a 100 mV
+budget. Low-threshold M1 and M3 complete the write to the full supply, but the same change in a copy of the
+seu run at ss_cold (extracted cell, 100 fC) upset cells xa1, xa2, xa9 and xa10, every one a strike that pulls
+a main node at 1 down. M7 then turns on, and an lvt M3 conducts with its gate at the secondary 1 of about
+0.9 V, which a standard-threshold M3 does not. At ff_hot and 1 pC that copy held every cell.
 
 Freshly written secondary level and the truncation error
 --------------------------------------------------------
@@ -217,6 +264,49 @@ strike raising a main node that held 0, whose inner NMOS gate sits at that secon
 coupling capacitors removed from the extracted netlist the same run counted none. WLB now runs in metal3,
 the coupling is 0.13 fF, and the extracted cell has no upset at 100 fC at any corner (secondary 0 of
 0.631 V at ss_cold). At 1 pC it still upsets 4 cells at ss_cold, which the schematic cell does not.
+
+The four 1 pC upsets (cells xa0, xa3, xa8 and xa11, fresh and aged) are all strikes that raise a main node
+holding 0, and the cause is the wiring between each main node and its own secondary node, 0.283 fF from Q1
+to Q2 and 0.277 fF from QB1 to QB2. In a copy of the run at ss_cold with waveforms, the strike on Q1 of xa0
+drives Q1 to 4.4 V and couples Q2 from 0.64 to 1.13 V within 0.1 ns. Q2 is the gate of M4, and with M7 cut off
+by Q1 above VDD nothing holds QB1 up, so M4 and M8 pull it from 1.5 to 0.96 V in 0.3 ns and to 0.33 V in 20 ns.
+M6 is then off, Q1 stays at 2.0 V and the cell has flipped. Copies of the extracted netlist with those two
+capacitors scaled gave 0 upsets at 0.7 and 0.5 times their value and with both removed, so a cut of about a
+third in both is enough. Most of the coupling comes from the crossings between each main node's gate strap
+and its secondary track, because moving the secondary tracks 0.16 um further from the main tracks lowered
+Q1 to Q2 only from 0.283 to 0.275 fF (and broke DRC).
+
+Three changes were tried, the layout ones with ``signoff sim signoff/sram.toml seu --corner ss_cold --at
+qstrike=1e-12`` and the device one in a copy of that run. None is kept.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Change
+     - Upsets at 1 pC, ss_cold
+     - Secondary gap after a write
+     - Why not kept
+   * - as built
+     - 4
+     - 0.237 V
+     -
+   * - WLC in metal3 (see the written 1 at 1.35 V)
+     - 4
+     - 0.256 V
+     - no effect on this row, one new 1 pC upset at ff_hot
+   * - WLC in metal3 and Q2 on a metal2 track in the right half (Q1 to Q2 0.200 fF, Q2 to QB1 0.362 fF, WLB to Q2 0.151 fF)
+     - 2 (xa3, xa11)
+     - 0.232 V
+     - the strikes on QB1 still upset, and the left half has no free layer for QB2
+   * - M2 and M4 at l 0.35 (copy of the extracted netlist)
+     - 0
+     - 0.209 V
+     - not drawable in the present NMOS row (0.1 um short of the diffusion spacing to M6 and M8), and it
+       weakens both read paths
+
+At l 0.25 the same netlist copy still upset 4 cells. The fix that remains is a re-placed cell in which neither
+secondary track crosses the gate strap of its own main node, or longer M2 and M4 with the NMOS row spread by
+0.2 um and the column bench rerun for the read current.
 
 Upset in hold at sf, 85 C and 1.5 V
 -----------------------------------
