@@ -207,9 +207,9 @@ PASS, seu at 100 fC had no upset at tt, ss_cold and ff_hot, and column_mc at 1.5
 differential of 243 mV at ss_cold and 617 mV at ff_hot. It is still not kept, because seu at 1 pC at ff_hot
 (signoff/sram.toml) then upset cell xb5, which the built cell holds. QB2 of that cell is struck to 4 V beside
 Q1 = 1, Q1 floats between M1 and M6, and it flipped between 10 and 20 us, before the row's next operation at
-27.3 us. The metal3 WLC takes 0.46 fF off Q1, and with it part of the time Q1 survives. The change is worth
-making together with capacitance added back to Q1, then with the 40 samples of the row, whose nominal margin
-is only 19 mV. Shorter M5 and M7 raise the written 1 but cost 12 mV of read differential, against a 100 mV
+27.3 us. The metal3 WLC takes 0.46 fF off Q1, but the cell still flipped in a copy of that run with 0.46 fF
+put back from Q1 to VSS, so the cause is not found. Before this change is made again, that upset must be
+understood, and the row needs its 40 samples, because the nominal margin is only 19 mV. Shorter M5 and M7 raise the written 1 but cost 12 mV of read differential, against a 100 mV
 budget. Low-threshold M1 and M3 complete the write to the full supply, but the same change in a copy of the
 seu run at ss_cold (extracted cell, 100 fC) upset cells xa1, xa2, xa9 and xa10, every one a strike that pulls
 a main node at 1 down. M7 then turns on, and an lvt M3 conducts with its gate at the secondary 1 of about
@@ -470,7 +470,9 @@ macro's dummy read puts it at ss_cold. Results, nominal, ``--samples 0``:
      - 0.125 mV
      - 2, -2
 
-The trim steps that the ss_cold and ff_hot runs measure are 1.0 to 1.5 mV and 1.8 to 3.5 mV. Note that the
+The trim steps that the ss_cold and ff_hot runs measure are 1.0 to 1.5 mV and 1.8 to 3.5 mV. The crossings
+ff_hot_1v5, fs_hot_1v95 and sf_cold_1v5, rerun with the new SAE, also trimmed to 0.125 mV, and the first and
+last gave the codes for +10 and -10 mV that they gave before (4 and 7). Note that the
 macro benches run the same controller with the same 1 ns output delay, so a dummy read whose SAE comes less
 than about 2.2 ns after CLK would meet the same race.
 
