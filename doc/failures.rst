@@ -209,8 +209,10 @@ differential of 243 mV at ss_cold and 617 mV at ff_hot. It is still not kept, be
 Q1 = 1, Q1 floats between M1 and M6, and it flipped between 10 and 20 us, before the row's next operation at
 27.3 us. The metal3 WLC takes 0.46 fF off Q1, but the cell still flipped in a copy of that run with 0.46 fF
 put back from Q1 to VSS, so the cause is not found. Before this change is made again, that upset must be
-understood, and the row needs its 40 samples, because the nominal margin is only 19 mV. Shorter M5 and M7 raise the written 1 but cost 12 mV of read differential, against a 100 mV
-budget. Low-threshold M1 and M3 complete the write to the full supply, but the same change in a copy of the
+understood, and the row needs its 40 samples, because the nominal margin is only 19 mV.
+
+Shorter M5 and M7 raise the written 1 but cost 12 mV of read differential, against a 100 mV budget.
+Low-threshold M1 and M3 complete the write to the full supply, but the same change in a copy of the
 seu run at ss_cold (extracted cell, 100 fC) upset cells xa1, xa2, xa9 and xa10, every one a strike that pulls
 a main node at 1 down. M7 then turns on, and an lvt M3 conducts with its gate at the secondary 1 of about
 0.9 V, which a standard-threshold M3 does not. At ff_hot and 1 pC that copy held every cell.
@@ -272,9 +274,9 @@ drives Q1 to 4.4 V and couples Q2 from 0.64 to 1.13 V within 0.1 ns. Q2 is the g
 by Q1 above VDD nothing holds QB1 up, so M4 and M8 pull it from 1.5 to 0.96 V in 0.3 ns and to 0.33 V in 20 ns.
 M6 is then off, Q1 stays at 2.0 V and the cell has flipped. Copies of the extracted netlist with those two
 capacitors scaled gave 0 upsets at 0.7 and 0.5 times their value and with both removed, so a cut of about a
-third in both is enough. Most of the coupling comes from the crossings between each main node's gate strap
-and its secondary track, because moving the secondary tracks 0.16 um further from the main tracks lowered
-Q1 to Q2 only from 0.283 to 0.275 fF (and broke DRC).
+third in both is enough. Moving the secondary tracks 0.16 um further from the main tracks lowered Q1 to Q2
+only from 0.283 to 0.275 fF (and broke DRC), so most of the coupling probably sits where each main node's gate
+strap crosses its own secondary track.
 
 Three changes were tried, the layout ones with ``signoff sim signoff/sram.toml seu --corner ss_cold --at
 qstrike=1e-12`` and the device one in a copy of that run. None is kept.
@@ -294,7 +296,8 @@ qstrike=1e-12`` and the device one in a copy of that run. None is kept.
      - 4
      - 0.256 V
      - no effect on this row, one new 1 pC upset at ff_hot
-   * - WLC in metal3 and Q2 on a metal2 track in the right half (Q1 to Q2 0.200 fF, Q2 to QB1 0.362 fF, WLB to Q2 0.151 fF)
+   * - WLC in metal3 and Q2 on a metal2 track in the right half (Q1 to Q2 0.200 fF, Q2 to QB1
+       0.362 fF, WLB to Q2 0.151 fF)
      - 2 (xa3, xa11)
      - 0.232 V
      - the strikes on QB1 still upset, and the left half has no free layer for QB2
@@ -302,7 +305,7 @@ qstrike=1e-12`` and the device one in a copy of that run. None is kept.
      - 0
      - 0.209 V
      - not drawable in the present NMOS row (0.1 um short of the diffusion spacing to M6 and M8), and it
-       weakens both read paths
+       would weaken both read paths (not measured)
 
 At l 0.25 the same netlist copy still upset 4 cells. The fix that remains is a re-placed cell in which neither
 secondary track crosses the gate strap of its own main node, or longer M2 and M4 with the NMOS row spread by
