@@ -6,16 +6,21 @@ import os
 import sys
 from pathlib import Path
 
+import numpy as np
+import scipy.stats
+
 from model import measure, netlist, ngspice, readfail
 from model.waveform import MeasurementError, read_wrdata, vector
 
-# WL 50 % to SAE 50 % in the periphery bench (s). This bench does not build the delay chain.
-SENSE_DELAY = {"tt": 1.0e-9, "ss_cold": 2.37e-9, "ff_hot": 0.80e-9}
-
-SUPPLIES = (1.5, 1.65, 1.8, 1.95)
+SUPPLIES = (1.35, 1.5, 1.65, 1.8, 1.95)
 KIT_CELLS = Path("/opt/pdk/sky130A/libs.ref/sky130_fd_sc_hd/spice/sky130_fd_sc_hd.spice")
-KIT_NEEDED = ("sky130_fd_sc_hd__buf_2",)
-PROJECT_NEEDED = ("shield_column",)
+KIT_NEEDED = ("sky130_fd_sc_hd__buf_2", "sky130_fd_sc_hd__buf_8")
+PROJECT_NEEDED = ("shield_column", "sram_periphery")
+
+# mismatch samples, each run with its own fixed seed
+OFFSET_SEEDS = (101, 102, 103, 104)
+OFFSET_AMPLIFIERS = 8
+READ_SEEDS = (201, 202)
 
 # a discharge run lasts long enough to take a bitline of this capacitance to ground
 LARGEST_BITLINE = 150e-15
@@ -25,6 +30,7 @@ class Bench:
     def __init__(self, root, folder, header, netlist_path, corner):
         self.root, self.folder, self.corner = Path(root), Path(folder), corner
         self.includes = [Path(header), Path(netlist_path)]
+        self.header = Path(header)
         self.seconds = []
         for path in self.includes:
             if not path.is_file():
@@ -43,9 +49,15 @@ class Bench:
             self.includes.append(path)
         self.input_device = netlist.gate_device(text, "sense_amp", "DL") + "\n"
 
-    def run(self, deck, folder, files=None, **parameters):
+    def run(self, deck, folder, files=None, seed=None, **parameters):
+        """Runs a deck with the corner's header, or with the kit's mismatch switched on under `seed`."""
         folder = self.folder / folder
-        lines = [f"* {self.corner}, model bench"] + [f".include {path}" for path in self.includes]
+        includes = list(self.includes)
+        if seed is not None:
+            path = self.folder / f"header_seed{seed}.spice"
+            path.write_text(netlist.mismatch_header(self.header.read_text(), seed))
+            includes[0] = path
+        lines = [f"* {self.corner}, model bench"] + [f".include {path}" for path in includes]
         lines += [f".param {name}={value:.6g}" for name, value in parameters.items()]
         files = {"setup.inc": "\n".join(lines) + "\n", **(files or {})}
         seconds = ngspice.run(self.root / "benches" / deck, folder, files)
@@ -87,10 +99,45 @@ class Bench:
         density = vector(spectrum, "inoise_spectrum") * math.sqrt(2)
         noise = readfail.latch_noise(vector(spectrum, "frequency"), density, window)
 
+        # WL to SAE through the periphery
+        folder = self.run("model_sense_time.sp", f"{label}/sense_time", supply=supply, t_stop=8e-9)
+        clock_to_wl, t_sense = measure.sense_time(read_wrdata(folder / "sense_time.txt"), supply)
+
+        # trim step of the nominal amplifier
+        step = measure.trim_step(self.offsets(supply, f"{label}/offset", 1, measure.TRIM_CODES))
+
+        # read currents under mismatch
+        currents = self.current_spread(supply)
+
         return {
             "label": label, "read_current": current, "settled": settled, "onset": onset, "levels": levels,
             "bitline": bitline, "capacitance": bitline.capacitance(0.1), "noise": noise, "window": window,
+            "t_sense": t_sense, "clock_to_wl": clock_to_wl, "step": step, "currents": currents,
+            "current_sigma": float(np.std(currents, ddof=1) / np.mean(currents)),
         }
+
+    def offsets(self, supply, folder, count, codes, seed=None):
+        amplifiers = "".join(
+            f"vdl{k} dl{k} 0 0\nvdlb{k} dlb{k} 0 0\n"
+            f"xsense{k} dl{k} dlb{k} sae out{k} out_n{k} t4 t3 t2 t1 t0 VDD 0 sense_amp\n" for k in range(count))
+        folder = self.run("model_offset.sp", folder, {"amplifiers.inc": amplifiers}, seed=seed, supply=supply,
+                          amplifiers=count, first_code=min(codes), last_code=max(codes))
+        return measure.offsets((folder / "run.log").read_text(), count, codes)
+
+    def offset_spread(self, supply):
+        """Pre-trim offsets of the mismatch samples at one supply."""
+        label = f"{supply:.2f}".replace(".", "v")
+        return np.concatenate([self.offsets(supply, f"{label}/offset_seed{seed}", OFFSET_AMPLIFIERS, (0,), seed)[0]
+                               for seed in OFFSET_SEEDS])
+
+    def current_spread(self, supply):
+        """Read currents of the row's 16 cells in each mismatch sample at one supply."""
+        label = f"{supply:.2f}".replace(".", "v")
+        currents = []
+        for seed in READ_SEEDS:
+            folder = self.run("model_read_current.sp", f"{label}/read_current_seed{seed}", seed=seed, supply=supply)
+            currents.append(measure.row_currents(read_wrdata(folder / "read_current.txt"), supply))
+        return np.concatenate(currents)
 
     def transistors(self, supply, levels, delays):
         """The column's own read: v(BLB) - v(BL) at each delay after WL 50 %."""
@@ -108,21 +155,36 @@ def environment():
 
 def arguments(argv):
     parser = argparse.ArgumentParser(description="Read-failure model against the transistors of the column.")
-    parser.add_argument("--t-sense-ns", type=float, help="WL to SAE delay, by default the corner's")
-    parser.add_argument("--lsb-mv", type=float, default=3.2, help="trim LSB; the residual is uniform within one")
-    parser.add_argument("--pretrim-mv", type=float, default=7.0, help="offset sigma before trim")
     parser.add_argument("--offset-after-mv", type=float, default=0.0, help="trimmed offset held against the read")
     parser.add_argument("--supplies", type=float, nargs="+", default=SUPPLIES)
     return parser.parse_args(argv)
 
 
-def figures(args, supply, t_sense, blocks, transistors, trimmed):
+def failure(args, block, pretrim_sigma):
+    """log10 P_fail after and before trim at one supply, over the read current's spread."""
+    after = readfail.total_sigma(readfail.residual_sigma(block["step"]), block["noise"])
+    before = readfail.total_sigma(pretrim_sigma, block["noise"])
+    arguments = (block["read_current"], block["bitline"], block["t_sense"], block["onset"], block["current_sigma"])
+    return (readfail.log10_failure_probability_spread(*arguments, args.offset_after_mv * 1e-3, after),
+            readfail.log10_failure_probability_spread(*arguments, 0.0, before))
+
+
+def figures(args, supply, blocks, offsets, transistors, trimmed):
     """Every printed figure, by name."""
     here = blocks[supply]
+    t_sense = here["t_sense"]
     model = [readfail.bitline_differential(here["read_current"], here["bitline"], delay, here["onset"])
              for delay in (t_sense, t_sense / 2)]
     linear = readfail.linear_differential(here["settled"], here["capacitance"], t_sense - here["onset"])
-    residual = readfail.residual_sigma(args.lsb_mv * 1e-3)
+    residual = readfail.residual_sigma(here["step"])
+    pretrim_sigma = float(np.std(offsets, ddof=1))
+    after, before = failure(args, here, pretrim_sigma)
+    # a cell two sigma weak
+    factor = 1 - 2 * here["current_sigma"]
+    weak = 0.0
+    if factor > 0:
+        weak = readfail.bitline_differential(readfail.scaled(here["read_current"], factor), here["bitline"], t_sense,
+                                             here["onset"])
     result = {
         "bl_diff_error_pct": readfail.error_percent(model[0], transistors[0]),
         "bl_diff_model_mv": model[0] * 1e3,
@@ -130,6 +192,15 @@ def figures(args, supply, t_sense, blocks, transistors, trimmed):
         "bl_diff_linear_mv": linear * 1e3,
         "bl_diff_half_error_pct": readfail.error_percent(model[1], transistors[1]),
         "t_sense_ns": t_sense * 1e9,
+        "clock_to_wl_ns": here["clock_to_wl"] * 1e9,
+        "trim_step_mv": here["step"] * 1e3,
+        "pretrim_sigma_mv": pretrim_sigma * 1e3,
+        "pretrim_worst_mv": float(np.max(np.abs(offsets))) * 1e3,
+        "offset_samples": len(offsets),
+        "read_current_sigma_pct": here["current_sigma"] * 100,
+        "read_current_samples": len(here["currents"]),
+        "read_current_skew": float(scipy.stats.skew(here["currents"])),
+        "bl_diff_weak_2sigma_mv": weak * 1e3,
         "read_current_ua": here["settled"] * 1e6,
         "read_onset_ps": here["onset"] * 1e12,
         "bitline_ff": here["capacitance"] * 1e15,
@@ -138,15 +209,21 @@ def figures(args, supply, t_sense, blocks, transistors, trimmed):
         "latch_noise_uv": here["noise"] * 1e6,
         "sampling_ps": here["window"] * 1e12,
         "sigma_trimmed_mv": readfail.total_sigma(residual, here["noise"]) * 1e3,
-        "p_fail_pretrim_log10": readfail.log10_failure_probability(
-            model[0], 0.0, readfail.total_sigma(args.pretrim_mv * 1e-3, here["noise"])),
+        "p_fail_log10": after,
+        "p_fail_pretrim_log10": before,
     }
     for block in blocks.values():
-        differential = readfail.bitline_differential(block["read_current"], block["bitline"], t_sense, block["onset"])
-        sigma = readfail.total_sigma(residual, block["noise"])
-        result[f"bl_diff_model_{block['label']}_mv"] = differential * 1e3
-        result[f"p_fail_log10_{block['label']}"] = readfail.log10_failure_probability(
-            differential, args.offset_after_mv * 1e-3, sigma)
+        differential = readfail.bitline_differential(block["read_current"], block["bitline"], block["t_sense"],
+                                                     block["onset"])
+        after, before = failure(args, block, pretrim_sigma)
+        label = block["label"]
+        result[f"t_sense_ns_{label}"] = block["t_sense"] * 1e9
+        result[f"secondary_gap_v_{label}"] = block["levels"]["qb2"] - block["levels"]["q2"]
+        result[f"trim_step_mv_{label}"] = block["step"] * 1e3
+        result[f"read_current_sigma_pct_{label}"] = block["current_sigma"] * 100
+        result[f"bl_diff_model_{label}_mv"] = differential * 1e3
+        result[f"p_fail_log10_{label}"] = after
+        result[f"p_fail_pretrim_log10_{label}"] = before
     for name, value in result.items():
         if not math.isfinite(value):
             raise MeasurementError(f"{name} is not finite")
@@ -157,20 +234,16 @@ def main(argv=None):
     args = arguments(argv)
     env = environment()
     corner, supply = env["SIGNOFF_CORNER"], float(env["SIGNOFF_VDD"])
-    if args.t_sense_ns is not None:
-        t_sense = args.t_sense_ns * 1e-9
-    elif corner in SENSE_DELAY:
-        t_sense = SENSE_DELAY[corner]
-    else:
-        raise ngspice.SimulationError(f"no WL to SAE delay is known at corner {corner}; give --t-sense-ns")
 
     bench = Bench(Path.cwd(), env["SIGNOFF_DIR"], env["SIGNOFF_HEADER"], env["SIGNOFF_NETLIST"], corner)
     blocks = {value: bench.blocks(value) for value in sorted(set(args.supplies) | {supply})}
-    # Half the sense time is compared too, because at tt the bitline has bottomed out by SAE.
+    offsets = bench.offset_spread(supply)
+    # the differential at half the sense time is printed too
+    t_sense = blocks[supply]["t_sense"]
     transistors = bench.transistors(supply, blocks[supply]["levels"], (t_sense, t_sense / 2))
     # All 15 trim units on the DL side must not load DL.
     trimmed = bench.discharge(supply, "trimmed", blocks[supply]["levels"], blocks[supply]["settled"], supply)
-    result = figures(args, supply, t_sense, blocks, transistors, trimmed)
+    result = figures(args, supply, blocks, offsets, transistors, trimmed)
 
     Path(env["SIGNOFF_DIR"], "runs.txt").write_text("".join(f"{name} {s:.1f} s\n" for name, s in bench.seconds))
     for name, value in result.items():

@@ -86,3 +86,13 @@ def late_parameter_nodes(text, parameters, place=100):
             if node.lower() in parameters:
                 found.append((words[0], node, index, len(nodes)))
     return found
+
+
+def mismatch_header(text, seed):
+    """A corner header with the kit's mismatch switched on and its own seed."""
+    switch = re.compile(r"(?im)^\.param\s+MC_MM_SWITCH\s*=\s*0\s*$")
+    seed_line = re.compile(r"(?im)^\.option\s+seed\s*=\s*\S+\s*$")
+    if len(switch.findall(text)) != 1 or len(seed_line.findall(text)) != 1:
+        raise NetlistError("the header must hold exactly one '.param MC_MM_SWITCH=0' and one '.option seed' line")
+    text = switch.sub(".param MC_MM_SWITCH=1", text)
+    return seed_line.sub(f".option seed={int(seed)}", text)

@@ -13,6 +13,10 @@ FAILURES = re.compile(
     r"|gmin stepping failed|source stepping failed|iteration limit reached",
     re.IGNORECASE,
 )
+# ngspice tries dynamic gmin, true gmin and source stepping in turn, so a failed step that a later one
+# completes leaves a good operating point.
+RECOVERED = re.compile(r"gmin stepping failed", re.IGNORECASE)
+COMPLETED = re.compile(r"(gmin|source) stepping completed", re.IGNORECASE)
 
 
 class SimulationError(RuntimeError):
@@ -21,7 +25,10 @@ class SimulationError(RuntimeError):
 
 def check_log(text, name="run"):
     """Raises SimulationError on the first line of the log that voids the run."""
-    for line in text.splitlines():
+    lines = text.splitlines()
+    for index, line in enumerate(lines):
+        if RECOVERED.search(line) and any(COMPLETED.search(later) for later in lines[index + 1:]):
+            continue
         if FAILURES.search(line):
             raise SimulationError(f"{name}: {line.strip()}")
 

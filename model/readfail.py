@@ -4,6 +4,7 @@ import math
 from dataclasses import dataclass
 
 import numpy as np
+from scipy.special import logsumexp
 from scipy.stats import norm
 
 
@@ -155,3 +156,41 @@ def error_percent(model, transistors):
     if not (math.isfinite(model) and math.isfinite(transistors)) or transistors <= 0:
         raise ValueError(f"the transistors' value must be positive and both finite: {model}, {transistors}")
     return 100 * abs(model - transistors) / transistors
+
+
+
+def scaled(read_current, factor):
+    """The same characteristic with every current multiplied by `factor`."""
+    return ReadCurrent(read_current.voltage, read_current.current * factor)
+
+
+def log10_failure_probability_spread(read_current, bitline, t_sense, onset, relative_sigma, offset, sigma):
+    """log10 P_fail of a cell whose read current is normal about the measured one with `relative_sigma`.
+
+    Integrates P_fail over the read current, I = I_read (1 + relative_sigma z) with z standard normal. A cell
+    with no current leaves no differential, and a strong one that takes the bitline to the bottom keeps the
+    differential at the end of the measured discharge.
+    """
+    if not (math.isfinite(relative_sigma) and relative_sigma >= 0):
+        raise ValueError(f"the read current's relative sigma must be finite and not negative, not {relative_sigma}")
+    if relative_sigma == 0:
+        return log10_failure_probability(bitline_differential(read_current, bitline, t_sense, onset), offset, sigma)
+    if not (math.isfinite(sigma) and sigma > 0):
+        raise ValueError(f"the total spread must be positive, not {sigma}")
+
+    bottom = float(bitline.other[-1] - bitline.voltage[-1])
+    z = np.linspace(-1 / relative_sigma, 8.0, 1201)[1:]
+    differential = np.empty_like(z)
+    for index, value in enumerate(z):
+        try:
+            differential[index] = bitline_differential(scaled(read_current, 1 + relative_sigma * value), bitline,
+                                                       t_sense, onset)
+        except ValueError:
+            differential[index] = bottom
+
+    # P = Phi(-1/s) Phi(offset/sigma) + integral of phi(z) Phi(-(dV(z) - offset)/sigma), summed in logs
+    terms = norm.logpdf(z) + norm.logsf((differential - offset) / sigma)
+    weights = np.full(len(z), z[1] - z[0])
+    weights[[0, -1]] /= 2
+    parts = [logsumexp(terms, b=weights), norm.logcdf(-1 / relative_sigma) + norm.logcdf(offset / sigma)]
+    return float(logsumexp(parts)) / math.log(10)

@@ -30,7 +30,8 @@ def test_bitline_from_a_known_discharge():
 
 
 def test_read_current_levels_onset_and_characteristic():
-    # 100 uA once WL is up, reached over 27.2 to 27.3 ns (WL 50 % at 27.2 ns), and 100 uA * V / 0.6 V below 0.6 V
+    # 100 uA once WL is up, reached over 27.2 to 27.3 ns (WL 50 % at 27.2 ns), and 100 uA * V / 0.6 V below 0.6 V,
+    # with 0.9 uA of bitline displacement current against the ramp down and with the ramp up
     current, settled, onset, levels = measure.read_current(read_wrdata(CASES / "model_read_current.txt"), 1.8)
     assert settled == pytest.approx(100e-6)
     assert onset == pytest.approx(50e-12, abs=0.5e-12)
@@ -58,3 +59,52 @@ def test_sampling_window():
     swapped["v(xsense.drain_dl)"], swapped["v(xsense.drain_dlb)"] = data["v(xsense.drain_dlb)"], data["v(xsense.drain_dl)"]
     swapped["v(out)"], swapped["v(out_n)"] = data["v(out_n)"], data["v(out)"]
     assert measure.sampling_window(swapped, 1.8) == pytest.approx((window, tail, drain))
+
+
+def test_sense_time_from_the_clock_edge():
+    # clock 50 % at 1.05 ns, WL at 3.05 ns, SAE at 3.85 ns
+    data = read_wrdata(CASES / "model_sense_time.txt")
+    assert measure.sense_time(data, 1.8) == pytest.approx((2.0e-9, 0.8e-9), abs=1e-12)
+
+
+def test_sae_before_wl_fails():
+    with pytest.raises(MeasurementError, match="before WL"):
+        measure.sense_time(read_wrdata(CASES / "model_sense_time_early_sae.txt"), 1.8)
+
+
+def test_offsets_and_trim_step():
+    # amplifier 0 steps 1.5 mV a code, amplifier 1 steps 1.5 mV a code from -2 mV
+    offsets = measure.offsets((CASES / "model_offset.log").read_text(), 2, (-8, 0, 8))
+    assert offsets[0] == pytest.approx([4.03125e-3, -2.03125e-3])
+    assert measure.trim_step(offsets) == pytest.approx(1.5e-3)
+
+
+def test_a_trim_that_moves_the_offset_the_wrong_way_fails():
+    offsets = measure.offsets((CASES / "model_offset.log").read_text(), 2, (-8, 0, 8))
+    offsets[-8], offsets[8] = offsets[8], offsets[-8]
+    with pytest.raises(MeasurementError, match="wrong way"):
+        measure.trim_step(offsets)
+
+
+def test_a_missing_or_clipped_offset_fails():
+    log = (CASES / "model_offset.log").read_text()
+    with pytest.raises(MeasurementError, match="amplifier 2"):
+        measure.offsets(log, 3, (0,))
+    with pytest.raises(MeasurementError, match="window edge"):
+        measure.offsets(log.replace("16.03125", "63.96875"), 2, (-8,))
+    with pytest.raises(MeasurementError, match="garbled"):
+        measure.offsets(log.replace("4.03125", "4.0x"), 2, (0,))
+
+
+def test_row_currents_of_every_cell():
+    currents = measure.row_currents(read_wrdata(CASES / "model_row_currents.txt"), 1.8)
+    assert currents == pytest.approx([100e-6 + k * 1e-6 for k in range(16)])
+
+
+def test_a_row_cell_without_read_current_fails(tmp_path):
+    text = (CASES / "model_row_currents.txt").read_text().splitlines()
+    rows = [text[0]] + [line.rsplit(" ", 1)[0] + " 0.0" for line in text[1:]]
+    path = tmp_path / "row.txt"
+    path.write_text("\n".join(rows) + "\n")
+    with pytest.raises(MeasurementError, match="write did not take"):
+        measure.row_currents(read_wrdata(path), 1.8)

@@ -27,3 +27,17 @@ def test_subcircuits_found_by_name():
 def test_missing_or_split_device_fails(cell, port):
     with pytest.raises(netlist.NetlistError):
         netlist.gate_device(TEXT, cell, port)
+
+
+HEADER = "* tt\n.param MC_MM_SWITCH=0\n.param MC_PR_SWITCH=0\n.option seed=1 \n.temp 27\n"
+
+
+def test_mismatch_header_switches_mismatch_on_with_its_seed():
+    text = netlist.mismatch_header(HEADER, 104)
+    assert ".param MC_MM_SWITCH=1\n" in text and ".param MC_PR_SWITCH=0\n" in text
+    assert ".option seed=104\n" in text and "seed=1 " not in text
+
+
+def test_mismatch_header_without_its_switch_fails():
+    with pytest.raises(netlist.NetlistError):
+        netlist.mismatch_header(HEADER.replace(".param MC_MM_SWITCH=0\n", ""), 104)

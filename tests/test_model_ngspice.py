@@ -12,8 +12,13 @@ def test_clean_log_passes():
     ngspice.check_log((CASES / "model_ngspice_clean.log").read_text())
 
 
+def test_a_gmin_step_that_a_later_one_completes_passes():
+    ngspice.check_log((CASES / "model_ngspice_gmin_recovered.log").read_text())
+
+
 @pytest.mark.parametrize("name, words", [("model_ngspice_error.log", "no such device"),
-                                         ("model_ngspice_timestep.log", "Timestep too small")])
+                                         ("model_ngspice_timestep.log", "Timestep too small"),
+                                         ("model_ngspice_gmin_failed.log", "gmin stepping failed")])
 def test_log_of_a_void_run_fails(name, words):
     with pytest.raises(ngspice.SimulationError, match=words):
         ngspice.check_log((CASES / name).read_text())

@@ -109,3 +109,18 @@ def test_error_either_way_is_ten_percent(model, transistors):
 def test_error_needs_a_positive_transistor_value():
     with pytest.raises(ValueError):
         readfail.error_percent(1.0, -1.0)
+
+
+
+def test_read_current_spread_adds_in_power_where_the_differential_is_linear():
+    # 20 uA into 40 fF for 1 ns is 0.5 V, so 10 % of current is 50 mV, beside 50 mV of offset
+    result = readfail.log10_failure_probability_spread(flat_cell(), linear_bitline(), 1e-9, 0.0, 0.1, 0.0, 0.05)
+    assert result == pytest.approx(readfail.log10_failure_probability(0.5, 0.0, math.hypot(0.05, 0.05)), abs=1e-3)
+    assert readfail.log10_failure_probability_spread(flat_cell(), linear_bitline(), 1e-9, 0.0, 0.0, 0.0, 0.05) == (
+        pytest.approx(readfail.log10_failure_probability(0.5, 0.0, 0.05)))
+
+
+def test_cells_without_current_fail_half_their_reads():
+    # with a 35 % spread, Phi(-1 / 0.35) of the cells draw nothing, and a 2 mV spread fails half of those
+    result = readfail.log10_failure_probability_spread(flat_cell(), linear_bitline(), 1e-9, 0.0, 0.35, 0.0, 2e-3)
+    assert result == pytest.approx(math.log10(0.5 * 0.5 * math.erfc(1 / 0.35 / math.sqrt(2))), abs=0.01)
