@@ -80,9 +80,8 @@ bars of the specification and of the cell's level budget (Bit cell, in the archi
        but did not finish in 11 minutes at tt, so it is not the shortest.
    * - Read model
      - model
-     - About a minute of block runs and the column's own read, then the Python model. It needs the WL-to-SAE
-       delay, which it knows only at the three CI corners, so each crossing passes the delay that the
-       periphery bench measured there (``t_sense_ns`` in the crossing's parameters).
+     - Block runs at the crossing (among them the WL-to-SAE time through the macro's own control and sense
+       timing, and the amplifier's trim step), the column's own read, then the Python model.
 
 A crossing is run with::
 
@@ -272,11 +271,11 @@ Sense amplifier with trim (sa_offset, nominal)
      - met
    * - ss_cold_1v95 (ss, -20 C, 1.95 V, res and cap high)
      - 0.125
-     - 15.88
+     - 0.125
      - 7
-     - 8
-     - -8
-     - Worst offset of the four amplifiers after trim, nominal: missed on the schematic
+     - 3
+     - -3
+     - met
    * - sf_cold_1v5 (sf, -20 C, 1.5 V)
      - 0.125
      - 0.125
@@ -337,15 +336,15 @@ Sense amplifier with trim (sa_offset, nominal)
      - 0.125
      - 0.125
      - 7
-     - 8
+     - 7
      - -7
      - met
    * - ff_hot_rc_high (ff, 85 C, 1.95 V, res and cap high)
      - 0.125
      - 0.125
      - 7
-     - 3
-     - -3
+     - 2
+     - -2
      - met
 
 Each line is one run of ``signoff sim crossings/sram.toml sa_offset --corner CROSSING -j 1``, kept in ``build/crossings/CROSSING/sa_offset``, with every block as a schematic.
@@ -368,123 +367,123 @@ Periphery (periphery bench)
      - Verdict
    * - ff_hot_1v5 (ff, 85 C, 1.5 V, res and cap low)
      - 0
-     - 1.492
-     - 1.346
-     - 1460
-     - 0.202
-     - 0.7515
-     - 0.2195
-     - 0.9365
+     - 1.356
+     - 0.4484
+     - 466.4
+     - 0.2013
+     - 0.7518
+     - 0.0843
+     - 0.9374
      - met
    * - ss_cold_1v95 (ss, -20 C, 1.95 V, res and cap high)
      - 0
-     - 1.327
-     - 0.987
-     - 1724
-     - 0.1849
-     - 0.7884
-     - 0.1833
-     - 0.9564
+     - 1.203
+     - 0.3416
+     - 455.8
+     - 0.1856
+     - 0.7886
+     - 0.0602
+     - 0.9575
      - met
    * - sf_cold_1v5 (sf, -20 C, 1.5 V)
      - 1
-     - 2.275
-     - 2.317
-     - 1508
-     - 0.2212
+     - 2.041
+     - 0.7988
+     - 517.1
+     - 0.2215
      - 1.179
-     - 0.3377
-     - 1.502
+     - 0.1162
+     - 1.499
      - Cells of the periphery bench that end a write or read with the wrong value: missed on the schematic
    * - sf_cold_1v95 (sf, -20 C, 1.95 V)
      - 0
-     - 1.184
-     - 0.9101
-     - 1928
-     - 0.1318
-     - 0.3786
-     - 0.1906
+     - 1.071
+     - 0.3323
+     - 673.6
+     - 0.1317
+     - 0.3788
+     - 0.0738
      - 0.9331
      - met
    * - sf_hot_1v5 (sf, 85 C, 1.5 V)
      - 0
-     - 1.88
-     - 1.746
-     - 1500
-     - 0.2125
-     - 0.7842
-     - 0.2959
-     - 1.229
+     - 1.688
+     - 0.6056
+     - 553.6
+     - 0.2138
+     - 0.7845
+     - 0.1051
+     - 1.228
      - met
    * - sf_hot_1v95 (sf, 85 C, 1.95 V)
      - 0
-     - 1.173
-     - 0.9209
-     - 1859
-     - 0.1465
-     - 0.384
-     - 0.185
+     - 1.058
+     - 0.314
+     - 586.4
+     - 0.1462
+     - 0.3838
+     - 0.0685
      - 0.8958
      - met
    * - fs_cold_1v5 (fs, -20 C, 1.5 V)
      - 0
-     - 1.816
-     - 1.608
-     - 559.6
+     - 1.651
+     - 0.5279
+     - 191
      - 0.2973
      - 1.492
-     - 0.2717
+     - 0.1
      - 1.081
      - met
    * - fs_cold_1v95 (fs, -20 C, 1.95 V)
      - 0
-     - 1.047
-     - 0.8088
-     - 1627
+     - 0.9588
+     - 0.2907
+     - 447.5
      - 0.1706
-     - 0.6277
-     - 0.1368
-     - 0.7532
+     - 0.6276
+     - 0.049
+     - 0.7528
      - met
    * - fs_hot_1v5 (fs, 85 C, 1.5 V)
      - 0
-     - 1.793
-     - 1.463
-     - 1010
-     - 0.3058
+     - 1.622
+     - 0.477
+     - 266.8
+     - 0.3064
      - 1.181
-     - 0.264
-     - 1.009
+     - 0.09326
+     - 1.01
      - met
    * - fs_hot_1v95 (fs, 85 C, 1.95 V)
      - 0
-     - 1.137
-     - 0.8708
-     - 1556
-     - 0.1927
+     - 1.038
+     - 0.2795
+     - 383.3
+     - 0.1928
      - 0.5977
-     - 0.1583
-     - 0.7635
+     - 0.0557
+     - 0.7646
      - met
    * - ss_cold_rc_low (ss, -20 C, 1.5 V, res and cap low)
      - 0
-     - 2.567
-     - 2.326
-     - 494.7
-     - 0.3355
+     - 2.313
+     - 0.8199
+     - 211.5
+     - 0.3354
      - 4.627
-     - 0.3603
-     - 1.519
+     - 0.1089
+     - 1.518
      - met
    * - ff_hot_rc_high (ff, 85 C, 1.95 V, res and cap high)
      - 0
-     - 1.005
-     - 0.7837
-     - 1813
-     - 0.139
-     - 0.3697
-     - 0.139
-     - 0.7189
+     - 0.9233
+     - 0.2733
+     - 580.2
+     - 0.1384
+     - 0.3701
+     - 0.0546
+     - 0.7192
      - met
 
 Each line is one run of ``signoff sim crossings/sram.toml periphery --corner CROSSING -j 1``, kept in ``build/crossings/CROSSING/periphery``, on the extracted layout of shield_cell, with every other block as a schematic.
@@ -499,43 +498,43 @@ Read model (model bench)
      - bl_diff_error_pct
      - Verdict
    * - ff_hot_1v5 (ff, 85 C, 1.5 V, res and cap low)
-     - 0.6355
-     - met
+     - none
+     - not run: no run log in build/crossings/ff_hot_1v5/model/spec/model
    * - ss_cold_1v95 (ss, -20 C, 1.95 V, res and cap high)
-     - 0.002628
-     - met
+     - none
+     - not run: no run log in build/crossings/ss_cold_1v95/model/spec/model
    * - sf_cold_1v5 (sf, -20 C, 1.5 V)
-     - 1.493
-     - met
+     - none
+     - not run: no run log in build/crossings/sf_cold_1v5/model/spec/model
    * - sf_cold_1v95 (sf, -20 C, 1.95 V)
-     - 0.8173
-     - met
+     - none
+     - not run: no run log in build/crossings/sf_cold_1v95/model/spec/model
    * - sf_hot_1v5 (sf, 85 C, 1.5 V)
-     - 1.474
-     - met
+     - none
+     - not run: no run log in build/crossings/sf_hot_1v5/model/spec/model
    * - sf_hot_1v95 (sf, 85 C, 1.95 V)
-     - 0.254
-     - met
+     - none
+     - not run: no run log in build/crossings/sf_hot_1v95/model/spec/model
    * - fs_cold_1v5 (fs, -20 C, 1.5 V)
-     - 5.008
-     - met
+     - none
+     - not run: no run log in build/crossings/fs_cold_1v5/model/spec/model
    * - fs_cold_1v95 (fs, -20 C, 1.95 V)
-     - 0.0342
-     - met
+     - none
+     - not run: no run log in build/crossings/fs_cold_1v95/model/spec/model
    * - fs_hot_1v5 (fs, 85 C, 1.5 V)
-     - 0.2657
-     - met
+     - none
+     - not run: no run log in build/crossings/fs_hot_1v5/model/spec/model
    * - fs_hot_1v95 (fs, 85 C, 1.95 V)
-     - 0.1917
-     - met
+     - none
+     - not run: no run log in build/crossings/fs_hot_1v95/model/spec/model
    * - ss_cold_rc_low (ss, -20 C, 1.5 V, res and cap low)
-     - 5.824
-     - met
+     - none
+     - not run: no run log in build/crossings/ss_cold_rc_low/model/spec/model
    * - ff_hot_rc_high (ff, 85 C, 1.95 V, res and cap high)
-     - 0.237
-     - met
+     - none
+     - not run: no run log in build/crossings/ff_hot_rc_high/model/spec/model
 
-Each line is one run of ``signoff sim crossings/sram.toml model --corner CROSSING -j 1``, kept in ``build/crossings/CROSSING/model``, on the extracted layout of shield_cell, with every other block as a schematic.
+Each line is one run of ``signoff sim crossings/sram.toml model --corner CROSSING -j 1``, kept in ``build/crossings/CROSSING/model``, on the extracted layout of shield_cell, shield_column, with every other block as a schematic.
 
 .. crossing results end
 
