@@ -498,41 +498,41 @@ Read model (model bench)
      - bl_diff_error_pct
      - Verdict
    * - ff_hot_1v5 (ff, 85 C, 1.5 V, res and cap low)
-     - none
-     - not run: no run log in build/crossings/ff_hot_1v5/model/spec/model
+     - 0.245
+     - met
    * - ss_cold_1v95 (ss, -20 C, 1.95 V, res and cap high)
-     - none
-     - not run: no run log in build/crossings/ss_cold_1v95/model/spec/model
+     - 0.005133
+     - met
    * - sf_cold_1v5 (sf, -20 C, 1.5 V)
-     - none
-     - not run: no run log in build/crossings/sf_cold_1v5/model/spec/model
+     - 0.5121
+     - met
    * - sf_cold_1v95 (sf, -20 C, 1.95 V)
-     - none
-     - not run: no run log in build/crossings/sf_cold_1v95/model/spec/model
+     - 3.561
+     - met
    * - sf_hot_1v5 (sf, 85 C, 1.5 V)
-     - none
-     - not run: no run log in build/crossings/sf_hot_1v5/model/spec/model
+     - 0.3314
+     - met
    * - sf_hot_1v95 (sf, 85 C, 1.95 V)
-     - none
-     - not run: no run log in build/crossings/sf_hot_1v95/model/spec/model
+     - 4.367
+     - met
    * - fs_cold_1v5 (fs, -20 C, 1.5 V)
-     - none
-     - not run: no run log in build/crossings/fs_cold_1v5/model/spec/model
+     - 0.232
+     - met
    * - fs_cold_1v95 (fs, -20 C, 1.95 V)
-     - none
-     - not run: no run log in build/crossings/fs_cold_1v95/model/spec/model
+     - 0.7026
+     - met
    * - fs_hot_1v5 (fs, 85 C, 1.5 V)
-     - none
-     - not run: no run log in build/crossings/fs_hot_1v5/model/spec/model
+     - 0.1003
+     - met
    * - fs_hot_1v95 (fs, 85 C, 1.95 V)
-     - none
-     - not run: no run log in build/crossings/fs_hot_1v95/model/spec/model
+     - 1.93
+     - met
    * - ss_cold_rc_low (ss, -20 C, 1.5 V, res and cap low)
-     - none
-     - not run: no run log in build/crossings/ss_cold_rc_low/model/spec/model
+     - 4.193
+     - met
    * - ff_hot_rc_high (ff, 85 C, 1.95 V, res and cap high)
-     - none
-     - not run: no run log in build/crossings/ff_hot_rc_high/model/spec/model
+     - 3.44
+     - met
 
 Each line is one run of ``signoff sim crossings/sram.toml model --corner CROSSING -j 1``, kept in ``build/crossings/CROSSING/model``, on the extracted layout of shield_cell, shield_column, with every other block as a schematic.
 
@@ -567,11 +567,6 @@ The tables above hold every crossing that was run. The misses, with their causes
      - Bit cell
      - Secondary gap 0.237 V after a write and 0.345 V after a restore, against 0.4 V
      - The same figures as ss_cold, because no block holds a kit resistor or capacitor. Write assist.
-   * - ss_cold_1v95
-     - Sense amplifier
-     - Trimmed offset 15.875 mV with no input offset, code -8 on all four amplifiers
-     - The first magnitude bit looks kept whatever the input (codes 8 and -8 for +10 and -10 mV). The cause is
-       to be found in the amplifier and its timing at this crossing.
 
 Two misses of the schematic cell are gone on the extracted cell. The upset at sf_hot_1v5 (a struck QB2 letting
 Q1 float) did not happen even over the earlier hold of 575 us, and the highest secondary 1 in a write is 1.864 V at
@@ -580,7 +575,13 @@ while the seu bench held its rows for 575 us, where Q1 flipped 312 us after the 
 restores every row within 27.25 us, and the bench holds each row for 27.29 us, so fs_hot_1v95 has no upset.
 
 The periphery wrote and read every cell right at every crossing but sf_cold_1v5, with WL to SAE between
-0.78 ns (ff_hot_rc_high) and 2.33 ns (ss_cold_rc_low). Those delays, measured with the extracted cell in place,
-are now the crossings' ``t_sense_ns``, and with them the model agreed with the transistors within 5.9 %. Note
-that signoff sim words every status as "on the schematic" in a configuration of kind models, even where a run
+0.78 ns (ff_hot_rc_high) and 2.33 ns (ss_cold_rc_low). The model bench now measures its own WL-to-SAE time
+at each crossing, and its differential agreed with the transistors within 4.4 % at every crossing.
+
+The trim at ss_cold_1v95 used to miss (every amplifier at code -8, 15.875 mV). The bench's own SAE came through
+five delay cells and fired 1.17 ns after CLK there, before the trim lines, which the controller changes 1.2 ns
+after CLK through d_cosim and its bridges, had settled on the drains. The bench now fires SAE 3 ns after CLK, and
+the crossing trims to 0.125 mV (Design failures, trimmed offset at ss, -20 C and 1.95 V).
+
+Note that signoff sim words every status as "on the schematic" in a configuration of kind models, even where a run
 simulates an extracted layout. The netlist in each run's ``netlists`` folder is the one simulated.
