@@ -227,9 +227,134 @@ Calibration ends 7 cycles after reset. Over 10 mismatch samples of the four ampl
    Worst offset of the four amplifiers in each sample, before and after trim (``python3 doc/plots.py offsets``,
    from the sa_offset runs of the CI run of commit 4aa2f13, schematic).
 
-The crossings of supply, temperature, process and passives that CI does not run are in the crossings note. At
-sf, -20 C and 1.5 V the extracted cell upsets at 100 fC, and at ss, -20 C and 1.95 V the trim misses, both in the
-pending list.
+Read-failure model
+~~~~~~~~~~~~~~~~~~
+
+The Python model predicts the probability that one read fails, from the bitline differential at SAE, the
+amplifier's offset before and after trim and its latch noise (an estimate from .noise). The model bench measures
+every input at the corner from block runs on the extracted cell and column, and its differential agrees with the
+column's own read within 0.8 % at tt, 4.2 % at ss_cold and 3.4 % at ff_hot. The model document gives the
+equations and every figure.
+
+.. figure:: pfail.png
+
+   log10 of P_fail of one read against supply at the three corners, before and after trim
+   (``python3 -m doc.pfail_plot``, from ``signoff sim signoff/sram.toml model`` at tt, ss_cold and ff_hot; model
+   with inputs from the extracted cell and column).
+
+At 1.5 V and ss_cold the model gives about 1e-3 per read, and the trim hardly changes it. The weak point is the
+cell's read current, which spreads by 35 % (one sigma) over the 32 cells of the mismatch sample there, because a
+freshly written cell's secondary 1 drives its read pull-down and the secondary levels are only 0.24 V apart at
+that corner. The model takes that spread as normal far beyond the sample, so the figure is an extrapolation. It
+is listed as open, with the write assist that would widen the gap. At tt and ff_hot P_fail is below 1e-20 from
+1.5 V up, and at 1.35 V it is 1e-7.3 at tt and 1e-25 at ff_hot. The ss_cold curve is not monotonic at 1.35 V, where the sample's spread is only 2.3 % and the
+secondary pair does not follow the write; that point is not explained.
+
+Crossings
+~~~~~~~~~
+
+Outside CI, each block's shortest bench also runs at the crossings of the supply, temperature, process and
+passive ranges (``make crossings``, one ``signoff sim`` a bench and crossing, extracted cell, column and array,
+the rest schematic). The crossings note has every figure. The bit cell is judged at 100 fC, the amplifiers
+without mismatch.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Crossing
+     - Conditions
+     - Cell upsets
+     - Trimmed offset (mV)
+     - Periphery cell errors
+     - Model error (%)
+     - Verdict
+   * - ff_hot_1v5
+     - ff, 85 C, 1.5 V
+     - 0
+     - 0.125
+     - 0
+     - 0.25
+     - met
+   * - ss_cold_1v95
+     - ss, -20 C, 1.95 V
+     - 0
+     - 0.125
+     - 0
+     - 0.01
+     - met
+   * - sf_cold_1v5
+     - sf, -20 C, 1.5 V
+     - 4
+     - 0.125
+     - 1
+     - 0.51
+     - missed (cell upsets, a slow written 1)
+   * - sf_cold_1v95
+     - sf, -20 C, 1.95 V
+     - 0
+     - 0.125
+     - 0
+     - 3.56
+     - met
+   * - sf_hot_1v5
+     - sf, 85 C, 1.5 V
+     - 0
+     - 0.125
+     - 0
+     - 0.33
+     - met
+   * - sf_hot_1v95
+     - sf, 85 C, 1.95 V
+     - 0
+     - 0.125
+     - 0
+     - 4.37
+     - met
+   * - fs_cold_1v5
+     - fs, -20 C, 1.5 V
+     - 0
+     - 0.125
+     - 0
+     - 0.23
+     - met
+   * - fs_cold_1v95
+     - fs, -20 C, 1.95 V
+     - 0
+     - 0.125
+     - 0
+     - 0.70
+     - met
+   * - fs_hot_1v5
+     - fs, 85 C, 1.5 V
+     - 0
+     - 0.125
+     - 0
+     - 0.10
+     - met
+   * - fs_hot_1v95
+     - fs, 85 C, 1.95 V
+     - 0
+     - 0.125
+     - 0
+     - 1.93
+     - met
+   * - ss_cold_rc_low
+     - ss, -20 C, 1.5 V, passives low
+     - 0
+     - 0.125
+     - 0
+     - 4.19
+     - missed (secondary gap 0.237 V)
+   * - ff_hot_rc_high
+     - ff, 85 C, 1.95 V, passives high
+     - 0
+     - 0.125
+     - 0
+     - 3.44
+     - met
+
+Both misses are the level budget of the cell at slow NMOS and cold, listed as open with write assist.
+
 
 Area
 ----

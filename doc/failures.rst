@@ -494,3 +494,27 @@ capacitor to ground on both of its nets, so no net loses capacitance.
 With that, macro_read at tt took 730 s of analysis and gave 2.08 ns of access (signoff sim, with the resized
 delay line), and the column bench at ss_cold moved by 1.2 % in its least differential and 0.2 % of the
 differential in kickback against the full coupling.
+
+Read current measured low on a ramped bitline
+---------------------------------------------
+The model bench takes the read current against the bitline voltage from a cell whose bitline is ramped by a
+source. The bitline's own capacitance adds C dV/dt to the source current, so the down ramp alone read the current
+4 % low at ss_cold and put the model's differential 5.4 % under the transistors. The deck now ramps down and back
+up, and the model takes the mean of the two, which brought the ss_cold error to 4.2 % (``signoff sim`` of the
+model bench).
+
+Offset of a decision that follows the previous one
+--------------------------------------------------
+The model bench's offset deck first precharged the amplifier for only 2.5 ns between decisions, and the offsets it
+found followed the previous decision. Precharge times of 2.5 or 7.5 ns moved the offsets by up to 1 mV at ss_cold
+against 17.5 ns. The deck now precharges for the 15 ns of the real cycle's low half.
+
+Read failures at ss_cold from the read-current spread
+-----------------------------------------------------
+With its inputs measured at the corner, the model gives a failure probability of about 1e-3 per read at ss_cold
+and 1.5 V, before and after trim alike. The read current of a freshly written cell spreads by 35 % over the 32 cells
+of the bench's mismatch sample (the weakest drew 3.1 uA against 14.9 uA), because the secondary 1 that a write
+leaves drives the read pull-down M2 and the secondary levels are only 0.24 V apart at that corner. The column
+bench's 40 samples, 80 read cells, had no failure and at least 211 mV at SAE, which does not contradict 1e-3. The
+model takes the spread as normal far beyond its sample. The fix is the write assist that the level budget needs
+(open), and a larger sample would pin the tail down. Not fixed here.
