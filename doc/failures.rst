@@ -518,3 +518,17 @@ leaves drives the read pull-down M2 and the secondary levels are only 0.24 V apa
 bench's 40 samples, 80 read cells, had no failure and at least 211 mV at SAE, which does not contradict 1e-3. The
 model takes the spread as normal far beyond its sample. The fix is the write assist that the level budget needs
 (open), and a larger sample would pin the tail down. Not fixed here.
+
+Calibration reads racing the trim lines
+---------------------------------------
+The controller runs inside ngspice through d_cosim, which answers 1 ns after its clock input (its default output
+delay), and the bridge and a kit buffer bring its trim lines to the amplifiers 1.14 to 1.17 ns after CLK. The
+macro's own SAE comes 1.16 ns after CLK at ff_hot. A column_mc run at ff_hot without mismatch, its deck rerun with
+the trim lines written out, shows every calibration read firing SAE 1.162 ns after CLK, with T3 changing 23 ps
+before it and T4 6 ps after it, so the decision is taken on a code that is still switching. The sa_offset bench
+met the same race at ss, -20 C and 1.95 V with its own SAE, five delay cells that fired 1.17 ns after CLK, and
+trimmed every amplifier to code -8; it now fires SAE 3 ns after CLK. A kit flip-flop's clock-to-output delay is
+a few hundred picoseconds, so we expect the race to belong to the bench, but the routed controller's output times
+have not been put into a bench to check it. The fix to try is a d_cosim output delay set
+to that clock-to-output time in every bench, and then sa_offset with the macro's own sense timing. Not made here,
+because every macro bench must be run again after it.
