@@ -180,7 +180,7 @@ failures over 40 mismatch samples at ss_cold and 8 at ff_hot at 1.5 V, and 2 fai
 Timing
 ~~~~~~
 
-.. list-table:: Read timing after the rising edge of CLK (macro_read, CI run of commit 4aa2f13)
+.. list-table:: Read timing after the rising edge of CLK (macro_read, CI run of commit be6bad3)
    :header-rows: 1
 
    * - Corner
@@ -220,12 +220,12 @@ extracted cell. At 1 pC (a stretch goal) four strikes upset the cell at ss_cold,
 only 0.24 V apart after a write, and none at tt or ff_hot.
 
 Calibration ends 7 cycles after reset. Over 10 mismatch samples of the four amplifiers, the worst offset is
-11.9 mV before trim and 2.1 mV (ss_cold) and 3.6 mV (ff_hot) after, against 5 mV.
+11.4 mV before trim and 1.6 mV (ss_cold) and 3.4 mV (ff_hot) after, against 5 mV.
 
 .. figure:: sa_offset.png
 
    Worst offset of the four amplifiers in each sample, before and after trim (``python3 doc/plots.py offsets``,
-   from the sa_offset runs of the CI run of commit 4aa2f13, schematic).
+   from the sa_offset runs of the CI run of commit be6bad3, schematic).
 
 Read-failure model
 ~~~~~~~~~~~~~~~~~~

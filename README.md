@@ -51,10 +51,10 @@ An access is accepted only when CS and READY are both high at the rising edge of
 
 ## Results
 
-The datasheet (`doc/datasheet.rst`) is the integrator's reference: pins, timing sketches, every row of the
-specification at each corner, area, supply current, radiation and trim results. The figures below come from the
-clean-clone CI run of commit 4aa2f13 (`signoff run`, 79 minutes on 8 cores), with the cell, column and array
-simulated from their extracted layouts.
+The datasheet (`doc/datasheet.rst`) is the integrator's reference: pins and timing diagrams, a read at tt, every
+row of the specification at each corner, the read-failure model's P_fail against supply, area, supply current,
+radiation, trim and the crossings. The figures below come from the clean-clone CI run of commit be6bad3
+(`signoff run`), with the cell, column and array simulated from their extracted layouts.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
@@ -62,17 +62,18 @@ simulated from their extracted layouts.
 | read_access | 8 ns | 2.08 ns | 4.41 ns | 1.62 ns |
 | seu_100fc | 0 upsets | 0 | 0 | 0 |
 | seu_1pc (stretch) | 0 upsets | 0 | 4 | 0 |
-| sa_offset_trimmed, 10 samples | 5 mV | | 2.125 mV | 3.625 mV |
+| sa_offset_trimmed, 10 samples | 5 mV | | 1.625 mV | 3.375 mV |
 | cal_cycles | 40 cycles | 7 | 7 | 7 |
 | supply_current | 200 uA | 128.6 uA | | |
-| model_agreement | 15 % | 0.07 % | 6.2 % | 0.12 % |
+| model_agreement | 15 % | 0.84 % | 4.19 % | 3.44 % |
 | column_mismatch, 40 samples | 0 failures | | not measured in CI | not measured in CI |
 
-The controller's testbench has 0 failures and 0 unknown outputs after reset, and the routed controller has 13.4 ns
-of setup slack, 0.077 ns of hold slack and no violations. `signoff run signoff/core.toml` ends in SIGNOFF PASS: the
-cell (55.2 um2), the column (984.96 um2) and the array (14,233 um2) are DRC clean and LVS matched, with 0 upsets
-at 100 fC and 0 column read errors at every corner on the extracted blocks. What is not met is in
-`signoff/pending`.
+The controller's testbench, run against the model's trim figures, has 0 failures and 0 unknown outputs after
+reset, and the routed controller has 13.4 ns of setup slack, 0.283 ns of hold slack and no violations.
+`signoff run signoff/core.toml` ends in SIGNOFF PASS: the cell (55.2 um2), the column (984.96 um2) and the array
+(14,233 um2) are DRC clean and LVS matched, with 0 upsets at 100 fC and 0 column read errors at every corner on
+the extracted blocks. The model predicts about 1e-3 failures per read at ss_cold and 1.5 V, set by the spread of
+a freshly written cell's read current. What is not met is in `signoff/pending`.
 
 Design notes are in `doc/`: the review table (`design_review.rst`), the design failures met so far
 (`failures.rst`), the read model (`model.rst`), the core layout (`layout.rst`), the crossings
@@ -91,6 +92,7 @@ its reason.
 make sim     # the whole macro at typical, with the controller, through signoff sim
 make test    # what CI runs: pytest, signoff run on each configuration, then the pending list
 make crossings   # each block's shortest bench at the crossings, outside CI, into doc/crossings.rst
+make read_plot   # the datasheet's read at tt, outside CI
 ```
 
 `make` builds the controller and the bench processor for d_cosim (`build/cosim/`), the initial state of the
