@@ -321,7 +321,9 @@ Limits
 - The pre-trim spread is sampled at the corner's own supply only, and the sweep holds it.
 - The trimmed spread assumes that every offset falls inside the trim range of 15 LSB either side.
 - At ss_cold and 1.35 V the cell's secondary pair has not followed its write when the read starts
-  (``secondary_gap_v_1v35`` is negative). The read current is measured in that state.
+  (``secondary_gap_v_1v35`` is negative). The read current is measured in that state. The bench checks only that
+  the main pair was written and prints the secondary gap beside it, because a check of the secondary pair stopped
+  the bench at that supply.
 - The write driver is not on DL in the column runs.
 - The noise runs from 1 kHz, so slower flicker is left out.
 - The bench reads nodes and devices inside the sense amplifier (``clock``, ``drain_dl``, ``drain_dlb``, ``tail``,
