@@ -233,7 +233,7 @@ Read-failure model
 The Python model predicts the probability that one read fails, from the bitline differential at SAE, the
 amplifier's offset before and after trim and its latch noise (an estimate from .noise). The model bench measures
 every input at the corner from block runs on the extracted cell and column, and its differential agrees with the
-column's own read within 0.8 % at tt, 4.2 % at ss_cold and 3.4 % at ff_hot. The model document gives the
+column's own read within 0.8 % at tt, 4.2 % at ss_cold and 3.4 % at ff_hot (CI run of commit be6bad3). The model document gives the
 equations and every figure.
 
 .. figure:: pfail.png

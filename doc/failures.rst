@@ -532,3 +532,11 @@ a few hundred picoseconds, so we expect the race to belong to the bench, but the
 have not been put into a bench to check it. The fix to try is a d_cosim output delay set
 to that clock-to-output time in every bench, and then sa_offset with the macro's own sense timing. Not made here,
 because every macro bench must be run again after it.
+
+Offset deck of the model with buffered stimulus
+-----------------------------------------------
+The model bench's offset deck drives SAE and the trim lines of its amplifiers straight from sources and leaves
+their outputs unloaded. With kit buffers on SAE and the trim lines and an output latch on each amplifier
+(``signoff sim`` of the model bench), ff_hot kept its pre-trim sigma (4.46 against 4.30 mV), but most ss_cold
+samples came out at 15.53 mV, a decision stuck to one side, and the sigma rose to 23.2 mV. The cause is not
+traced, so the change was reverted and the deck stays as CI ran it (pending).
