@@ -1,4 +1,4 @@
-limpet-ram macro_function: calibration, checkerboard, inverse and masked writes on every row
+limpet-ram macro_function: calibration, checkerboard, inverse and masked writes on every row, read access and supply current
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8
@@ -17,12 +17,19 @@ limpet-ram macro_function: calibration, checkerboard, inverse and masked writes 
 * below their leakage. Bypass skips the idle cells' model evaluation, about a fifth of the run, and moved no
 * periphery delay by more than 1 % against a 10 ps reference (bench timing note).
 .options klu gmin=1e-15 bypass=1
-.save v(CLK) v(READY) v(Q3) v(Q2) v(Q1) v(Q0)
+.save v(CLK) v(READY) v(Q3) v(Q2) v(Q1) v(Q0) i(vmeter)
 
-* Calibration, 16 writes, an idle cycle, 16 reads, 16 inverse writes, 16 reads, and two masked writes each read
-* back. The restore interval of 256 cycles puts forced restores and an idle restore inside the pattern. The
-* stimulus checks Q after every read and every cell of the row after each masked write.
+* Calibration, 16 writes, an idle cycle, 16 reads, then each row's inverse written and read back in the next
+* cycle, from row 15 down, and two masked writes each read back. The restore interval of 256 cycles puts forced
+* restores and an idle restore inside the pattern. The stimulus checks Q after every read and every cell of the
+* row after each masked write.
 .include $ROOT/build/stimulus/macro_function.inc
 .meas tran bit_errors param='read_errors + cell_errors'
+
+* Read access is the worst CLK-to-Q over every bit that changes in a read. Every read but the first finds Q at
+* the complement of at least two of its bits, and all but the masked read of row 5 at the complement of all four.
+* The supply current is averaged over the 32 cycles of the inverse pass, restores left out. A wrong bit voids both.
+.meas tran access_ns param='clock_to_q_worst * 1e9 + (bit_errors > 0) * 1000'
+.meas tran idd_ua param='metered_current * 1e6 + (bit_errors > 0) * 1e6'
 
 .end

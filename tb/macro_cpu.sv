@@ -18,6 +18,7 @@ module macro_cpu #(
     output logic [3:0] d,
     output logic [3:0] m,
     output logic       mark,
+    output logic       metering,
     output logic       done,
     output logic [7:0] errors
 );
@@ -26,6 +27,7 @@ module macro_cpu #(
     typedef logic [16:0] access_t;
 
     access_t    accesses [128];
+    logic       metered [128];
     logic [3:0] expected [64];
     int         length;
     int         pc;
@@ -53,14 +55,22 @@ module macro_cpu #(
 
     initial begin
         length = 0;
+        for (int index = 0; index < 128; index++) metered[index] = 1'b0;
         case (PATTERN)
-            // checkerboard on one word a row, its inverse, then masked writes to rows 5 and 10
+            // Checkerboard on one word a row, each row read after every row is written, then the inverse written
+            // and read back row by row, then masked writes to rows 5 and 10. The inverse pass runs from row 15
+            // down, so every read after the first finds Q holding the complement of what it reads, except the
+            // masked read of row 5, which changes two bits.
             0: begin
                 for (int row = 0; row < 16; row++) accesses[length++] = write(row, row % 4, checkerboard(row));
                 accesses[length++] = pause();
                 for (int row = 0; row < 16; row++) accesses[length++] = read(row, row % 4);
-                for (int row = 0; row < 16; row++) accesses[length++] = write(row, row % 4, ~checkerboard(row));
-                for (int row = 0; row < 16; row++) accesses[length++] = read(row, row % 4);
+                for (int row = 15; row >= 0; row--) begin
+                    metered[length] = 1'b1;
+                    accesses[length++] = write(row, row % 4, ~checkerboard(row));
+                    metered[length] = 1'b1;
+                    accesses[length++] = read(row, row % 4);
+                end
 
                 // The other words of the judged rows start from the complement of these values (PRESET in the
                 // Makefile), so one write flips every cell and leaves the secondaries where a write puts them.
@@ -127,6 +137,7 @@ module macro_cpu #(
         accepted = cycle >= RESET_CYCLES && pc < length && cs === 1'b1 && ready === 1'b1;
         idled = cycle >= RESET_CYCLES && pc < length && now[16] && cs === 1'b0;
         mark <= #(OUTPUT_DELAY) accepted && now[0];
+        metering <= #(OUTPUT_DELAY) accepted && metered[pc];
 
         if (accepted && now[15]) begin
             for (int bit_index = 0; bit_index < 4; bit_index++)
@@ -165,6 +176,7 @@ module macro_cpu #(
         d = 4'b0;
         m = 4'b0;
         mark = 1'b0;
+        metering = 1'b0;
     end
 
     assign done = (pc == length) && !check_pending;

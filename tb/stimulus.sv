@@ -15,9 +15,10 @@ module stimulus #(
     localparam real EDGE = 0.1;
 
     logic        clk = 1'b0;
-    logic        rst_n, cpu_rst_n, early_rst_n, cs, we, mark, done;
+    logic        rst_n, cpu_rst_n, early_rst_n, cs, we, mark, metering, done;
     logic [5:0]  a;
     logic [3:0]  d, m, q;
+    logic [3:0]  held_q = 4'bxxxx;
     logic [7:0]  errors;
     logic        cal, restore, ready;
     logic [19:0] trim;
@@ -29,6 +30,10 @@ module stimulus #(
     int          levels = 0;
     int          edges = 0;
     int          reads = 0;
+    int          timed_reads = 0;
+    int          timed_bits = 0;
+    int          untimed_reads = 0;
+    int          metered_cycles = 0;
     real         first_access = -1.0;
     real         last_access = 0.0;
     string       changes [$];
@@ -60,12 +65,13 @@ module stimulus #(
     );
 
     macro_cpu #(.PATTERN(PATTERN), .RESET_CYCLES(ALL_COLUMNS ? 2 : 0)) cpu (
-        .clk, .ready, .q, .rst_n(cpu_rst_n), .cs, .we, .a, .d, .m, .mark, .done, .errors
+        .clk, .ready, .q, .rst_n(cpu_rst_n), .cs, .we, .a, .d, .m, .mark, .metering, .done,
+        .errors
     );
 
     // behavioural macro, and the checks of each access
     always @(posedge clk) begin
-        logic       accepted, write, marked;
+        logic       accepted, write, marked, metered;
         logic [5:0] address;
         logic [3:0] data, mask;
         real        now;
@@ -83,8 +89,11 @@ module stimulus #(
         // the processor raises mark 2 ns after the edge that took a marked access
         #3;
         marked = mark;
+        metered = metering;
+        if (metered && ALL_COLUMNS) meter_cycle(now);
         if (cal) begin
             q = 4'b0000;
+            held_q = 4'bxxxx;
         end else if (accepted && write) begin
             if (marked) level_row(address[5:2], now);
             for (int bit_index = 0; bit_index < 4; bit_index++)
@@ -93,6 +102,8 @@ module stimulus #(
         end else if (accepted) begin
             q = memory[address];
             check_q(q, now + PERIOD - 1.0);
+            if (ALL_COLUMNS) time_read(held_q, q, now);
+            held_q = q;
             if (!ALL_COLUMNS) measure_read(address[5:2], q[0], now);
         end
     end
@@ -148,6 +159,39 @@ module stimulus #(
         $fdisplay(deck, ".meas tran wl_to_sae%0d param='sae_at%0d - wl_at%0d'", reads, reads, reads);
         $fdisplay(deck, ".save v(WL%0d)", row_index);
         reads++;
+    endtask
+
+    // Clock to Q of a read, for every bit that changes. The latch keeps its last value, so a read that finds the
+    // same value on Q, or follows calibration, whose last decisions nobody knows in advance, moves no bit and is
+    // left untimed.
+    task automatic time_read(input logic [3:0] previous, input logic [3:0] value, input real edge_at);
+        int changed;
+        changed = 0;
+        for (int bit_index = 0; bit_index < 4; bit_index++) begin
+            if (previous[bit_index] !== 1'bx && previous[bit_index] !== value[bit_index]) begin
+                if (changed == 0)
+                    $fdisplay(deck, ".meas tran clock_at%0d when v(CLK)='vdd/2' rise=1 td=%0.3fn", timed_reads,
+                              edge_at - 2.0);
+                $fdisplay(deck, ".meas tran q_at%0d when v(Q%0d)='vdd/2' %s=1 td=%0.3fn", timed_bits, bit_index,
+                          value[bit_index] ? "rise" : "fall", edge_at - 2.0);
+                $fdisplay(deck, ".meas tran clock_to_q%0d param='q_at%0d - clock_at%0d'", timed_bits, timed_bits,
+                          timed_reads);
+                timed_bits++;
+                changed++;
+            end
+        end
+        if (changed > 0) timed_reads++;
+        else begin
+            $fdisplay(deck, "* read at %0.3f ns untimed, Q before it unknown or the same", edge_at);
+            untimed_reads++;
+        end
+    endtask
+
+    // supply charge of one metered cycle, edge to edge
+    task automatic meter_cycle(input real edge_at);
+        $fdisplay(deck, ".meas tran charge%0d integ i(vmeter) from=%0.3fn to=%0.3fn", metered_cycles, edge_at,
+                  edge_at + PERIOD);
+        metered_cycles++;
     endtask
 
     // secondary levels of every cell of the row as the marked write starts: the low one and the high one
@@ -269,7 +313,17 @@ module stimulus #(
             extreme("judged_secondary_low_max", "max", "secondary_low", levels);
             extreme("judged_secondary_high_min", "min", "secondary_high", levels);
         end
+
+        // An empty set defines no figure, so a deck that uses one fails rather than reading zero.
+        if (timed_bits > 0) extreme("clock_to_q_worst", "max", "clock_to_q", timed_bits);
+        if (metered_cycles > 0) begin
+            total("metered_charge", "charge", metered_cycles);
+            $fdisplay(deck, ".meas tran metered_current param='metered_charge / %0.3fn'", metered_cycles * PERIOD);
+        end
         $fdisplay(deck, "* %0d checks of Q and %0d of cell nodes over %0d cycles", checks, cell_checks, edges);
+        if (ALL_COLUMNS)
+            $fdisplay(deck, "* %0d reads timed on %0d bits of Q, %0d untimed, and %0d cycles metered", timed_reads,
+                      timed_bits, untimed_reads, metered_cycles);
         $fclose(deck);
         $finish;
     end
