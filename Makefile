@@ -11,8 +11,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 
 STIMULUS_RTL := rtl/sa_cal.sv tb/macro_cpu.sv tb/stimulus.sv
 COSIM_TARGETS := $(COSIM)/sa_cal_4096.vvp $(COSIM)/sa_cal_256.vvp $(COSIM)/sa_cal_bench.vvp $(COSIM)/sa_cal_tb.vvp
-STIMULUS_TARGETS := build/stimulus/macro_function.inc build/stimulus/macro_read.inc build/stimulus/supply.inc \
-                    build/stimulus/column.inc
+STIMULUS_TARGETS := build/stimulus/macro_function.inc build/stimulus/macro_read.inc build/stimulus/column.inc
 
 .PHONY: all cosim initial stimulus layout extract sim test ctrl_bench pytest signoff crossings read_plot clean
 
@@ -55,7 +54,6 @@ endef
 $(eval $(call stimulus_rule,macro_function,0,256,1))
 $(eval $(call stimulus_rule,column,1,4096,0))
 $(eval $(call stimulus_rule,macro_read,2,4096,1))
-$(eval $(call stimulus_rule,supply,3,4096,1))
 
 # core layout from the Magic scripts: cell, column and array GDS, and the cell plot
 PDK_ROOT ?= /opt/pdk
@@ -132,13 +130,13 @@ crossings: all
 			--out build/crossings/$$0/$$1 > build/crossings/$$0.$$1.log 2>&1; echo "== $$1 at $$0, exit $$?"'
 	python3 -m crossings.report $(CROSSING_CONFIG) build/crossings doc/crossings.rst
 
-# The datasheet's read at tt, outside CI: one signoff sim of macro_read, whose deck is run again with the drawn
-# nodes written out, because signoff keeps no waveforms.
+# The datasheet's read at tt, outside CI: one signoff sim of macro_read from its own configuration, whose deck is
+# run again with the drawn nodes written out, because signoff keeps no waveforms.
 READ_RUN := build/plots/macro_read
 READ_NODES := v(CLK) v(xdut.wl15) v(xdut.bl3) v(xdut.blb3) v(xdut.xperiphery.sae) v(Q0)
 
 read_plot: all
-	signoff sim signoff/sram.toml macro_read --corner tt --out $(READ_RUN)
+	signoff sim doc/read_plot.toml macro_read --corner tt --out $(READ_RUN)
 	cd $(READ_RUN)/spec/macro_read/tt && sed -e '/^\.save /s/$$/ $(READ_NODES)/' -e '/^\.end$$/d' run.sp > wave.sp \
 		&& printf '.control\nset wr_singlescale\nset wr_vecnames\nrun\nwrdata wave.txt $(READ_NODES)\n.endc\n.end\n' >> wave.sp \
 		&& ngspice -b wave.sp > wave.log 2>&1

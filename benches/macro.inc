@@ -1,4 +1,4 @@
-* The macro under test, behind the meter that the supply bench reads
+* The macro under test, behind the supply meter that macro_function reads
 vmeter VDD VDD_MACRO 0
 xdut VDD_MACRO VSS CLK CS WE A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 M3 M2 M1 M0 Q3 Q2 Q1 Q0 READY CAL RESTORE ROW3 ROW2 ROW1 ROW0
 + T19 T18 T17 T16 T15 T14 T13 T12 T11 T10 T9 T8 T7 T6 T5 T4 T3 T2 T1 T0 sram256

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module macro_cpu #(
-    parameter int PATTERN = 0,       // 0 function, 1 column, 2 read access, 3 supply
+    parameter int PATTERN = 0,       // 0 function, 1 column, 2 read access
     parameter int RESET_CYCLES = 2,
     parameter logic [3:0] CHECKED = 4'b1111,
     parameter real OUTPUT_DELAY = 2.0
@@ -108,14 +108,6 @@ module macro_cpu #(
                 accesses[length++] = read(15, 3);
                 accesses[length++] = read(0, 0);
                 accesses[length++] = read(15, 3);
-            end
-
-            // alternating read and write
-            default: begin
-                for (int step = 0; step < 4; step++) begin
-                    accesses[length++] = write(step * 5, step, step[0] ? 4'b1010 : 4'b0101);
-                    accesses[length++] = read(step * 5, step);
-                end
             end
         endcase
     end
