@@ -16,7 +16,7 @@ limpet-ram macro_function: calibration, checkerboard, inverse and masked writes 
 * instead (uic in the generated tran line). The cell nodes are judged, so the floating secondaries need a gmin
 * below their leakage. Bypass skips the idle cells' model evaluation, about a fifth of the run, and moved no
 * periphery delay by more than 1 % against a 10 ps reference (bench timing note).
-.options klu gmin=1e-15 bypass=1
+.options klu gmin=1e-15 bypass=1 acct
 .save v(CLK) v(READY) v(Q3) v(Q2) v(Q1) v(Q0) i(vmeter)
 
 * Calibration, 16 writes, an idle cycle, 16 reads, then each row's inverse written and read back in the next
