@@ -178,6 +178,66 @@ Bench runs
 The operating point of the whole macro with gmin at 1e-15 had not converged after 7 minutes, so the macro and
 column benches start from their initial conditions.
 
+Function run
+------------
+
+macro_function is the longest bench in CI, and since read access and supply current moved onto it it is the only
+run of the whole macro there. Its pattern keeps the 88 cycles it had before: two cycles of reset, seven of
+calibration, 75 accesses, three forced restores and one closing cycle. The accesses are
+the 16 checkerboard writes, one idle cycle for an idle restore, 16 reads, the inverse pass (each row's inverse
+written and read back in the next cycle, from row 15 down, 32 cycles) and the ten accesses of the two masked
+writes. The 33 timed reads and the 32 metered cycles are ngspice measures, evaluated after the transient on the
+saved CLK, Q and supply meter vectors.
+
+The three runs below are ``signoff sim signoff/sram.toml macro_function`` at commit 84666a5 on the extracted array,
+started together with load 7 to 11 on the eight cores. CPU is the user time of the whole signoff sim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - access_ns
+     - idd_ua
+     - Bit errors
+     - Analysis time
+     - CPU
+     - Time points (accepted)
+     - Iterations
+     - Peak memory
+   * - tt
+     - 2.093
+     - 130.8
+     - 0
+     - 4,154 s
+     - 4,116 s
+     - 34,662 (26,900)
+     - 173,072
+     - 4.02 GB
+   * - ss_cold
+     - 4.462
+     - 104.1
+     - 0
+     - 3,689 s
+     - 3,646 s
+     - 34,595 (26,234)
+     - 148,296
+     - 4.02 GB
+   * - ff_hot
+     - 1.638
+     - 152.5
+     - 0
+     - 3,911 s
+     - 3,870 s
+     - 33,972 (26,299)
+     - 161,419
+     - 4.02 GB
+
+The slowest bit was Q1 in the inverse read of row 14 at tt, Q0 in the inverse read of row 5 at ss_cold and Q2 in
+the masked read of word 10.2 at ff_hot. Over the 130 timed bit edges of a run the spread is small: 0.10 ns at tt,
+0.29 ns at ss_cold and 0.07 ns at ff_hot. The slowest run, tt, took 4,154 s of analysis, at the top of the 3,600
+to 4,150 s that the previous pattern of the same 88 cycles took in CI. We did not run the previous pattern on
+this machine, so its time points are not known and the two cannot be compared more closely.
+
 Column bench
 ------------
 

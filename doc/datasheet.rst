@@ -207,13 +207,39 @@ Timing
    steps of ``make read_plot``: a ``signoff sim`` of macro_read at tt, its deck run again by ngspice with the
    drawn nodes written out, and ``python3 doc/plots.py read``.
 
+The read_access row is judged on macro_function, not on this deck. Its figure is the slowest clock-to-Q over every
+bit that changes in any read of the function pattern, from CLK at half supply to the Q bit at half supply. Q
+holds its value until the next read, so a bit that keeps its value has no edge to time. We therefore laid the
+pattern out so that each read finds Q holding the complement of what it reads. The first pass reads the two
+checkerboard words in turn, and the inverse pass runs from row 15 down, so the read of each row's inverse follows
+the read of the next row's inverse, which is the opposite word. Two reads are exceptions. The first read after
+calibration is checked but not timed, because the latch still holds the calibration's last decisions, which are
+not known when the deck is written. The masked read of word 5.1 changes bits 1 and 3 only, and those two are
+timed. That leaves 33 timed reads over 130 bit edges, and every row is timed at least once in the inverse pass.
+
+.. list-table:: Read access of the function pattern (macro_function, signoff sim of commit 84666a5, extracted array)
+   :header-rows: 1
+
+   * - Corner
+     - Worst CLK to Q
+   * - tt
+     - 2.09 ns
+   * - ss_cold
+     - 4.46 ns
+   * - ff_hot
+     - 1.64 ns
+
 The delay from WL to SAE is sized so that the weakest freshly written cell at ss_cold gives at least 2.4 times the
-105 mV the amplifier needs (column bench, two samples). The aim of 4 ns at the worst corner is missed by 0.41 ns.
+105 mV the amplifier needs (column bench, two samples). The aim of 4 ns at the worst corner is missed by 0.46 ns
+in the function pattern and by 0.41 ns in macro_read.
 
 Supply current, radiation and trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The macro draws 128.6 uA at tt with alternating reads and writes at 40 MHz (supply bench), against 200 uA.
+The macro draws 130.8 uA at tt, against 200 uA, averaged over the 32 cycles of macro_function's inverse pass, where
+each row's inverse is written and read back in the next cycle at 40 MHz (signoff sim of commit 84666a5,
+extracted array). The two forced restores that fall inside the pass are left out of the average. The same runs
+gave 104.1 uA at ss_cold and 152.5 uA at ff_hot.
 
 No cell upsets for a 100 fC strike on Q1, QB1, Q2 or QB2, in either stored value, at any corner, on the
 extracted cell. At 1 pC (a stretch goal) four strikes upset the cell at ss_cold, where the secondary levels are

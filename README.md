@@ -54,17 +54,19 @@ An access is accepted only when CS and READY are both high at the rising edge of
 The datasheet (`doc/datasheet.rst`) is the integrator's reference: pins and timing diagrams, a read at tt, every
 row of the specification at each corner, the read-failure model's P_fail against supply, area, supply current,
 radiation, trim and the crossings. The figures below come from the clean-clone CI run of commit be6bad3
-(`signoff run`), with the cell, column and array simulated from their extracted layouts.
+(`signoff run`), with the cell, column and array simulated from their extracted layouts. Read access and supply
+current are now judged on macro_function, and their figures come from `signoff sim` runs of macro_function on
+the extracted array at commit 84666a5, one a corner.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_typical, function | 0 bit errors | 0 | 0 | 0 |
-| read_access | 8 ns | 2.08 ns | 4.41 ns | 1.62 ns |
+| read_access | 8 ns | 2.09 ns | 4.46 ns | 1.64 ns |
 | seu_100fc | 0 upsets | 0 | 0 | 0 |
 | seu_1pc (stretch) | 0 upsets | 0 | 4 | 0 |
 | sa_offset_trimmed, 10 samples | 5 mV | | 1.625 mV | 3.375 mV |
 | cal_cycles | 40 cycles | 7 | 7 | 7 |
-| supply_current | 200 uA | 128.6 uA | | |
+| supply_current | 200 uA | 130.8 uA | | |
 | model_agreement | 15 % | 0.84 % | 4.19 % | 3.44 % |
 | column_mismatch, 40 samples | 0 failures | | not measured in CI | not measured in CI |
 
