@@ -1,4 +1,4 @@
-limpet-ram macro_function: calibration, checkerboard, inverse and masked writes on every row, read access and supply current
+limpet-ram macro_function: calibration, checkerboard, inverse and masked writes, read access and supply current
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.8

@@ -161,9 +161,9 @@ module stimulus #(
         reads++;
     endtask
 
-    // Clock to Q of a read, for every bit that changes. The latch keeps its last value, so a read that finds the
-    // same value on Q, or follows calibration, whose last decisions nobody knows in advance, moves no bit and is
-    // left untimed.
+    // Clock to Q of a read, for every bit that changes. A bit that keeps its value has no edge to time, and after
+    // calibration the latch holds decisions nobody knows in advance, so those bits are left out and a read with
+    // none left is listed as untimed.
     task automatic time_read(input logic [3:0] previous, input logic [3:0] value, input real edge_at);
         int changed;
         changed = 0;
