@@ -1,7 +1,8 @@
-* Column 0 of the macro with the control, decoder, row drivers and sense timing that serve it. The rest of the
-* macro is lumped into capacitors, each the charge drawn by 16 copies of the block's input over a full swing in
-* ngspice at tt and 1.8 V, divided by 16, times the number of copies left out, plus the wire the macro's own
-* netlists give the net. Row and bitline wire comes from the extracted array (shield_array in signoff/core.toml).
+* Column 1 of the macro between its two neighbours, with the back end of the control, the row drivers and the
+* sense timing that serve it. The rest of the macro is lumped into capacitors, each the charge drawn by 16 copies
+* of the block's input over a full swing in ngspice at tt and 1.8 V, divided by 16, times the number of copies
+* left out, plus the wire the macro's own netlists give the net. Row and bitline wire comes from the extracted
+* array (shield_array in signoff/core.toml).
 
 * The controller trims each amplifier from its own output bit alone, so the three absent amplifiers' outputs
 * are tied low, and the trim of amplifiers 1 to 3 drives nothing here.
@@ -10,15 +11,31 @@ xtie_q2 VSS VSS VDD VDD tie_q2 Q2 sky130_fd_sc_hd__conb_1
 xtie_q3 VSS VSS VDD VDD tie_q3 Q3 sky130_fd_sc_hd__conb_1
 xload_q0 Q0 VSS VSS VDD VDD q_load0 sky130_fd_sc_hd__inv_1
 
-* control and timing
-xcontrol VDD VSS CLK CS READY WE A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 M3 M2 M1 M0 CAL RESTORE ROW3 ROW2 ROW1 ROW0
-+ SAE PRE_N WL_EN ACC CUT SENSE RA3 RA2 RA1 RA0 CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3
-+ WEN3 WEN2 WEN1 WEN0 DW3 DW2 DW1 DW0 control
+* control back end and sense timing
+* The front end (input flops, accept logic, row address and predecode) comes from ideal sources in the generated
+* stimulus, each through a buf_2. They change at the clock edge itself, a flop delay ahead of the flops they
+* stand for, and settle while clk_b is still rising, so before the replica path opens the window at every
+* corner. WL, SAE and the strobes all start from that window, so no margin depends on the sources' timing.
+* Bits 1 to 3 of the word are masked off and their write drivers stay idle.
+xcontrol VDD VSS CLK CLK_B READ_CYCLE WRITE_CYCLE WL_ON CUT_ON SENSE_ON A1_Q A0_Q VSS VSS VSS D0_Q VSS VSS VSS M0_Q
++ SAE PRE_N WL_EN ACC CUT SENSE CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3
++ WEN3 WEN2 WEN1 WEN0 DW3 DW2 DW1 DW0 control_back
 xsense_timing SENSE SAE VDD VSS sense_timing
 
+* the 19 flop clocks of the front end
+cload_clk_b CLK_B VSS 17f
+
 * rows
-xdecoder RA3 RA2 RA1 RA0 WL_EN SEL0 SEL1 SEL2 SEL3 SEL4 SEL5 SEL6 SEL7 SEL8 SEL9 SEL10 SEL11 SEL12 SEL13 SEL14
-+ SEL15 VDD VSS row_decoder
+* The final decoder gates of rows 0 and 15, from the predecoded lines. WL_EN carries the other 14 final gates,
+* the decoder's 16 fF and the periphery's 10 fF of wire. Each predecoded line carries three more final gates and
+* 16 fF of wire.
+xsel0 HIGH0 LOW0 WL_EN VSS VSS VDD VDD SEL0 sky130_fd_sc_hd__and3_1
+xsel15 HIGH3 LOW3 WL_EN VSS VSS VDD VDD SEL15 sky130_fd_sc_hd__and3_1
+cload_wl_en WL_EN VSS 27f
+cload_high0 HIGH0 VSS 19f
+cload_high3 HIGH3 VSS 19f
+cload_low0 LOW0 VSS 19f
+cload_low3 LOW3 VSS 19f
 xwl0 SEL0 ACC CUT WL0 WLC0 WLB0 VDD VSS wl_driver
 xwl15 SEL15 ACC CUT WL15 WLC15 WLB15 VDD VSS wl_driver
 
@@ -30,8 +47,8 @@ vhold hold_source VSS pwl(0 {vdd} 15n {vdd} 15.1n 0)
 xhold_buffer hold_source VSS VSS VDD VDD HOLD sky130_fd_sc_hd__buf_2
 xwl_hold HOLD ACC HOLD WL_HOLD WLC_HOLD WLB_HOLD VDD VSS wl_driver
 
-* column 0
-xcolumn BL0 BLB0 WL0 WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD
+* column 1, the judged column
+xcolumn BL1 BLB1 WL0 WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD
 + WL_HOLD WL_HOLD WL_HOLD WL15
 + WLC0 WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD WLC_HOLD
 + WLC_HOLD WLC_HOLD WLC15
@@ -39,10 +56,40 @@ xcolumn BL0 BLB0 WL0 WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_
 + WLB_HOLD WLB_HOLD WLB15
 + VDD VSS shield_column
 
-* Bit 0 of the word. Columns 1 to 3 keep their precharge and mux slice, because a write to one of them leaves
-* DL0 or DLB0 low and only their precharge restores it before the next read of column 0. Their bitlines are
-* capacitors: the 5.0 fF (BL) and 5.1 fF (BLB) that the extracted column's devices draw over a full swing at tt
-* and 1.8 V, plus the extracted wire of BL1 to BL3 (22.8 fF) and BLB1 to BLB3 (22.2 fF) in the array.
+* Neighbours, columns 0 and 2, with a cell in each accessed row. These cells take WLC and WLB from the held
+* rows, so the restore at the start leaves their secondaries where a write would, at the corner's own levels.
+* With ideal rails there they drew several times a written cell's read current. Their own row's WLC and WLB
+* would only refresh those levels, because every write to a neighbour here writes the value it holds.
+xleft15 BL0 BLB0 WL15 WLC_HOLD WLB_HOLD VDD VSS shield_cell
+xleft0 BL0 BLB0 WL0 WLC_HOLD WLB_HOLD VDD VSS shield_cell
+xright15 BL2 BLB2 WL15 WLC_HOLD WLB_HOLD VDD VSS shield_cell
+xright0 BL2 BLB2 WL0 WLC_HOLD WLB_HOLD VDD VSS shield_cell
+
+* Bitline coupling
+* In the array BLB0 runs beside BL1 and BLB1 beside BL2, with 9.73 fF between each pair. The lone extracted
+* column has no neighbours, and puts 7.15 fF (BL) and 3.51 fF (BLB) more to ground than an inner column of the
+* array does, so those are taken out again with negative capacitors, which leaves BL1 at 22.8 fF and BLB1 at
+* 22.2 fF as in the array. With neighbour=0 the coupling goes to ground and column 1 gets the lone column's
+* BL and the array's BLB as column 0 had them (20.2 and 22.2 fF).
+ccouple_left BLB0 BL1 {neighbour * 9.73f}
+ccouple_right BLB1 BL2 {neighbour * 9.73f}
+cquiet_left BLB0 VSS {(1 - neighbour) * 9.73f}
+cquiet_right BL2 VSS {(1 - neighbour) * 9.73f}
+cinner_bl1 BL1 VSS {neighbour * -7.15f}
+cinner_blb1 BLB1 VSS {neighbour * -3.51f + (1 - neighbour) * 6.2f}
+
+* Neighbour bitlines: the extracted wire of BL0 (20.2 fF), BLB0 and BLB2 (22.2 fF) and BL2 (22.8 fF), less the
+* coupling above, with 5.0 fF (BL) and 5.1 fF (BLB) for the devices of 16 cells, all times 14/16 for the two
+* cells in place. Column 3 keeps the capacitors of an idle pair, its wire and its devices.
+cbitline0 BL0 VSS 22.1f
+cbitline_b0 BLB0 VSS 14.2f
+cbitline2 BL2 VSS 14.6f
+cbitline_b2 BLB2 VSS 23.9f
+cbitline3 BL3 VSS 27.9f
+cbitline_b3 BLB3 VSS 27.3f
+
+* Bit 0 of the word. Columns 0, 2 and 3 keep their precharge and mux slice, because a write to one of them leaves
+* DL0 or DLB0 low and only their precharge restores it before the next read of column 1.
 xprecharge0 BL0 BLB0 PRE_N VDD precharge
 xprecharge1 BL1 BLB1 PRE_N VDD precharge
 xprecharge2 BL2 BLB2 PRE_N VDD precharge
@@ -51,47 +98,23 @@ xmux0 BL0 BLB0 DL0 DLB0 CSEL0 CSELN0 VDD VSS column_mux
 xmux1 BL1 BLB1 DL0 DLB0 CSEL1 CSELN1 VDD VSS column_mux
 xmux2 BL2 BLB2 DL0 DLB0 CSEL2 CSELN2 VDD VSS column_mux
 xmux3 BL3 BLB3 DL0 DLB0 CSEL3 CSELN3 VDD VSS column_mux
-cbitline1 BL1 VSS 27.9f
-cbitline_b1 BLB1 VSS 27.3f
-cbitline2 BL2 VSS 27.9f
-cbitline_b2 BLB2 VSS 27.3f
-cbitline3 BL3 VSS 27.9f
-cbitline_b3 BLB3 VSS 27.3f
-
-* BLB0 of the array carries 22.2 fF of wire, because column 1 lies beside it, and the lone column 16.0 fF.
-* BL0 is the array's edge and carries 20.2 fF in both.
-cbitline_b0 BLB0 VSS 6.2f
 xwrite0 DL0 DLB0 DW0 WEN0 VDD VSS write_driver
 xsense0 DL0 DLB0 SAE OUT0 OUTN0 T4 T3 T2 T1 T0 VDD VSS sense_amp
 xlatch0 OUT0 OUTN0 Q0 VDD VSS output_latch
 
-* Rows 0 and 15: 15 more cells at 0.75, 1.15 and 1.09 fF, and the array's extracted row line (38.9, 43.8 and
-* 31.2 fF on WL, WLC and WLB) less the 2.47, 2.75 and 1.98 fF that the extracted column carries itself.
-cload_wl0 WL0 VSS 47.7f
+* Rows 0 and 15: the cells not in place at 0.75, 1.15 and 1.09 fF (13 on WL, 15 on WLC and WLB), and the
+* array's extracted row line (38.9, 43.8 and 31.2 fF) less the 2.47, 2.75 and 1.98 fF that the extracted column
+* carries itself.
+cload_wl0 WL0 VSS 46.2f
 cload_wlc0 WLC0 VSS 58.3f
 cload_wlb0 WLB0 VSS 45.5f
-cload_wl15 WL15 VSS 47.7f
+cload_wl15 WL15 VSS 46.2f
 cload_wlc15 WLC15 VSS 58.3f
 cload_wlb15 WLB15 VSS 45.5f
 
-* 13 more wl_drivers on ACC at 1.98 fF and 14 on CUT at 4.68 fF, one on each idle SEL at 4.85 fF
+* 13 more wl_drivers on ACC at 1.98 fF and 14 on CUT at 4.68 fF
 cload_acc ACC VSS 26f
 cload_cut CUT VSS 66f
-cload_sel1 SEL1 VSS 4.9f
-cload_sel2 SEL2 VSS 4.9f
-cload_sel3 SEL3 VSS 4.9f
-cload_sel4 SEL4 VSS 4.9f
-cload_sel5 SEL5 VSS 4.9f
-cload_sel6 SEL6 VSS 4.9f
-cload_sel7 SEL7 VSS 4.9f
-cload_sel8 SEL8 VSS 4.9f
-cload_sel9 SEL9 VSS 4.9f
-cload_sel10 SEL10 VSS 4.9f
-cload_sel11 SEL11 VSS 4.9f
-cload_sel12 SEL12 VSS 4.9f
-cload_sel13 SEL13 VSS 4.9f
-cload_sel14 SEL14 VSS 4.9f
-cload_wl_en WL_EN VSS 10f
 
 * 12 more precharge cells at 3.12 fF, three more mux slices on each select at 1.56 fF (SEL) and 2.20 fF (SEL_N)
 cload_pre PRE_N VSS 37f
@@ -119,13 +142,15 @@ cload_dw3 DW3 VSS 4.9f
 
 * Initial state. Rows 1 to 14 hold 1, so their access devices leak on BLB and a read of 0 sees the worst case.
 * Their secondaries start at the opposite rails, as before a write, and the restore above brings them to the
-* levels the cut-off network passes. Rows 0 and 15 start holding 0 and are written before anything is judged.
+* levels the cut-off network passes. Row 15 starts holding 0 and row 0 holding row0_start, and each is written
+* before anything is judged.
 .ic v(BL0)={vdd} v(BLB0)={vdd} v(BL1)={vdd} v(BLB1)={vdd} v(BL2)={vdd} v(BLB2)={vdd} v(BL3)={vdd} v(BLB3)={vdd}
 .ic v(DL0)={vdd} v(DLB0)={vdd} v(WLB0)={vdd} v(WLB15)={vdd}
-.ic v(xcolumn.xcell0_q1)=0 v(xcolumn.xcell0_qb1)={vdd} v(xcolumn.xcell0_q2)=0 v(xcolumn.xcell0_qb2)={vdd}
-+ v(xcolumn.xcell0_q3)=0 v(xcolumn.xcell0_qb3)={vdd}
 .ic v(xcolumn.xcell15_q1)=0 v(xcolumn.xcell15_qb1)={vdd} v(xcolumn.xcell15_q2)=0 v(xcolumn.xcell15_qb2)={vdd}
 + v(xcolumn.xcell15_q3)=0 v(xcolumn.xcell15_qb3)={vdd}
+.ic v(xcolumn.xcell0_q1)={row0_start * vdd} v(xcolumn.xcell0_qb1)={(1 - row0_start) * vdd}
++ v(xcolumn.xcell0_q2)={row0_start * vdd} v(xcolumn.xcell0_qb2)={(1 - row0_start) * vdd}
++ v(xcolumn.xcell0_q3)={row0_start * vdd} v(xcolumn.xcell0_qb3)={(1 - row0_start) * vdd}
 .ic v(xcolumn.xcell1_q1)={vdd} v(xcolumn.xcell1_qb1)=0 v(xcolumn.xcell1_q2)=0 v(xcolumn.xcell1_qb2)={vdd}
 + v(xcolumn.xcell1_q3)=0 v(xcolumn.xcell1_qb3)={vdd}
 .ic v(xcolumn.xcell2_q1)={vdd} v(xcolumn.xcell2_qb1)=0 v(xcolumn.xcell2_q2)=0 v(xcolumn.xcell2_qb2)={vdd}
@@ -154,6 +179,14 @@ cload_dw3 DW3 VSS 4.9f
 + v(xcolumn.xcell13_q3)=0 v(xcolumn.xcell13_qb3)={vdd}
 .ic v(xcolumn.xcell14_q1)={vdd} v(xcolumn.xcell14_qb1)=0 v(xcolumn.xcell14_q2)=0 v(xcolumn.xcell14_qb2)={vdd}
 + v(xcolumn.xcell14_q3)=0 v(xcolumn.xcell14_qb3)={vdd}
+
+* The neighbour cells of row 15 hold 1 and those of row 0 hold 0, their secondaries at the opposite rails until
+* the restore.
+.ic v(xleft15.q1)={vdd} v(xleft15.qb1)=0 v(xleft15.q2)=0 v(xleft15.qb2)={vdd} v(xleft15.q3)=0 v(xleft15.qb3)={vdd}
+.ic v(xright15.q1)={vdd} v(xright15.qb1)=0 v(xright15.q2)=0 v(xright15.qb2)={vdd} v(xright15.q3)=0
++ v(xright15.qb3)={vdd}
+.ic v(xleft0.q1)=0 v(xleft0.qb1)={vdd} v(xleft0.q2)={vdd} v(xleft0.qb2)=0 v(xleft0.q3)={vdd} v(xleft0.qb3)=0
+.ic v(xright0.q1)=0 v(xright0.qb1)={vdd} v(xright0.q2)={vdd} v(xright0.qb2)=0 v(xright0.q3)={vdd} v(xright0.qb3)=0
 
 * output latch holding 0, amplifier precharged, so nothing upsets them at the start
 .ic v(xlatch0.state)=0 v(xlatch0.state_n)={vdd}

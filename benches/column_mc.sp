@@ -1,11 +1,15 @@
-limpet-ram column_mc: the critical column under mismatch, with the macro's control, WL driver and sense timing
+limpet-ram column_mc: the critical column under mismatch, between its neighbours, with the macro's strobes, row drivers and sense timing
 
 .lib /opt/pdk/sky130A/libs.tech/combined/sky130.lib.spice tt
 .param vdd=1.5
 .include $ROOT/cells/shield_column.spice
+.include $ROOT/cells/shield_cell.spice
 .include $ROOT/benches/harness_controller.inc
 .include $ROOT/benches/column.inc
 .model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sa_cal_4096.vvp"]
+
+* neighbour=0 moves the bitline coupling to ground, row0_start is the value row 0's cell holds before its write
+.param neighbour=1 row0_start=1
 
 * The run starts from initial conditions (uic in the generated tran line), because the operating point with
 * gmin this low does not converge in reasonable time. The cell nodes are judged, so the floating secondaries
@@ -19,17 +23,17 @@ limpet-ram column_mc: the critical column under mismatch, with the macro's contr
 * by up to 20 %, and 3e-15 by 2.1 %. Bypass skips device evaluations whose terminals have not moved.
 .options xtrtol=2 chgtol=2e-15 bypass=1 nostepsizelimit
 
-.save v(CLK) v(SAE) v(BL0) v(BLB0) v(OUT0) v(OUTN0) v(Q0)
+.save v(CLK) v(SAE) v(BL1) v(BLB1) v(OUT0) v(OUTN0) v(Q0)
 
-* Calibration, then each write of the cell is read in the next cycle, with writes to words 15.1 and 15.2
-* between them, so the cell is half-selected holding either value. The stimulus checks Q0 after every read and
-* the cell after every write, and measures each read at SAE.
+* Calibration, then each write of the cell and each half-select of it is read in the next cycle. The stimulus
+* checks Q0 after every read, the cell after every write, and READY and CAL of the controller in every cycle,
+* and measures each read at SAE.
 .include $ROOT/build/stimulus/column.inc
 
 * An SAE outside its read's high phase counts as a read failure, and pushes the differential far below zero.
 * A failed measure leaves its figure failed, and a read that decides the wrong way fails the kickback figures
 * too, because the output that should fall never does.
-.meas tran failures param='read_errors + cell_errors + sae_late'
+.meas tran failures param='read_errors + cell_errors + sae_late + controller_errors'
 .meas tran bl_diff_min_mv param='bl_diff_least * 1000 - 10000 * sae_late'
 .meas tran wl_to_sae_ns param='wl_to_sae_least * 1e9'
 .meas tran kickback_mv param='kick_most * 1000'

@@ -181,111 +181,137 @@ column benches start from their initial conditions.
 Column bench
 ------------
 
-The column bench holds column 0 with its precharge and mux slice, the three other slices of its data line with
-their precharge, one write driver, one amplifier and its output latch, the control block, the row decoder, the
-sense timing, and wl_drivers for rows 0 and 15 and for the held rows. It takes the supply, clock and controller from the
-harness part that the macro benches share (``benches/harness_controller.inc``), without the kit buffers on the
-trim outputs of amplifiers 1 to 3, which drive nothing here, and ties the three absent amplifiers' outputs low
-with kit tie cells. That is about 1,709 transistors, of which the control block has 846, the column 224 and the decoder 200.
+The column bench holds column 1 of the array in transistors with mismatch: the extracted column, the precharge
+and mux slices of its data line, the write driver, the amplifier with its trim, the output latch, the wl_drivers
+of rows 0 and 15 and of the held rows, the sense timing, and the back end of the control (``control_back``: the
+clock buffer, the replica path and the strobe window, WL_EN, SENSE, ACC, CUT, PRE_N, the column selects and the
+write window). The front end of the control (its input flops, the accept logic and the row address) and the
+decoder's predecode are ideal sources through kit buffers, written by tb/stimulus.sv from the same run of the
+controller and processor in Icarus. They change at the clock edge and have settled before clk_b has risen, so
+the window still opens through the replica path and every strobe starts from it. The final decoder gates of rows 0
+and 15 stay in transistors. The controller still trims amplifier 0 from the bench's own output, and the bench
+checks READY and CAL in every cycle against the Icarus run, so a controller that parts from the sources fails
+the run.
 
-The run is 15 cycles. Reset is a pulse before the first clock edge, so the controller's seven cycles of
-calibration start at 5 ns, and the eight accesses follow from 180 ns: a write of 1 to word 15.0 and its read, a
-write to word 15.1 (a half-select of the cell holding 1), a write of 0 and its read, a write to word 15.2 (a
-half-select holding 0), and a write of 1 to word 0.0 and its read. The cell is checked at the end of every
+Column 1 lies between columns 0 and 2. In the array BLB0 runs beside BL1 and BLB1 beside BL2, with 9.73 fF
+between each pair in the extraction, against 22.8 fF for the whole of BL1. The bench keeps both couplings, and
+gives each neighbour a bitline pair, its precharge and mux slice, and one cell in each accessed row. The lone
+extracted column puts 7.15 fF (BL) and 3.51 fF (BLB) more to ground than an inner column, which negative
+capacitors take out again. The neighbour cells take WLC and WLB from the held rows, so the restore at the start
+leaves their secondaries at a written cell's levels. In row 15 both neighbours hold 1 and in row 0 both hold 0,
+so in every judged read the neighbour beside the high bitline discharges its own line.
+
+The run is 15 cycles: seven of calibration from 5 ns, then from 180 ns a write of 1 to word 15.1 and its read, a
+write of 1 to word 15.0 (a half-select of the cell holding 1, with the write driver pulling BLB0 low beside BL1)
+and the read of word 15.1, a write of 0 to word 0.1 and its read, and a write of 0 to word 0.2 (a half-select
+holding 0, with BL2 pulled low beside BLB1) and the read of word 0.1. The cell is checked at the end of every
 write, and the run stops at the last check of Q, at 380 ns.
 
-Where the time goes
-~~~~~~~~~~~~~~~~~~~
+Cost
+~~~~
 
-We cut the previous deck (two reset cycles, seven of calibration and eleven accesses, 505 ns) at ss_cold and
-1.5 V into stretches with ``.options acct``. Every cycle costs about the same, whatever it does, because each
-clock edge sets the control block's 16 flops, its window gates and delay cells and the sense timing moving. The
-restore of the held rows, which ends at 15 ns, costs about 25 time points.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Stretch of the previous deck
-     - Cycles
-     - Time points (accepted)
-     - Iterations
-   * - 0 to 55 ns, reset and the hold restore
-     - 2
-     - 742 (544)
-     - 3,148
-   * - 55 to 230 ns, calibration
-     - 7
-     - 3,157 (2,223)
-     - 13,508
-   * - 230 to 505 ns, accesses
-     - 11
-     - 5,149 (3,683)
-     - about 22,000
-
-The shorter run drops the reset cycles, the reads that followed each half-select and the last read of word
-15.0. Those reads never gave the least differential or the shortest WL to SAE time (970 and 991 mV against 804
-mV at ss_cold), and the largest kickback of a read after a half-select was within 1 % of the largest of a read
-after a write.
-
-Each attempt below ran the deck that ``signoff sim`` writes, by hand at ss_cold and 1.5 V with no mismatch and
-chgtol at 3e-15, three at once while the machine's load was 7 to 10. The CPU time of one iteration moved from
-5.7 to 9.1 ms with that load, so the iteration count is the measure to compare. The last row is the deck as it
-is committed, with chgtol at 2e-15 (see below).
+Runs of the deck that ``signoff sim`` writes, by hand with ngspice and ``.options acct``, at ss_cold and 1.5 V
+without mismatch. The first two rows ran side by side at a machine load of 8 to 10. The ngspice process has a
+second thread, the Icarus side of d_cosim, which spins at about 75 % of a core while the transient runs, so
+user CPU is well above the analysis time.
 
 .. list-table::
    :header-rows: 1
 
    * - Deck
+     - Transistors
      - Iterations
-     - Time points (accepted)
-     - Analysis CPU
-     - Kept
-   * - previous deck, 20 cycles, 1,811 transistors
-     - 38,644
-     - 9,048 (6,450)
-     - 221 to 298 s
-     -
-   * - 15 cycles, own harness, 1,709 transistors
-     - 29,860
-     - 7,020 (5,009)
-     - 195 to 273 s
-     - with a tighter chgtol
-   * - same, decoder cut to the gates of rows 0 and 15
-     - 29,897
-     - 7,048 (5,024)
-     - 171 s
-     - no
-   * - same, stimulus pins without their kit buffers
-     - 29,472
-     - 6,955 (4,956)
-     - 170 s
-     - no
-   * - same, reltol 2e-3
-     - 21,989
-     - 4,813 (3,519)
+     - Time points
+     - Analysis
+     - User CPU
+     - Wall
+   * - full bench (main b4733f1)
+     - 1,729
+     - 29,796
+     - 7,347
+     - 139 s
+     - 258 s
+     - 206 s
+   * - critical column, neighbours quiet, column bench's former pattern
+     - 1,059
+     - 29,951
+     - 7,470
+     - 129 s
+     - 175 s
      - 150 s
-     - no, least differential +5.3 %
-   * - same, Gear integration
-     - 42,804
-     - 11,047 (7,600)
-     - 340 s
-     - no
-   * - same, newtrunc
-     - 29,860
-     - 7,020 (5,009)
-     - 274 s
-     - no, no effect
-   * - 15 cycles, chgtol 2e-15
-     - 34,159
-     - 8,373 (5,871)
-     - 147 s
-     - yes
+   * - critical column as committed, load 7 to 8
+     - 1,059
+     - 29,957
+     - 7,474
+     - 70 s
+     - 124 s
+     - 80 s
+   * - critical column, first cut, load near 6
+     - 1,059
+     - 29,961
+     - 7,496
+     - 50 s
+     - 115 s
+     - 67 s
 
-A run still takes 3 to 4 CPU minutes at ss_cold, against the 1 minute that the plan gave it. The two cuts of
-devices leave the iterations as they were and remove 8 % and 6 % of the transistors, so they can save at most
-that much, and neither was kept: the first needs a copy of the decoder's gates in the bench, and the second
-changes the edges that reach the control block's flops. The iterations of one cycle are set by its clock edges,
-and the control block, half the deck, is needed in every cycle.
+The iterations did not change: each cycle's time points are set by the edges of the strobes, the precharge and
+the amplifier, which the bench keeps. What the cut saves is the cost of an iteration, about a third of the user
+CPU at the same load. On a loaded machine a run takes 1 to 2.5 minutes of analysis, so the 0.75 CPU-minute that
+the issue asks for is met only on a quiet machine, and the bench's ``minutes`` allows for the loaded one.
+
+Check against the full bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The full bench of main b4733f1 (column 0 at the array's edge, the whole control and decoder) was run without
+mismatch at 1.5 V, and so was the critical column with ``neighbour=0`` (the couplings moved to ground, and column
+1 given column 0's bitline loads) and ``row0_start=0``, playing build/stimulus/column_reference.inc, which is the
+full bench's pattern moved to column 1. Both are the decks that ``signoff sim`` writes, run by hand with ngspice.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 1.5 V
+     - Figure
+     - Full bench
+     - Critical column, quiet
+     - Change
+   * - ss_cold
+     - bl_diff_min_mv
+     - 210.3
+     - 207.7
+     - -1.2 %
+   * - ss_cold
+     - wl_to_sae_ns
+     - 0.753
+     - 0.754
+     - +0.1 %
+   * - ss_cold
+     - kickback_mv
+     - 9.87
+     - 10.03
+     - +1.6 %
+   * - ff_hot
+     - bl_diff_min_mv
+     - 559.0
+     - 534.4
+     - -4.4 %
+   * - ff_hot
+     - wl_to_sae_ns
+     - 0.407
+     - 0.402
+     - -1.3 %
+   * - ff_hot
+     - kickback_mv
+     - 36.8
+     - 37.3
+     - +1.3 %
+
+The loads that stand for the missing front end were set against the full bench at ss_cold: CLK_B carries 17 fF
+for the 19 flop clocks and WL_EN 27 fF for the other 14 final gates and their wire. At ff_hot both WL and SAE
+then come 14 to 20 ps early, and the differential is 4.4 % short, outside the 3 % asked for. A single inverter of
+the flops' total width on CLK_B and one gate pair on WL_EN moved ff_hot the wrong way (-6.4 %).
+
+With the neighbours in place the same run at ss_cold gives the coupled figures of the committed deck below.
 
 Mismatch runs
 ~~~~~~~~~~~~~

@@ -540,3 +540,27 @@ their outputs unloaded. With kit buffers on SAE and the trim lines and an output
 (``signoff sim`` of the model bench), ff_hot kept its pre-trim sigma (4.46 against 4.30 mV), but most ss_cold
 samples came out at 15.53 mV, a decision stuck to one side, and the sigma rose to 23.2 mV. The cause is not
 traced, so the change was reverted and the deck stays as CI ran it (pending).
+
+Neighbour cells at ideal rails in the column bench
+--------------------------------------------------
+The first cut of the column bench with neighbours started the neighbour cells with their secondaries at the rails
+of the value they hold. A secondary at the full supply gives the read pull-down its whole gate drive, so BLB0
+fell by 1 V within 0.4 ns of WL, several times as fast as a written cell discharges it, and its 9.73 fF of
+coupling pulled BL1 below BLB1: the first read of 1 at ss_cold came out 0. The neighbour cells now take WLC and
+WLB from the held rows, so the restore at the start of the run leaves their secondaries where a write leaves
+them at that corner.
+
+Front-end loads from the kit's Liberty
+--------------------------------------
+The column bench first loaded CLK_B with 34 fF and WL_EN with 48 fF, from the pin capacitances in the kit's
+Liberty (1.79 fF a flop clock, 1.56 fF a final decoder gate). clk_b then rose 64 ps and WL_EN 42 ps later than in
+the full bench at ss_cold, WL to SAE came out 10 % short, and the differential with it. The charge those pins
+draw over a full swing in ngspice (1.33 and 0.96 fF) still left SAE 50 ps late. The two loads are now set so that
+WL and SAE rise within 10 ps of the full bench at ss_cold (17 and 27 fF). At ff_hot they then rise 14 to 20 ps
+early and the differential comes out 4.4 % short of the full bench's, which stays open.
+
+Strings from a conditional in the stimulus writer
+-------------------------------------------------
+In tb/stimulus.sv a conditional between two string literals of different lengths, or between two calls of
+$sformatf, gave padded or empty node names in Icarus (``v(  CAL)`` and ``v()``), and every measure on them
+failed. Those names are now chosen with if and else.

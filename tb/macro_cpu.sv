@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module macro_cpu #(
-    parameter int PATTERN = 0,       // 0 function, 1 column, 2 read access, 3 supply
+    parameter int PATTERN = 0,       // 0 function, 1 column, 2 read access, 3 supply, 4 column reference
     parameter int RESET_CYCLES = 2,
     parameter logic [3:0] CHECKED = 4'b1111,
     parameter real OUTPUT_DELAY = 2.0
@@ -76,18 +76,18 @@ module macro_cpu #(
                 accesses[length++] = read(10, 2);
             end
 
-            // Bit 0 of column 0, far row 15 and then near row 0. Each write of the cell is read in the next
-            // cycle, and writes to words 15.1 and 15.2 half-select it while it holds 1 and then 0. The cell is
-            // checked at the end of every write, so no read follows a half-select.
+            // Bit 0 of column 1, which has a neighbour column on each side. Row 15 holds 1 and row 0 holds 0 in
+            // their neighbours, so the neighbour that discharges beside the high bitline is the one written in
+            // the half-select. Each write of the cell is read in the next cycle, and so is each half-select.
             1: begin
+                accesses[length++] = write(15, 1, 4'b1111) | 17'b1;
+                accesses[length++] = read(15, 1);
                 accesses[length++] = write(15, 0, 4'b1111) | 17'b1;
-                accesses[length++] = read(15, 0);
-                accesses[length++] = write(15, 1, 4'b0000) | 17'b1;
-                accesses[length++] = write(15, 0, 4'b0000) | 17'b1;
-                accesses[length++] = read(15, 0);
-                accesses[length++] = write(15, 2, 4'b1111) | 17'b1;
-                accesses[length++] = write(0, 0, 4'b1111) | 17'b1;
-                accesses[length++] = read(0, 0);
+                accesses[length++] = read(15, 1);
+                accesses[length++] = write(0, 1, 4'b0000) | 17'b1;
+                accesses[length++] = read(0, 1);
+                accesses[length++] = write(0, 2, 4'b0000) | 17'b1;
+                accesses[length++] = read(0, 1);
             end
 
             // far word written, then read after a read of the opposite data
@@ -98,6 +98,19 @@ module macro_cpu #(
                 accesses[length++] = read(15, 3);
                 accesses[length++] = read(0, 0);
                 accesses[length++] = read(15, 3);
+            end
+
+            // The column pattern of the full column bench, moved to column 1: the reduced bench runs it with the
+            // neighbours quiet, for the comparison with that bench.
+            4: begin
+                accesses[length++] = write(15, 1, 4'b1111) | 17'b1;
+                accesses[length++] = read(15, 1);
+                accesses[length++] = write(15, 2, 4'b0000) | 17'b1;
+                accesses[length++] = write(15, 1, 4'b0000) | 17'b1;
+                accesses[length++] = read(15, 1);
+                accesses[length++] = write(15, 3, 4'b1111) | 17'b1;
+                accesses[length++] = write(0, 1, 4'b1111) | 17'b1;
+                accesses[length++] = read(0, 1);
             end
 
             // alternating read and write

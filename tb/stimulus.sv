@@ -7,12 +7,13 @@
 module stimulus #(
     parameter int PATTERN = 0,
     parameter int RESTORE_CYCLES = 4096,
-    parameter int ALL_COLUMNS = 1    // 0: the column bench, where only column 0 of the array exists
+    parameter int ALL_COLUMNS = 1    // 0: the column bench, where only column 1 of the array exists
 );
 
     localparam real FIRST_EDGE = 5.0;
     localparam real PERIOD = 25.0;
     localparam real EDGE = 0.1;
+    localparam int JUDGED = 1;       // the column bench's column
 
     logic        clk = 1'b0;
     logic        rst_n, cpu_rst_n, early_rst_n, cs, we, mark, done;
@@ -26,12 +27,15 @@ module stimulus #(
     integer      deck;
     int          checks = 0;
     int          cell_checks = 0;
+    int          controller_checks = 0;
     int          levels = 0;
     int          edges = 0;
     int          reads = 0;
     real         first_access = -1.0;
     real         last_access = 0.0;
     string       changes [$];
+    string       front [$];
+    string       controller_levels [$];
 
     initial begin
         #(FIRST_EDGE);
@@ -97,6 +101,55 @@ module stimulus #(
         end
     end
 
+    // Column bench: the control's front end as it stands after each edge, which the bench plays from ideal
+    // sources, and a check that the controller in ngspice holds READY and CAL as it does here
+    always @(posedge clk) begin
+        logic       accepted, write, read_cycle, write_cycle, restore_cycle, cal_cycle;
+        logic [3:0] row_address;
+        logic [5:0] address;
+        logic [3:0] data, mask;
+        real        now;
+
+        now = $realtime;
+        accepted = cs === 1'b1 && ready === 1'b1;
+        {write, address, data, mask} = {we === 1'b1, a, d, m};
+        #3;
+        if (!ALL_COLUMNS) begin
+            read_cycle = accepted && !write;
+            write_cycle = accepted && write;
+            restore_cycle = !accepted && restore === 1'b1;
+            cal_cycle = !accepted && cal === 1'b1;
+            row_address = accepted ? address[5:2] : row;
+            front.push_back($sformatf("%0.3f %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d %0d", now,
+                                      read_cycle, write_cycle, accepted || restore_cycle,
+                                      write_cycle || restore_cycle, read_cycle || cal_cycle, address[1], address[0],
+                                      data[0], mask[0], row_address[3:2] == 2'd0, row_address[3:2] == 2'd3,
+                                      row_address[1:0] == 2'd0, row_address[1:0] == 2'd3));
+            controller_levels.push_back($sformatf("%0.3f %0d %0d", now + PERIOD / 2, ready === 1'b1, cal === 1'b1));
+        end
+    end
+
+    // READY and CAL in the middle of every cycle up to the last check
+    task automatic check_controller();
+        real  at;
+        int   levels_here [2];
+        $fdisplay(deck, ".save v(READY) v(CAL)");
+        foreach (controller_levels[index]) begin
+            void'($sscanf(controller_levels[index], "%f %d %d", at, levels_here[0], levels_here[1]));
+            if (at < last_access) begin
+                foreach (levels_here[pin]) begin
+                    string node;
+                    node = pin ? "CAL" : "READY";
+                    $fdisplay(deck, ".meas tran controller_check%0d find v(%s) at=%0.3fn", controller_checks,
+                              node, at);
+                    $fdisplay(deck, ".meas tran controller_error%0d param='controller_check%0d %s vdd/2'",
+                              controller_checks, controller_checks, levels_here[pin] ? "<" : ">");
+                    controller_checks++;
+                end
+            end
+        end
+    endtask
+
     // Q just before the edge after a read
     task automatic check_q(input logic [3:0] value, input real at);
         for (int bit_index = 0; bit_index < 4; bit_index++) begin
@@ -114,7 +167,7 @@ module stimulus #(
             logic expected;
             string node;
             expected = memory[{row_index, 2'(column % 4)}][column / 4];
-            if (ALL_COLUMNS || column == 0) begin
+            if (ALL_COLUMNS || column == JUDGED) begin
                 node = ALL_COLUMNS ? $sformatf("xdut.xarray.xcolumn%0d_xcell%0d_q1", column, row_index)
                                    : $sformatf("xcolumn.xcell%0d_q1", row_index);
                 $fdisplay(deck, ".save v(%s)", node);
@@ -131,8 +184,13 @@ module stimulus #(
     // this read's high phase is caught by sae_late.
     task automatic measure_read(input logic [3:0] row_index, input logic value, input real start);
         string high, low, falling, after;
-        high = value ? "BL0" : "BLB0";
-        low = value ? "BLB0" : "BL0";
+        if (value) begin
+            high = $sformatf("BL%0d", JUDGED);
+            low = $sformatf("BLB%0d", JUDGED);
+        end else begin
+            high = $sformatf("BLB%0d", JUDGED);
+            low = $sformatf("BL%0d", JUDGED);
+        end
         falling = value ? "OUTN0" : "OUT0";
         after = $sformatf("td=%0.3fn", start);
         $fdisplay(deck, ".meas tran sae_at%0d when v(SAE)='vdd/2' rise=1 %s", reads, after);
@@ -156,7 +214,7 @@ module stimulus #(
             logic  value;
             string cell_path, low, high;
             value = memory[{row_index, 2'(column % 4)}][column / 4];
-            if (ALL_COLUMNS || column == 0) begin
+            if (ALL_COLUMNS || column == JUDGED) begin
                 cell_path = ALL_COLUMNS ? $sformatf("xdut.xarray.xcolumn%0d_xcell%0d", column, row_index)
                                    : $sformatf("xcolumn.xcell%0d", row_index);
                 $fdisplay(deck, ".save v(%s_q2) v(%s_qb2)", cell_path, cell_path);
@@ -227,13 +285,50 @@ module stimulus #(
         $fdisplay(deck, "xstim_%s stim_%s VSS VSS VDD VDD %s sky130_fd_sc_hd__buf_2", node, node, node);
     endtask
 
+    // a front-end signal of the column bench, changing at each clock edge
+    task automatic front_source(input string node, input int field);
+        logic level, last;
+        real  at;
+        int   fields [13];
+        $fwrite(deck, "vfront_%s front_%s VSS pwl(0 0", node, node);
+        last = 1'b0;
+        foreach (front[index]) begin
+            void'($sscanf(front[index], "%f %d %d %d %d %d %d %d %d %d %d %d %d %d", at, fields[0], fields[1],
+                          fields[2], fields[3], fields[4], fields[5], fields[6], fields[7], fields[8], fields[9],
+                          fields[10], fields[11], fields[12]));
+            level = fields[field][0];
+            if (level !== last) begin
+                $fwrite(deck, "\n+ %0.3fn %s %0.3fn %s", at, last ? "{vdd}" : "0", at + EDGE, level ? "{vdd}" : "0");
+                last = level;
+            end
+        end
+        $fdisplay(deck, ")");
+        $fdisplay(deck, "xfront_%s front_%s VSS VSS VDD VDD %s sky130_fd_sc_hd__buf_2", node, node, node);
+    endtask
+
     task automatic write_sources();
         pin_source("RST_N", 0, 0);
         pin_source("CS", 1, 0);
-        pin_source("WE", 2, 0);
-        for (int bit_index = 0; bit_index < 6; bit_index++) pin_source($sformatf("A%0d", bit_index), 3, bit_index);
-        for (int bit_index = 0; bit_index < 4; bit_index++) pin_source($sformatf("D%0d", bit_index), 4, bit_index);
-        for (int bit_index = 0; bit_index < 4; bit_index++) pin_source($sformatf("M%0d", bit_index), 5, bit_index);
+        if (ALL_COLUMNS) begin
+            pin_source("WE", 2, 0);
+            for (int bit_index = 0; bit_index < 6; bit_index++) pin_source($sformatf("A%0d", bit_index), 3, bit_index);
+            for (int bit_index = 0; bit_index < 4; bit_index++) pin_source($sformatf("D%0d", bit_index), 4, bit_index);
+            for (int bit_index = 0; bit_index < 4; bit_index++) pin_source($sformatf("M%0d", bit_index), 5, bit_index);
+        end else begin
+            front_source("READ_CYCLE", 0);
+            front_source("WRITE_CYCLE", 1);
+            front_source("WL_ON", 2);
+            front_source("CUT_ON", 3);
+            front_source("SENSE_ON", 4);
+            front_source("A1_Q", 5);
+            front_source("A0_Q", 6);
+            front_source("D0_Q", 7);
+            front_source("M0_Q", 8);
+            front_source("HIGH0", 9);
+            front_source("HIGH3", 10);
+            front_source("LOW0", 11);
+            front_source("LOW3", 12);
+        end
     endtask
 
     initial begin
@@ -258,6 +353,10 @@ module stimulus #(
         total("read_errors", "q_error", checks);
         if (cell_checks > 0) total("cell_errors", "cell_error", cell_checks);
         else $fdisplay(deck, ".meas tran cell_errors param='0'");
+        if (!ALL_COLUMNS) begin
+            check_controller();
+            total("controller_errors", "controller_error", controller_checks);
+        end
         if (reads > 0) begin
             total("sae_late", "sae_late", reads);
             extreme("bl_diff_least", "min", "bl_diff", reads);

@@ -1,0 +1,104 @@
+* limpet-ram control back end: the clock buffer, the strobe window and everything after it
+.subckt control_back VDD VSS CLK CLK_B READ_CYCLE WRITE_CYCLE WL_ON CUT_ON SENSE_ON A1_Q A0_Q
++ D3_Q D2_Q D1_Q D0_Q M3_Q M2_Q M1_Q M0_Q SAE PRE_N WL_EN ACC CUT SENSE CSEL0 CSEL1 CSEL2 CSEL3
++ CSELN0 CSELN1 CSELN2 CSELN3 WEN3 WEN2 WEN1 WEN0 DW3 DW2 DW1 DW0
+
+* clock
+xclk CLK VSS VSS VDD VDD CLK_B sky130_fd_sc_hd__clkbuf_4 $ 19 flop clocks, the replica and the window gates
+
+* strobe window
+* The window opens through a replica of the row address path, so it follows the
+* address across corners and a stale row never sees WL_EN. The replica starts with
+* a latch held open, whose D to Q delay is a little longer than the clock to Q
+* delay of the address flops at every corner, and it follows the clock with no
+* state, so the window is closed from power-up until the first rising edge.
+* From the replica's a22o WL_EN is one inverter later than the predecoded address.
+xreplica_latch CLK_B VDD VSS VSS VDD VDD replica_q sky130_fd_sc_hd__dlxtp_1
+xreplica_ra replica_q VDD VSS VSS VSS VSS VDD VDD replica_ra sky130_fd_sc_hd__a22o_1
+xreplica_inv replica_ra VSS VSS VDD VDD replica_ra_n sky130_fd_sc_hd__inv_1
+xopen replica_ra_n VSS VSS VDD VDD clk_open sky130_fd_sc_hd__inv_4 $ ten strobe gates and the delay line, one stage behind the predecoder
+creplica_q replica_q VSS 5f $ three more address gates, for margin
+
+* write and precharge delay
+* Delay cells of plain logic devices here, so the delays grow with the cell and
+* the row lines at the slow corner. The dlygate cells hardly do.
+xdly_late0 clk_open VSS VSS VDD VDD clk_late0 sky130_fd_sc_hd__clkdlybuf4s50_1
+xdly_late1 clk_late0 VSS VSS VDD VDD clk_late sky130_fd_sc_hd__clkdlybuf4s50_1
+
+* windows
+xwin_read CLK_B clk_open VSS VSS VDD VDD win_read sky130_fd_sc_hd__and2_1
+xwin_write CLK_B clk_late VSS VSS VDD VDD win_write sky130_fd_sc_hd__and2_1
+
+* row strobes
+* ACC closes at the falling edge and WL_EN and CUT only when the window closes,
+* so WL closes before WLC and WLB. In a write ACC also opens late, after them.
+xwl_en clk_open wl_on VSS VSS VDD VDD WL_EN sky130_fd_sc_hd__and2_4 $ 16 final gates and 80 um, one stage for the critical edge
+xcut clk_open cut_on VSS VSS VDD VDD cut_gate sky130_fd_sc_hd__and2_1
+xcut_buf cut_gate VSS VSS VDD VDD CUT sky130_fd_sc_hd__buf_4 $ 16 wl_drivers and 80 um
+xacc read_cycle win_read write_cycle win_write VSS VSS VDD VDD acc_gate sky130_fd_sc_hd__a22o_1
+xacc_buf acc_gate VSS VSS VDD VDD ACC sky130_fd_sc_hd__buf_4 $ 16 wl_drivers and 80 um
+xsense clk_open sense_on VSS VSS VDD VDD sense_gate sky130_fd_sc_hd__and2_1
+xsense_buf sense_gate VSS VSS VDD VDD SENSE sky130_fd_sc_hd__buf_2 $ one delay line, kept close to the WL_EN edge
+
+* precharge, off from the rising edge until the row lines have closed
+xpre CLK_B clk_late VSS VSS VDD VDD pre_n_gate sky130_fd_sc_hd__or2_1
+xpre_buf pre_n_gate VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_8 $ 16 precharge cells and 100 um
+
+* column select from the latched address
+xcol0 a1_q a0_q VSS VSS VDD VDD col0 sky130_fd_sc_hd__nor2_1
+xcol1 a1_q a0_q VSS VSS VDD VDD col1 sky130_fd_sc_hd__and2b_1
+xcol2 a0_q a1_q VSS VSS VDD VDD col2 sky130_fd_sc_hd__and2b_1
+xcol3 a1_q a0_q VSS VSS VDD VDD col3 sky130_fd_sc_hd__and2_1
+xcol_n0 col0 VSS VSS VDD VDD col_n0 sky130_fd_sc_hd__inv_1 $ one nor2_2 input, so the select waits on SAE alone
+xcol_n1 col1 VSS VSS VDD VDD col_n1 sky130_fd_sc_hd__inv_1 $ one nor2_2 input, so the select waits on SAE alone
+xcol_n2 col2 VSS VSS VDD VDD col_n2 sky130_fd_sc_hd__inv_1 $ one nor2_2 input, so the select waits on SAE alone
+xcol_n3 col3 VSS VSS VDD VDD col_n3 sky130_fd_sc_hd__inv_1 $ one nor2_2 input, so the select waits on SAE alone
+
+* Every mux slice opens only while SAE is low, so the data lines leave the bitlines as the amplifiers fire
+* and their kickback stays off the bitlines. SAE rises only in read and calibration cycles, so writes keep
+* their slice open throughout. CSEL falls one gate after SAE and CSELN rises two gates after it.
+xsae_n SAE VSS VSS VDD VDD sae_n sky130_fd_sc_hd__inv_2 $ four select gates, one stage behind SAE
+xcsel0 col_n0 SAE VSS VSS VDD VDD CSEL0 sky130_fd_sc_hd__nor2_2 $ four mux slices and 100 um, one stage from SAE
+xcsel1 col_n1 SAE VSS VSS VDD VDD CSEL1 sky130_fd_sc_hd__nor2_2 $ four mux slices and 100 um, one stage from SAE
+xcsel2 col_n2 SAE VSS VSS VDD VDD CSEL2 sky130_fd_sc_hd__nor2_2 $ four mux slices and 100 um, one stage from SAE
+xcsel3 col_n3 SAE VSS VSS VDD VDD CSEL3 sky130_fd_sc_hd__nor2_2 $ four mux slices and 100 um, one stage from SAE
+xcseln0 col0 sae_n VSS VSS VDD VDD CSELN0 sky130_fd_sc_hd__nand2_2 $ four mux slices and 100 um
+xcseln1 col1 sae_n VSS VSS VDD VDD CSELN1 sky130_fd_sc_hd__nand2_2 $ four mux slices and 100 um
+xcseln2 col2 sae_n VSS VSS VDD VDD CSELN2 sky130_fd_sc_hd__nand2_2 $ four mux slices and 100 um
+xcseln3 col3 sae_n VSS VSS VDD VDD CSELN3 sky130_fd_sc_hd__nand2_2 $ four mux slices and 100 um
+
+* write enables and data
+xwen3 write_cycle m3_q clk_open VSS VSS VDD VDD wen3_gate sky130_fd_sc_hd__and3_1
+xwen2 write_cycle m2_q clk_open VSS VSS VDD VDD wen2_gate sky130_fd_sc_hd__and3_1
+xwen1 write_cycle m1_q clk_open VSS VSS VDD VDD wen1_gate sky130_fd_sc_hd__and3_1
+xwen0 write_cycle m0_q clk_open VSS VSS VDD VDD wen0_gate sky130_fd_sc_hd__and3_1
+xwen_buf3 wen3_gate VSS VSS VDD VDD WEN3 sky130_fd_sc_hd__buf_2 $ one write driver and 50 um
+xwen_buf2 wen2_gate VSS VSS VDD VDD WEN2 sky130_fd_sc_hd__buf_2 $ one write driver and 50 um
+xwen_buf1 wen1_gate VSS VSS VDD VDD WEN1 sky130_fd_sc_hd__buf_2 $ one write driver and 50 um
+xwen_buf0 wen0_gate VSS VSS VDD VDD WEN0 sky130_fd_sc_hd__buf_2 $ one write driver and 50 um
+xdw_buf3 d3_q VSS VSS VDD VDD DW3 sky130_fd_sc_hd__buf_2 $ one write driver and 50 um
+xdw_buf2 d2_q VSS VSS VDD VDD DW2 sky130_fd_sc_hd__buf_2 $ one write driver and 50 um
+xdw_buf1 d1_q VSS VSS VDD VDD DW1 sky130_fd_sc_hd__buf_2 $ one write driver and 50 um
+xdw_buf0 d0_q VSS VSS VDD VDD DW0 sky130_fd_sc_hd__buf_2 $ one write driver and 50 um
+
+* wire, metal1 at 0.2 fF/um
+cwire_pre PRE_N VSS 20f
+cwire_acc ACC VSS 16f
+cwire_cut CUT VSS 16f
+cwire_csel0 CSEL0 VSS 20f
+cwire_cseln0 CSELN0 VSS 20f
+cwire_csel1 CSEL1 VSS 20f
+cwire_cseln1 CSELN1 VSS 20f
+cwire_csel2 CSEL2 VSS 20f
+cwire_cseln2 CSELN2 VSS 20f
+cwire_csel3 CSEL3 VSS 20f
+cwire_cseln3 CSELN3 VSS 20f
+cwire_wen3 WEN3 VSS 10f
+cwire_dw3 DW3 VSS 10f
+cwire_wen2 WEN2 VSS 10f
+cwire_dw2 DW2 VSS 10f
+cwire_wen1 WEN1 VSS 10f
+cwire_dw1 DW1 VSS 10f
+cwire_wen0 WEN0 VSS 10f
+cwire_dw0 DW0 VSS 10f
+.ends control_back

@@ -1,0 +1,99 @@
+import re
+import subprocess
+from pathlib import Path
+
+import pytest
+
+ROOT = Path(__file__).parent.parent
+SOURCES = [ROOT / "rtl" / "sa_cal.sv", ROOT / "tb" / "macro_cpu.sv", ROOT / "tb" / "stimulus.sv"]
+PERIOD = 25.0
+
+
+def build(folder, pattern, output=True):
+    program = folder / f"stimulus{pattern}.vvp"
+    subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", "stimulus", f"-Pstimulus.PATTERN={pattern}",
+                    "-Pstimulus.RESTORE_CYCLES=4096", "-Pstimulus.ALL_COLUMNS=0", *map(str, SOURCES)],
+                   check=True, capture_output=True)
+    deck = folder / f"column{pattern}.inc"
+    arguments = ["vvp", "-n", str(program)] + ([f"+output={deck}"] if output else [])
+    run = subprocess.run(arguments, capture_output=True, text=True)
+    return run, deck
+
+
+@pytest.fixture(scope="module")
+def column(tmp_path_factory):
+    run, deck = build(tmp_path_factory.mktemp("stimulus"), 1)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return deck.read_text()
+
+
+def high_intervals(text, node):
+    """The (start, end) times in ns where the named ideal source sits at the supply."""
+    match = re.search(rf"^vfront_{node} .*?\)$", text, re.M | re.S)
+    assert match, node
+    points = re.findall(r"([\d.]+)n\s+(\{vdd\}|0)", match.group(0))
+    intervals, start = [], None
+    for (time, _), (_, level) in zip(points[0::2], points[1::2]):
+        if level == "{vdd}":
+            start = float(time)
+        else:
+            intervals.append((start, float(time)))
+            start = None
+    if start is not None:
+        intervals.append((start, None))
+    return intervals
+
+
+def measures(text):
+    return dict(re.findall(r"^\.meas tran (\w+) (.*)$", text, re.M))
+
+
+def test_reads_are_the_judged_column_with_the_right_high_line(column):
+    found = measures(column)
+    # row 15 reads 1 twice, then row 0 reads 0 twice
+    assert [found[f"high_sae{read}"].split()[1] for read in range(4)] == ["v(BL1)", "v(BL1)", "v(BLB1)", "v(BLB1)"]
+    assert [found[f"low_sae{read}"].split()[1] for read in range(4)] == ["v(BLB1)", "v(BLB1)", "v(BL1)", "v(BL1)"]
+    assert "v(WL15)" in found["wl_at1"] and "v(WL0)" in found["wl_at2"]
+    assert "high_sae4" not in found
+
+
+def test_front_end_known_answer(column):
+    # calibration from the first edge at 5 ns, first access at 180 ns, writes and reads alternating after it
+    assert high_intervals(column, "READ_CYCLE")[:4] == [(205.0, 230.0), (255.0, 280.0), (305.0, 330.0),
+                                                       (355.0, 380.0)]
+    assert high_intervals(column, "WRITE_CYCLE")[:2] == [(180.0, 205.0), (230.0, 255.0)]
+    assert high_intervals(column, "SENSE_ON")[0] == (5.0, 155.0)
+    assert high_intervals(column, "WL_ON") == [(180.0, None)]
+    assert high_intervals(column, "HIGH3") == [(180.0, 280.0)]
+    assert high_intervals(column, "HIGH0") == [(5.0, 180.0), (280.0, None)]
+    # column 1 for every judged access, column 0 and then column 2 for the half-selects
+    assert high_intervals(column, "A0_Q")[0] == (30.0, 230.0)
+    assert high_intervals(column, "A1_Q") == [(330.0, 355.0)]
+
+
+def test_controller_checked_in_calibration_and_after(column):
+    found = measures(column)
+    checks = {}
+    for name, text in found.items():
+        if name.startswith("controller_check"):
+            node, at = re.match(r"find v\((\w+)\) at=([\d.]+)n", text).groups()
+            index = int(name.removeprefix("controller_check"))
+            checks[(node, float(at))] = found[f"controller_error{index}"]
+    # READY low and CAL high in the first cycle, READY high and CAL low in the last
+    assert ">" in checks[("READY", 17.5)] and "<" in checks[("CAL", 17.5)]
+    assert "<" in checks[("READY", 367.5)] and ">" in checks[("CAL", 367.5)]
+    assert max(at for _, at in checks) < 380.0
+
+
+def test_reference_pattern_reads_three_times(tmp_path):
+    run, deck = build(tmp_path, 4)
+    assert run.returncode == 0
+    found = measures(deck.read_text())
+    assert [found[f"high_sae{read}"].split()[1] for read in range(3)] == ["v(BL1)", "v(BLB1)", "v(BL1)"]
+    assert "high_sae3" not in found
+
+
+def test_missing_output_fails(tmp_path):
+    run, deck = build(tmp_path, 1, output=False)
+    assert "give +output=FILE" in run.stdout + run.stderr
+    assert not deck.exists()
