@@ -115,11 +115,11 @@ Bench runs
      - 35 to 44 s
      - signoff sim
    * - column_mc
-     - one column with its own column circuits, control, decoder and sense timing, 15 cycles
+     - column 1 between its neighbours, the control's back end, row drivers and sense timing
      - ss_cold, 1.5 V
      - 15
-     - 188 to 210 s over eight mismatch samples (see below)
-     - signoff sim, three at once
+     - 67 to 89 s of analysis over eight mismatch samples (see below)
+     - signoff sim, two at once
    * - macro_function
      - whole macro with the controller
      - ss_cold
@@ -210,10 +210,8 @@ write, and the run stops at the last check of Q, at 380 ns.
 Cost
 ~~~~
 
-Runs of the deck that ``signoff sim`` writes, by hand with ngspice and ``.options acct``, at ss_cold and 1.5 V
-without mismatch. The first two rows ran side by side at a machine load of 8 to 10. The ngspice process has a
-second thread, the Icarus side of d_cosim, which spins at about 75 % of a core while the transient runs, so
-user CPU is well above the analysis time.
+The first two rows are the decks that ``signoff sim`` writes, run by hand side by side with ngspice, signoff's
+start-up file and ``.options acct``, at ss_cold and 1.5 V without mismatch, with the machine's load near 8.
 
 .. list-table::
    :header-rows: 1
@@ -223,41 +221,28 @@ user CPU is well above the analysis time.
      - Iterations
      - Time points
      - Analysis
-     - User CPU
-     - Wall
    * - full bench (main b4733f1)
      - 1,729
-     - 29,796
-     - 7,347
-     - 139 s
-     - 258 s
-     - 206 s
-   * - critical column, neighbours quiet, column bench's former pattern
+     - 29,847
+     - 7,348
+     - 131 s
+   * - critical column, neighbours quiet, the full bench's pattern
      - 1,059
-     - 29,951
-     - 7,470
-     - 129 s
-     - 175 s
-     - 150 s
-   * - critical column as committed, load 7 to 8
+     - 30,007
+     - 7,497
+     - 82 s
+   * - critical column as committed, mismatch samples 1 to 8 in ``signoff sim``, two at once
      - 1,059
-     - 29,957
-     - 7,474
-     - 70 s
-     - 124 s
-     - 80 s
-   * - critical column, first cut, load near 6
-     - 1,059
-     - 29,961
-     - 7,496
-     - 50 s
-     - 115 s
-     - 67 s
+     -
+     -
+     - 67 to 89 s
 
 The iterations did not change: each cycle's time points are set by the edges of the strobes, the precharge and
-the amplifier, which the bench keeps. What the cut saves is the cost of an iteration, about a third of the user
-CPU at the same load. On a loaded machine a run takes 1 to 2.5 minutes of analysis, so the 0.75 CPU-minute that
-the issue asks for is met only on a quiet machine, and the bench's ``minutes`` allows for the loaded one.
+the amplifier, which the bench keeps. What the cut saves is the cost of an iteration, about 37 % at the same
+load. A run under CI's load takes 1.1 to 1.5 minutes, over the 0.75 minute asked for. The one run we made on a
+lighter machine (load near 6, before the neighbour cells were restored) took 50 s. Without signoff's start-up
+file the Icarus thread of d_cosim spins at about 75 % of a core beside ngspice, so hand runs must set HOME to the
+run's ``spice`` folder (see the failure notes).
 
 Check against the full bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -265,7 +250,8 @@ Check against the full bench
 The full bench of main b4733f1 (column 0 at the array's edge, the whole control and decoder) was run without
 mismatch at 1.5 V, and so was the critical column with ``neighbour=0`` (the couplings moved to ground, and column
 1 given column 0's bitline loads) and ``row0_start=0``, playing build/stimulus/column_reference.inc, which is the
-full bench's pattern moved to column 1. Both are the decks that ``signoff sim`` writes, run by hand with ngspice.
+full bench's pattern moved to column 1. Both are the decks that ``signoff sim`` writes, run by hand with
+signoff's start-up file.
 
 .. list-table::
    :header-rows: 1
@@ -277,48 +263,49 @@ full bench's pattern moved to column 1. Both are the decks that ``signoff sim`` 
      - Change
    * - ss_cold
      - bl_diff_min_mv
-     - 210.3
-     - 207.7
-     - -1.2 %
+     - 211.8
+     - 207.0
+     - -2.3 %
    * - ss_cold
      - wl_to_sae_ns
-     - 0.753
      - 0.754
+     - 0.755
      - +0.1 %
    * - ss_cold
      - kickback_mv
-     - 9.87
      - 10.03
-     - +1.6 %
+     - 10.07
+     - +0.3 %
    * - ff_hot
      - bl_diff_min_mv
-     - 559.0
+     - 558.4
      - 534.4
-     - -4.4 %
+     - -4.3 %
    * - ff_hot
      - wl_to_sae_ns
-     - 0.407
+     - 0.408
      - 0.402
      - -1.3 %
    * - ff_hot
      - kickback_mv
-     - 36.8
-     - 37.3
-     - +1.3 %
+     - 36.1
+     - 36.4
+     - +0.8 %
 
 The loads that stand for the missing front end were set against the full bench at ss_cold: CLK_B carries 17 fF
-for the 19 flop clocks and WL_EN 27 fF for the other 14 final gates and their wire. At ff_hot both WL and SAE
-then come 14 to 20 ps early, and the differential is 4.4 % short, outside the 3 % asked for. A single inverter of
-the flops' total width on CLK_B and one gate pair on WL_EN moved ff_hot the wrong way (-6.4 %).
+for the 19 flop clocks and WL_EN 27 fF for the other 14 final gates and their wire. At ff_hot WL and SAE then
+come 14 to 20 ps early, and the differential is 4.3 % short, outside the 3 % asked for. A single inverter of the
+flops' total width on CLK_B and one gate pair on WL_EN made ff_hot worse (-6.4 %, in a hand run without the
+start-up file).
 
-With the neighbours in place the same run at ss_cold gives the coupled figures of the committed deck below.
+Coupled figures and mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-Mismatch runs
-~~~~~~~~~~~~~
-
-The committed deck, run with ``signoff sim signoff/sram.toml column_mc`` at 1.5 V with ``--samples 8`` on the
-extracted column (ss_cold with ``-j 3``, ff_hot with ``-j 2``), and the nominal run at ss_cold and 1.35 V. Each
-run peaked at 1.13 GB.
+The committed deck at 1.5 V, nominal runs by hand and mismatch samples from ``signoff sim signoff/sram.toml
+column_mc --at vdd=1.5 --samples N -j 2``. With the neighbours discharging, kickback_mv no longer measures the
+amplifier's kickback alone. Between SAE and the decision the neighbour keeps pulling the high bitline down, after
+the mux slice has let go of the data line, and that drift is most of the figure. The quiet runs above give the
+kickback itself.
 
 .. list-table::
    :header-rows: 1
@@ -327,43 +314,38 @@ run peaked at 1.13 GB.
      - Failures
      - bl_diff_min_mv
      - wl_to_sae_ns
-     - kickback_mv (share)
-     - Analysis CPU a run
-     - Wall time
-   * - ss_cold, 1.5 V, samples 1 to 8
+     - kickback_mv
+     - Analysis a run
+   * - ss_cold, nominal
+     - 0
+     - 144.6
+     - 0.755
+     - 100.3
+     - 69 s
+   * - ff_hot, nominal
+     - 0
+     - 396.7
+     - 0.402
+     - 168.6
+     - 60 s
+   * - ss_cold, samples 1 to 8
      - 0 in each
-     - 217.1 to 652.4
-     - 2.202 to 2.347
-     - 131.9 to 136.8 (20 to 63 %)
-     - 134 to 168 s
-     - 7 min 43 s for the eight
-   * - ff_hot, 1.5 V, samples 1 to 8
-     - 0 in each
-     - 1,290 to 1,413
-     - 1.245 to 1.307
-     - 161.1 to 165.5 (11 to 13 %)
-     - 122 to 193 s
-     - 10 min 39 s for the eight
-   * - ss_cold, 1.5 V, samples 1 to 40, ``-j 3``
-     - 0 in each
-     - 217.1 to 687.3
-     - 2.202 to 2.366
-     - 131.1 to 138.6 (20 to 63 %)
-     - 112 to 174 s
-     - 32 min for the forty
-   * - ss_cold, 1.35 V, nominal
-     - 2
-     - 93.7
-     - 4.430
-     - 120.9 (129 %)
-     - 118 s
-     - 2 min 4 s
+     - 74.9 to 163.8
+     - 0.694 to 0.792
+     - 38.5 to 135.5
+     - 67 to 89 s
+FF_HOT_SAMPLES
 
-The two failures at 1.35 V are the cell checks after the writes of 1 (see the failure notes). The bench's limit in
-signoff/sram.toml is 15 minutes a run, about three times the slowest run we have seen on a loaded machine.
+Every run peaked at 0.82 GB. The least differential at ss_cold, 74.9 mV in sample 7, is under the 105 mV that
+the issue sets for the 40 samples, so the delay line would have to grow (see the failure notes). In the same
+sample an s50 in place of the s25 delay cell moves SAE 0.5 ns later and gives 103.7 mV, which is still short,
+and the read access grows by about as much. The delay line is unchanged here.
 
 Solver settings
 ~~~~~~~~~~~~~~~
+
+The critical column keeps the solver settings of the full bench, and was not run against a tight reference of
+its own. The history below is of the full bench.
 
 The settings were first chosen on the previous deck, with two reset cycles, eleven accesses and the schematic
 estimates of the row and bitline loads (the second table below). On the present deck we ran the reference again,

@@ -557,10 +557,30 @@ Liberty (1.79 fF a flop clock, 1.56 fF a final decoder gate). clk_b then rose 64
 the full bench at ss_cold, WL to SAE came out 10 % short, and the differential with it. The charge those pins
 draw over a full swing in ngspice (1.33 and 0.96 fF) still left SAE 50 ps late. The two loads are now set so that
 WL and SAE rise within 10 ps of the full bench at ss_cold (17 and 27 fF). At ff_hot they then rise 14 to 20 ps
-early and the differential comes out 4.4 % short of the full bench's, which stays open.
+early and the differential comes out 4.3 % short of the full bench's, which stays open.
 
 Strings from a conditional in the stimulus writer
 -------------------------------------------------
 In tb/stimulus.sv a conditional between two string literals of different lengths, or between two calls of
 $sformatf, gave padded or empty node names in Icarus (``v(  CAL)`` and ``v()``), and every measure on them
 failed. Those names are now chosen with if and else.
+
+Read margin beside a discharging neighbour
+------------------------------------------
+With the bitline coupling kept (9.73 fF from BLB0 to BL1 and from BLB1 to BL2, about 30 % of a bitline's
+load), the nominal column at ss_cold and 1.5 V keeps 144.6 mV at SAE, against 207.7 mV with the coupling moved to
+ground. Over mismatch samples 1 to 8 of ``signoff sim`` the least was 74.9 mV (sample 7, the read of 0 in row 0,
+with BL2 discharging beside BLB1), under the 105 mV that the issue sets for the 40 samples. With the second delay
+cell an s50 in place of the s25, WL to SAE grows by about 0.5 ns, and sample 7 gives 103.7 mV and sample 5 141.2
+mV (from 95.1 mV). The differential grows slowly with time here, because the neighbour's line keeps falling and
+about 30 % of its swing reaches the read pair. The lasting fix is less coupling between neighbouring bitlines in
+the layout (a supply line between columns, or twisted pairs), or a smaller spread of the written cell's read
+current (the write assist of the level budget). The delay line is left as it was in this change.
+
+Hand runs without signoff's start-up file
+-----------------------------------------
+A deck that ``signoff sim`` writes, run by hand with ngspice in its folder, misses the start-up file that signoff
+puts in the run's ``spice`` folder (``set ngbehavior=hsa`` among others). Without it the mismatch draws of a
+sample came out different: sample 2 of column_mc at ss_cold gave 10.6 mV at SAE by hand and 163.8 mV in signoff.
+Hand runs now set HOME to that folder, and then give signoff's figures to the last digit. The nominal figures
+moved by under 1 % between the two.
