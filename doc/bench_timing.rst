@@ -301,7 +301,7 @@ start-up file).
 Coupled figures and mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The committed deck at 1.5 V, nominal runs by hand and mismatch samples from ``signoff sim signoff/sram.toml
+The committed deck at 1.5 V, nominal runs by hand with signoff's start-up file and mismatch samples from ``signoff sim signoff/sram.toml
 column_mc --at vdd=1.5 --samples N -j 2``. With the neighbours discharging, kickback_mv no longer measures the
 amplifier's kickback alone. Between SAE and the decision the neighbour keeps pulling the high bitline down, after
 the mux slice has let go of the data line, and that drift is most of the figure. The quiet runs above give the
@@ -318,25 +318,32 @@ kickback itself.
      - Analysis a run
    * - ss_cold, nominal
      - 0
-     - 144.6
-     - 0.755
-     - 100.3
-     - 69 s
+     - 144.4
+     - 0.756
+     - 99.6
+     - 63 s
    * - ff_hot, nominal
      - 0
-     - 396.7
+     - 395.1
      - 0.402
-     - 168.6
-     - 60 s
+     - 167.8
+     - 76 s
    * - ss_cold, samples 1 to 8
      - 0 in each
      - 74.9 to 163.8
      - 0.694 to 0.792
      - 38.5 to 135.5
      - 67 to 89 s
-FF_HOT_SAMPLES
+   * - ff_hot, samples 1 to 4
+     - 0 in each
+     - 331.8 to 440.1
+     - 0.383 to 0.417
+     - 156.2 to 200.4
+     - 51 to 61 s
 
-Every run peaked at 0.82 GB. The least differential at ss_cold, 74.9 mV in sample 7, is under the 105 mV that
+Every run peaked at 0.82 GB. At ss_cold and 1.35 V the nominal run gives 3 failures: the written 1 ends its
+write at 0.670 V (as before), and both reads after a half-select decide the wrong way (-19.9 and -11.9 mV at
+SAE), the second of a 0 that the half-select lifted to 0.36 V. Its kickback figures fail with those reads. The least differential at ss_cold, 74.9 mV in sample 7, is under the 105 mV that
 the issue sets for the 40 samples, so the delay line would have to grow (see the failure notes). In the same
 sample an s50 in place of the s25 delay cell moves SAE 0.5 ns later and gives 103.7 mV, which is still short,
 and the read access grows by about as much. The delay line is unchanged here.

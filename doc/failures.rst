@@ -568,7 +568,7 @@ failed. Those names are now chosen with if and else.
 Read margin beside a discharging neighbour
 ------------------------------------------
 With the bitline coupling kept (9.73 fF from BLB0 to BL1 and from BLB1 to BL2, about 30 % of a bitline's
-load), the nominal column at ss_cold and 1.5 V keeps 144.6 mV at SAE, against 207.7 mV with the coupling moved to
+load), the nominal column at ss_cold and 1.5 V keeps 144.4 mV at SAE, against 207.0 mV with the coupling moved to
 ground. Over mismatch samples 1 to 8 of ``signoff sim`` the least was 74.9 mV (sample 7, the read of 0 in row 0,
 with BL2 discharging beside BLB1), under the 105 mV that the issue sets for the 40 samples. With the second delay
 cell an s50 in place of the s25, WL to SAE grows by about 0.5 ns, and sample 7 gives 103.7 mV and sample 5 141.2
