@@ -14,15 +14,18 @@ xload_q0 Q0 VSS VSS VDD VDD q_load0 sky130_fd_sc_hd__inv_1
 * control back end and sense timing
 * The front end (input flops, accept logic, row address and predecode) comes from ideal sources in the generated
 * stimulus, each through a buf_2. They change at the clock edge itself, a flop delay ahead of the flops they
-* stand for, and settle while clk_b is still rising, so before the replica path opens the window at every
-* corner. WL, SAE and the strobes all start from that window, so no margin depends on the sources' timing.
+* stand for, and settle within 0.33 ns of the edge at ff_hot, while the replica path opens the window 0.8 ns
+* after the edge there and 1.4 ns after it at ss_cold. WL, SAE and the strobes all start from that window, so no
+* margin depends on the sources' timing.
 * Bits 1 to 3 of the word are masked off and their write drivers stay idle.
 xcontrol VDD VSS CLK CLK_B READ_CYCLE WRITE_CYCLE WL_ON CUT_ON SENSE_ON A1_Q A0_Q VSS VSS VSS D0_Q VSS VSS VSS M0_Q
 + SAE PRE_N WL_EN ACC CUT SENSE CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3
 + WEN3 WEN2 WEN1 WEN0 DW3 DW2 DW1 DW0 control_back
 xsense_timing SENSE SAE VDD VSS sense_timing
 
-* the 19 flop clocks of the front end
+* The 19 flop clocks of the front end. This load and the one on WL_EN below are set so that WL and SAE rise
+* within 10 ps of the full bench at ss_cold. The charge the pins draw over a full swing (25 and 39 fF) left both
+* late there.
 cload_clk_b CLK_B VSS 17f
 
 * rows

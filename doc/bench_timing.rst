@@ -187,8 +187,9 @@ of rows 0 and 15 and of the held rows, the sense timing, and the back end of the
 clock buffer, the replica path and the strobe window, WL_EN, SENSE, ACC, CUT, PRE_N, the column selects and the
 write window). The front end of the control (its input flops, the accept logic and the row address) and the
 decoder's predecode are ideal sources through kit buffers, written by tb/stimulus.sv from the same run of the
-controller and processor in Icarus. They change at the clock edge and have settled before clk_b has risen, so
-the window still opens through the replica path and every strobe starts from it. The final decoder gates of rows 0
+controller and processor in Icarus. They change at the clock edge and settle within 0.33 ns of it at ff_hot,
+where the replica path opens the window 0.79 to 0.81 ns after the edge (1.4 ns at ss_cold), so every strobe
+still starts from the window. The final decoder gates of rows 0
 and 15 stay in transistors. The controller still trims amplifier 0 from the bench's own output, and the bench
 checks READY and CAL in every cycle against the Icarus run, so a controller that parts from the sources fails
 the run.
@@ -231,11 +232,11 @@ start-up file and ``.options acct``, at ss_cold and 1.5 V without mismatch, with
      - 30,007
      - 7,497
      - 82 s
-   * - critical column as committed, mismatch samples 1 to 8 in ``signoff sim``, two at once
+   * - critical column as committed, mismatch samples 1 to 16 in ``signoff sim``, two or three at once
      - 1,059
      -
      -
-     - 67 to 89 s
+     - 59 to 90 s
 
 The iterations did not change: each cycle's time points are set by the edges of the strobes, the precharge and
 the amplifier, which the bench keeps. What the cut saves is the cost of an iteration, about 37 % at the same
@@ -328,12 +329,12 @@ kickback itself.
      - 0.402
      - 167.8
      - 76 s
-   * - ss_cold, samples 1 to 8
+   * - ss_cold, samples 1 to 16, three at once
      - 0 in each
-     - 74.9 to 163.8
-     - 0.694 to 0.792
-     - 38.5 to 135.5
-     - 67 to 89 s
+     - 38.0 to 284.0
+     - 0.690 to 0.792
+     - 38.5 to 182.1
+     - 59 to 90 s
    * - ff_hot, samples 1 to 4
      - 0 in each
      - 331.8 to 440.1
@@ -343,10 +344,11 @@ kickback itself.
 
 Every run peaked at 0.82 GB. At ss_cold and 1.35 V the nominal run gives 3 failures: the written 1 ends its
 write at 0.670 V (as before), and both reads after a half-select decide the wrong way (-19.9 and -11.9 mV at
-SAE), the second of a 0 that the half-select lifted to 0.36 V. Its kickback figures fail with those reads. The least differential at ss_cold, 74.9 mV in sample 7, is under the 105 mV that
-the issue sets for the 40 samples, so the delay line would have to grow (see the failure notes). In the same
-sample an s50 in place of the s25 delay cell moves SAE 0.5 ns later and gives 103.7 mV, which is still short,
-and the read access grows by about as much. The delay line is unchanged here.
+SAE), the second of a 0 that the half-select lifted to 0.36 V. Its kickback figures fail with those reads. The least differential at ss_cold, 38.0 mV in sample 10 (the read of 0 in row 0,
+with BL2 discharging beside BLB1), is far under the 105 mV that the issue sets for the 40 samples, so the delay
+line would have to grow (see the failure notes). An s50 in place of the s25 delay cell moves SAE about 0.5 ns
+later, and the read access grows by about as much. It raised sample 7 from 74.9 to 103.7 mV, still short, and
+lowered sample 10 from 38.0 to 16.7 mV. The delay line is unchanged here.
 
 Solver settings
 ~~~~~~~~~~~~~~~
