@@ -76,9 +76,10 @@ module macro_cpu #(
                 accesses[length++] = read(10, 2);
             end
 
-            // Bit 0 of column 1, which has a neighbour column on each side. Row 15 holds 1 and row 0 holds 0 in
-            // their neighbours, so the neighbour that discharges beside the high bitline is the one written in
-            // the half-select. Each write of the cell is read in the next cycle, and so is each half-select.
+            // Bit 0 of column 1, which has a neighbour column on each side. The neighbours hold 1 in row 15 and 0
+            // in row 0, the value the cell is read with, so in every read the neighbour beside the high bitline
+            // discharges. Each half-select writes that neighbour and pulls its line low beside the held cell's
+            // high bitline. Every write and every half-select is read in the next cycle.
             1: begin
                 accesses[length++] = write(15, 1, 4'b1111) | 17'b1;
                 accesses[length++] = read(15, 1);
