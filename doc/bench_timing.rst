@@ -115,11 +115,11 @@ Bench runs
      - 35 to 44 s
      - signoff sim
    * - column_mc
-     - one column with its own column circuits, control, decoder and sense timing, 15 cycles
+     - column 1 between its neighbours, the control's back end, row drivers and sense timing
      - ss_cold, 1.5 V
      - 15
-     - 188 to 210 s over eight mismatch samples (see below)
-     - signoff sim, three at once
+     - 67 to 89 s of analysis over eight mismatch samples (see below)
+     - signoff sim, two at once
    * - macro_function
      - whole macro with the controller
      - ss_cold
@@ -241,118 +241,132 @@ this machine, so its time points are not known and the two cannot be compared mo
 Column bench
 ------------
 
-The column bench holds column 0 with its precharge and mux slice, the three other slices of its data line with
-their precharge, one write driver, one amplifier and its output latch, the control block, the row decoder, the
-sense timing, and wl_drivers for rows 0 and 15 and for the held rows. It takes the supply, clock and controller from the
-harness part that the macro benches share (``benches/harness_controller.inc``), without the kit buffers on the
-trim outputs of amplifiers 1 to 3, which drive nothing here, and ties the three absent amplifiers' outputs low
-with kit tie cells. That is about 1,709 transistors, of which the control block has 846, the column 224 and the decoder 200.
+The column bench holds column 1 of the array in transistors with mismatch: the extracted column, the precharge
+and mux slices of its data line, the write driver, the amplifier with its trim, the output latch, the wl_drivers
+of rows 0 and 15 and of the held rows, the sense timing, and the back end of the control (``control_back``: the
+clock buffer, the replica path and the strobe window, WL_EN, SENSE, ACC, CUT, PRE_N, the column selects and the
+write window). The front end of the control (its input flops, the accept logic and the row address) and the
+decoder's predecode are ideal sources through kit buffers, written by tb/stimulus.sv from the same run of the
+controller and processor in Icarus. They change at the clock edge and settle within 0.33 ns of it at ff_hot,
+where the replica path opens the window 0.79 to 0.81 ns after the edge (1.4 ns at ss_cold), so every strobe
+still starts from the window. The final decoder gates of rows 0
+and 15 stay in transistors. The controller still trims amplifier 0 from the bench's own output, and the bench
+checks READY and CAL in every cycle against the Icarus run, so a controller that parts from the sources fails
+the run.
 
-The run is 15 cycles. Reset is a pulse before the first clock edge, so the controller's seven cycles of
-calibration start at 5 ns, and the eight accesses follow from 180 ns: a write of 1 to word 15.0 and its read, a
-write to word 15.1 (a half-select of the cell holding 1), a write of 0 and its read, a write to word 15.2 (a
-half-select holding 0), and a write of 1 to word 0.0 and its read. The cell is checked at the end of every
+Column 1 lies between columns 0 and 2. In the array BLB0 runs beside BL1 and BLB1 beside BL2, with 9.73 fF
+between each pair in the extraction, against 22.8 fF for the whole of BL1. The bench keeps both couplings, and
+gives each neighbour a bitline pair, its precharge and mux slice, and one cell in each accessed row. The lone
+extracted column puts 7.15 fF (BL) and 3.51 fF (BLB) more to ground than an inner column, which negative
+capacitors take out again. The neighbour cells take WLC and WLB from the held rows, so the restore at the start
+leaves their secondaries at a written cell's levels. In row 15 both neighbours hold 1 and in row 0 both hold 0,
+so in every judged read the neighbour beside the high bitline discharges its own line.
+
+The run is 15 cycles: seven of calibration from 5 ns, then from 180 ns a write of 1 to word 15.1 and its read, a
+write of 1 to word 15.0 (a half-select of the cell holding 1, with the write driver pulling BLB0 low beside BL1)
+and the read of word 15.1, a write of 0 to word 0.1 and its read, and a write of 0 to word 0.2 (a half-select
+holding 0, with BL2 pulled low beside BLB1) and the read of word 0.1. The cell is checked at the end of every
 write, and the run stops at the last check of Q, at 380 ns.
 
-Where the time goes
-~~~~~~~~~~~~~~~~~~~
+Cost
+~~~~
 
-We cut the previous deck (two reset cycles, seven of calibration and eleven accesses, 505 ns) at ss_cold and
-1.5 V into stretches with ``.options acct``. Every cycle costs about the same, whatever it does, because each
-clock edge sets the control block's 16 flops, its window gates and delay cells and the sense timing moving. The
-restore of the held rows, which ends at 15 ns, costs about 25 time points.
-
-.. list-table::
-   :header-rows: 1
-
-   * - Stretch of the previous deck
-     - Cycles
-     - Time points (accepted)
-     - Iterations
-   * - 0 to 55 ns, reset and the hold restore
-     - 2
-     - 742 (544)
-     - 3,148
-   * - 55 to 230 ns, calibration
-     - 7
-     - 3,157 (2,223)
-     - 13,508
-   * - 230 to 505 ns, accesses
-     - 11
-     - 5,149 (3,683)
-     - about 22,000
-
-The shorter run drops the reset cycles, the reads that followed each half-select and the last read of word
-15.0. Those reads never gave the least differential or the shortest WL to SAE time (970 and 991 mV against 804
-mV at ss_cold), and the largest kickback of a read after a half-select was within 1 % of the largest of a read
-after a write.
-
-Each attempt below ran the deck that ``signoff sim`` writes, by hand at ss_cold and 1.5 V with no mismatch and
-chgtol at 3e-15, three at once while the machine's load was 7 to 10. The CPU time of one iteration moved from
-5.7 to 9.1 ms with that load, so the iteration count is the measure to compare. The last row is the deck as it
-is committed, with chgtol at 2e-15 (see below).
+The first two rows are the decks that ``signoff sim`` writes, run by hand side by side with ngspice, signoff's
+start-up file and ``.options acct``, at ss_cold and 1.5 V without mismatch, with the machine's load near 8.
 
 .. list-table::
    :header-rows: 1
 
    * - Deck
+     - Transistors
      - Iterations
-     - Time points (accepted)
-     - Analysis CPU
-     - Kept
-   * - previous deck, 20 cycles, 1,811 transistors
-     - 38,644
-     - 9,048 (6,450)
-     - 221 to 298 s
+     - Time points
+     - Analysis
+   * - full bench (main b4733f1)
+     - 1,729
+     - 29,847
+     - 7,348
+     - 131 s
+   * - critical column, neighbours quiet, the full bench's pattern
+     - 1,059
+     - 30,007
+     - 7,497
+     - 82 s
+   * - critical column as committed, mismatch samples 1 to 16 in ``signoff sim``, two or three at once
+     - 1,059
      -
-   * - 15 cycles, own harness, 1,709 transistors
-     - 29,860
-     - 7,020 (5,009)
-     - 195 to 273 s
-     - with a tighter chgtol
-   * - same, decoder cut to the gates of rows 0 and 15
-     - 29,897
-     - 7,048 (5,024)
-     - 171 s
-     - no
-   * - same, stimulus pins without their kit buffers
-     - 29,472
-     - 6,955 (4,956)
-     - 170 s
-     - no
-   * - same, reltol 2e-3
-     - 21,989
-     - 4,813 (3,519)
-     - 150 s
-     - no, least differential +5.3 %
-   * - same, Gear integration
-     - 42,804
-     - 11,047 (7,600)
-     - 340 s
-     - no
-   * - same, newtrunc
-     - 29,860
-     - 7,020 (5,009)
-     - 274 s
-     - no, no effect
-   * - 15 cycles, chgtol 2e-15
-     - 34,159
-     - 8,373 (5,871)
-     - 147 s
-     - yes
+     -
+     - 59 to 90 s
 
-A run still takes 3 to 4 CPU minutes at ss_cold, against the 1 minute that the plan gave it. The two cuts of
-devices leave the iterations as they were and remove 8 % and 6 % of the transistors, so they can save at most
-that much, and neither was kept: the first needs a copy of the decoder's gates in the bench, and the second
-changes the edges that reach the control block's flops. The iterations of one cycle are set by its clock edges,
-and the control block, half the deck, is needed in every cycle.
+The iterations did not change: each cycle's time points are set by the edges of the strobes, the precharge and
+the amplifier, which the bench keeps. What the cut saves is the cost of an iteration, about 37 % at the same
+load. A run under CI's load takes 1.1 to 1.5 minutes, over the 0.75 minute asked for. The one run we made on a
+lighter machine (load near 6, before the neighbour cells were restored) took 50 s. Without signoff's start-up
+file the Icarus thread of d_cosim spins at about 75 % of a core beside ngspice, so hand runs must set HOME to the
+run's ``spice`` folder (see the failure notes).
 
-Mismatch runs
-~~~~~~~~~~~~~
+Check against the full bench
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The committed deck, run with ``signoff sim signoff/sram.toml column_mc`` at 1.5 V with ``--samples 8`` on the
-extracted column (ss_cold with ``-j 3``, ff_hot with ``-j 2``), and the nominal run at ss_cold and 1.35 V. Each
-run peaked at 1.13 GB.
+The full bench of main b4733f1 (column 0 at the array's edge, the whole control and decoder) was run without
+mismatch at 1.5 V, and so was the critical column with ``neighbour=0`` (the couplings moved to ground, and column
+1 given column 0's bitline loads) and ``row0_start=0``, playing build/stimulus/column_reference.inc, which is the
+full bench's pattern moved to column 1. Both are the decks that ``signoff sim`` writes, run by hand with
+signoff's start-up file.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 1.5 V
+     - Figure
+     - Full bench
+     - Critical column, quiet
+     - Change
+   * - ss_cold
+     - bl_diff_min_mv
+     - 211.8
+     - 207.0
+     - -2.3 %
+   * - ss_cold
+     - wl_to_sae_ns
+     - 0.754
+     - 0.755
+     - +0.1 %
+   * - ss_cold
+     - kickback_mv
+     - 10.03
+     - 10.07
+     - +0.3 %
+   * - ff_hot
+     - bl_diff_min_mv
+     - 558.4
+     - 534.4
+     - -4.3 %
+   * - ff_hot
+     - wl_to_sae_ns
+     - 0.408
+     - 0.402
+     - -1.3 %
+   * - ff_hot
+     - kickback_mv
+     - 36.1
+     - 36.4
+     - +0.8 %
+
+The loads that stand for the missing front end were set against the full bench at ss_cold: CLK_B carries 17 fF
+for the 19 flop clocks and WL_EN 27 fF for the other 14 final gates and their wire. At ff_hot WL and SAE then
+come 14 to 20 ps early, and the differential is 4.3 % short, outside the 3 % asked for. A single inverter of the
+flops' total width on CLK_B and one gate pair on WL_EN made ff_hot worse (-6.4 %, in a hand run without the
+start-up file).
+
+Coupled figures and mismatch
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The committed deck at 1.5 V, nominal runs by hand with signoff's start-up file and mismatch samples from ``signoff sim signoff/sram.toml
+column_mc --at vdd=1.5 --samples N -j 2``. With the neighbours discharging, kickback_mv no longer measures the
+amplifier's kickback alone. Between SAE and the decision the neighbour keeps pulling the high bitline down, after
+the mux slice has let go of the data line, and that drift is most of the figure. The quiet runs above give the
+kickback itself.
 
 .. list-table::
    :header-rows: 1
@@ -361,43 +375,46 @@ run peaked at 1.13 GB.
      - Failures
      - bl_diff_min_mv
      - wl_to_sae_ns
-     - kickback_mv (share)
-     - Analysis CPU a run
-     - Wall time
-   * - ss_cold, 1.5 V, samples 1 to 8
+     - kickback_mv
+     - Analysis a run
+   * - ss_cold, nominal
+     - 0
+     - 144.4
+     - 0.756
+     - 99.6
+     - 63 s
+   * - ff_hot, nominal
+     - 0
+     - 395.1
+     - 0.402
+     - 167.8
+     - 76 s
+   * - ss_cold, samples 1 to 16, three at once
      - 0 in each
-     - 217.1 to 652.4
-     - 2.202 to 2.347
-     - 131.9 to 136.8 (20 to 63 %)
-     - 134 to 168 s
-     - 7 min 43 s for the eight
-   * - ff_hot, 1.5 V, samples 1 to 8
+     - 38.0 to 284.0
+     - 0.690 to 0.792
+     - 38.5 to 182.1
+     - 59 to 90 s
+   * - ff_hot, samples 1 to 4
      - 0 in each
-     - 1,290 to 1,413
-     - 1.245 to 1.307
-     - 161.1 to 165.5 (11 to 13 %)
-     - 122 to 193 s
-     - 10 min 39 s for the eight
-   * - ss_cold, 1.5 V, samples 1 to 40, ``-j 3``
-     - 0 in each
-     - 217.1 to 687.3
-     - 2.202 to 2.366
-     - 131.1 to 138.6 (20 to 63 %)
-     - 112 to 174 s
-     - 32 min for the forty
-   * - ss_cold, 1.35 V, nominal
-     - 2
-     - 93.7
-     - 4.430
-     - 120.9 (129 %)
-     - 118 s
-     - 2 min 4 s
+     - 331.8 to 440.1
+     - 0.383 to 0.417
+     - 156.2 to 200.4
+     - 51 to 61 s
 
-The two failures at 1.35 V are the cell checks after the writes of 1 (see the failure notes). The bench's limit in
-signoff/sram.toml is 15 minutes a run, about three times the slowest run we have seen on a loaded machine.
+Every run peaked at 0.82 GB. At ss_cold and 1.35 V the nominal run gives 3 failures: the written 1 ends its
+write at 0.670 V (as before), and both reads after a half-select decide the wrong way (-19.9 and -11.9 mV at
+SAE), the second of a 0 that the half-select lifted to 0.36 V. Its kickback figures fail with those reads. The least differential at ss_cold, 38.0 mV in sample 10 (the read of 0 in row 0,
+with BL2 discharging beside BLB1), is far under the 105 mV that the issue sets for the 40 samples, so the delay
+line would have to grow (see the failure notes). An s50 in place of the s25 delay cell moves SAE about 0.5 ns
+later, and the read access grows by about as much. It raised sample 7 from 74.9 to 103.7 mV, still short, and
+lowered sample 10 from 38.0 to 16.7 mV. The delay line is unchanged here.
 
 Solver settings
 ~~~~~~~~~~~~~~~
+
+The critical column keeps the solver settings of the full bench, and was not run against a tight reference of
+its own. The history below is of the full bench.
 
 The settings were first chosen on the previous deck, with two reset cycles, eleven accesses and the schematic
 estimates of the row and bitline loads (the second table below). On the present deck we ran the reference again,

@@ -540,3 +540,48 @@ their outputs unloaded. With kit buffers on SAE and the trim lines and an output
 (``signoff sim`` of the model bench), ff_hot kept its pre-trim sigma (4.46 against 4.30 mV), but most ss_cold
 samples came out at 15.53 mV, a decision stuck to one side, and the sigma rose to 23.2 mV. The cause is not
 traced, so the change was reverted and the deck stays as CI ran it (pending).
+
+Neighbour cells at ideal rails in the column bench
+--------------------------------------------------
+The first cut of the column bench with neighbours started the neighbour cells with their secondaries at the rails
+of the value they hold. A secondary at the full supply gives the read pull-down its whole gate drive, so BLB0
+fell by 1 V within 0.4 ns of WL, several times as fast as a written cell discharges it, and its 9.73 fF of
+coupling pulled BL1 below BLB1: the first read of 1 at ss_cold came out 0. The neighbour cells now take WLC and
+WLB from the held rows, so the restore at the start of the run leaves their secondaries where a write leaves
+them at that corner.
+
+Front-end loads from the kit's Liberty
+--------------------------------------
+The column bench first loaded CLK_B with 34 fF and WL_EN with 48 fF, from the pin capacitances in the kit's
+Liberty (1.79 fF a flop clock, 1.56 fF a final decoder gate). clk_b then rose 64 ps and WL_EN 42 ps later than in
+the full bench at ss_cold, WL to SAE came out 10 % short, and the differential with it. The charge those pins
+draw over a full swing in ngspice (1.33 and 0.96 fF) still left SAE 50 ps late. The two loads are now set so that
+WL and SAE rise within 10 ps of the full bench at ss_cold (17 and 27 fF). At ff_hot they then rise 14 to 20 ps
+early and the differential comes out 4.3 % short of the full bench's, which stays open.
+
+Strings from a conditional in the stimulus writer
+-------------------------------------------------
+In tb/stimulus.sv a conditional between two string literals of different lengths, or between two calls of
+$sformatf, gave padded or empty node names in Icarus (``v(  CAL)`` and ``v()``), and every measure on them
+failed. Those names are now chosen with if and else.
+
+Read margin beside a discharging neighbour
+------------------------------------------
+With the bitline coupling kept (9.73 fF from BLB0 to BL1 and from BLB1 to BL2, about 30 % of a bitline's
+load), the nominal column at ss_cold and 1.5 V keeps 144.4 mV at SAE, against 207.0 mV with the coupling moved to
+ground. Over mismatch samples 1 to 16 of ``signoff sim`` the least was 38.0 mV (sample 10, the read of 0 in row 0,
+with BL2 discharging beside BLB1), under the 105 mV that the issue sets for the 40 samples, though no read
+failed. With the second delay cell an s50 in place of the s25, WL to SAE grows by about 0.5 ns. Sample 7 then
+gives 103.7 mV (from 74.9 mV) and sample 5 141.2 mV (from 95.1 mV), but sample 10 drops from 38.0 to 16.7 mV. In
+that read the weak cell takes BLB1 down more slowly than the neighbour's line, 30 % of whose swing reaches the
+read pair, takes BL1 down, so the differential shrinks the longer WL stays open. The lasting fix is less coupling between neighbouring bitlines in
+the layout (a supply line between columns, or twisted pairs), or a smaller spread of the written cell's read
+current (the write assist of the level budget). The delay line is left as it was in this change.
+
+Hand runs without signoff's start-up file
+-----------------------------------------
+A deck that ``signoff sim`` writes, run by hand with ngspice in its folder, misses the start-up file that signoff
+puts in the run's ``spice`` folder (``set ngbehavior=hsa`` among others). Without it the mismatch draws of a
+sample came out different: sample 2 of column_mc at ss_cold gave 10.6 mV at SAE by hand and 163.8 mV in signoff.
+Hand runs now set HOME to that folder, and then give signoff's figures to the last digit. The nominal figures
+moved by under 1 % between the two.

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module macro_cpu #(
-    parameter int PATTERN = 0,       // 0 function, 1 column, 2 read access
+    parameter int PATTERN = 0,       // 0 function, 1 column, 2 read access, 4 column reference
     parameter int RESET_CYCLES = 2,
     parameter logic [3:0] CHECKED = 4'b1111,
     parameter real OUTPUT_DELAY = 2.0
@@ -86,18 +86,19 @@ module macro_cpu #(
                 accesses[length++] = read(10, 2);
             end
 
-            // Bit 0 of column 0, far row 15 and then near row 0. Each write of the cell is read in the next
-            // cycle, and writes to words 15.1 and 15.2 half-select it while it holds 1 and then 0. The cell is
-            // checked at the end of every write, so no read follows a half-select.
+            // Bit 0 of column 1, which has a neighbour column on each side. The neighbours hold 1 in row 15 and 0
+            // in row 0, the value the cell is read with, so in every read the neighbour beside the high bitline
+            // discharges. Each half-select writes that neighbour and pulls its line low beside the held cell's
+            // high bitline. Every write and every half-select is read in the next cycle.
             1: begin
+                accesses[length++] = write(15, 1, 4'b1111) | 17'b1;
+                accesses[length++] = read(15, 1);
                 accesses[length++] = write(15, 0, 4'b1111) | 17'b1;
-                accesses[length++] = read(15, 0);
-                accesses[length++] = write(15, 1, 4'b0000) | 17'b1;
-                accesses[length++] = write(15, 0, 4'b0000) | 17'b1;
-                accesses[length++] = read(15, 0);
-                accesses[length++] = write(15, 2, 4'b1111) | 17'b1;
-                accesses[length++] = write(0, 0, 4'b1111) | 17'b1;
-                accesses[length++] = read(0, 0);
+                accesses[length++] = read(15, 1);
+                accesses[length++] = write(0, 1, 4'b0000) | 17'b1;
+                accesses[length++] = read(0, 1);
+                accesses[length++] = write(0, 2, 4'b0000) | 17'b1;
+                accesses[length++] = read(0, 1);
             end
 
             // far word written, then read after a read of the opposite data
@@ -108,6 +109,19 @@ module macro_cpu #(
                 accesses[length++] = read(15, 3);
                 accesses[length++] = read(0, 0);
                 accesses[length++] = read(15, 3);
+            end
+
+            // The column pattern of the full column bench, moved to column 1: the reduced bench runs it with the
+            // neighbours quiet, for the comparison with that bench.
+            4: begin
+                accesses[length++] = write(15, 1, 4'b1111) | 17'b1;
+                accesses[length++] = read(15, 1);
+                accesses[length++] = write(15, 2, 4'b0000) | 17'b1;
+                accesses[length++] = write(15, 1, 4'b0000) | 17'b1;
+                accesses[length++] = read(15, 1);
+                accesses[length++] = write(15, 3, 4'b1111) | 17'b1;
+                accesses[length++] = write(0, 1, 4'b1111) | 17'b1;
+                accesses[length++] = read(0, 1);
             end
         endcase
     end
