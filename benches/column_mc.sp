@@ -5,7 +5,7 @@ limpet-ram column_mc: the critical column under mismatch, with the macro's contr
 .include $ROOT/cells/shield_column.spice
 .include $ROOT/benches/harness_controller.inc
 .include $ROOT/benches/column.inc
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sa_cal_4096.vvp"]
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sa_cal_4096.vvp"] delay={controller_delay}
 
 * The run starts from initial conditions (uic in the generated tran line), because the operating point with
 * gmin this low does not converge in reasonable time. The cell nodes are judged, so the floating secondaries

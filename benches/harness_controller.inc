@@ -7,7 +7,10 @@ vground VSS 0 0
 vclock clock_in VSS pulse(0 {vdd} 5n 100p 100p 12.4n 25n)
 xclock clock_in VSS VSS VDD VDD CLK sky130_fd_sc_hd__buf_8
 
-* controller
+* Controller. d_cosim answers its clock after controller_delay, the latest output of the routed controller at
+* the flow's slow library (CLK pin to port, ctrl_flow). It is used at every corner, so the fast corner sees the
+* controller later than silicon would.
+.param controller_delay=2.7n
 aadc [CLK RST_N CS Q3 Q2 Q1 Q0] [d_clk d_rst_n d_cs d_q3 d_q2 d_q1 d_q0] to_digital
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
 acontroller [d_clk d_rst_n d_cs d_q3 d_q2 d_q1 d_q0]

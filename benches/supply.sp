@@ -10,7 +10,7 @@ limpet-ram supply: average supply current of the macro, alternating read and wri
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/macro.inc
 .include $ROOT/build/ic/macro_ic.inc
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sa_cal_4096.vvp"]
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sa_cal_4096.vvp"] delay={controller_delay}
 
 * The operating point of the whole array takes many minutes, so the run starts from the initial conditions
 * instead (uic in the generated tran line). The cell nodes are judged, so the floating secondaries need a gmin

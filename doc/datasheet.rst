@@ -130,9 +130,11 @@ unaddressed words in the row.
 Trim after reset
 ~~~~~~~~~~~~~~~~
 
-While RST_N is low and for 7 cycles after its release, READY is low. In those cycles the controller makes dummy
+While RST_N is low and for 11 cycles after its release, READY is low. In those cycles the controller makes dummy
 reads with no word line raised, so each amplifier sees exactly zero differential. The first decision sets the sign
-of each code and four more set its magnitude, most significant bit first. The codes are held until the next reset.
+of each code and four more set its magnitude, most significant bit first. Each new code is read twice and only
+the second read is judged, because the first read's SAE can fire before the trim lines have settled. The codes are
+held until the next reset.
 
 Restore and READY
 ~~~~~~~~~~~~~~~~~
@@ -382,10 +384,10 @@ Area
      - about 5,300 um2
      - estimate, not drawn
    * - Controller
-     - about 5,200 um2
-     - routed by the stock OpenROAD flow (3,098 um2 of cells at 60 % utilisation, ``signoff sim`` of ctrl_flow)
+     - about 5,600 um2
+     - routed by the stock OpenROAD flow (3,163 um2 of cells at 56 % utilisation, ``flow/run.sh``)
    * - Macro
-     - about 24,700 um2
+     - about 25,100 um2
      - drawn array plus the two estimates
 
 The periphery estimate comes from ``python3 -m doc.area sram_periphery cells/*.spice``, which counts 158 kit

@@ -521,17 +521,40 @@ model takes the spread as normal far beyond its sample. The fix is the write ass
 
 Calibration reads racing the trim lines
 ---------------------------------------
-The controller runs inside ngspice through d_cosim, which answers 1 ns after its clock input (its default output
-delay), and the bridge and a kit buffer bring its trim lines to the amplifiers 1.14 to 1.17 ns after CLK. The
-macro's own SAE comes 1.16 ns after CLK at ff_hot. A column_mc run at ff_hot without mismatch, its deck rerun with
-the trim lines written out, shows every calibration read firing SAE 1.162 ns after CLK, with T3 changing 23 ps
-before it and T4 6 ps after it, so the decision is taken on a code that is still switching. The sa_offset bench
-met the same race at ss, -20 C and 1.95 V with its own SAE, five delay cells that fired 1.17 ns after CLK, and
-trimmed every amplifier to code -8; it now fires SAE 3 ns after CLK. A kit flip-flop's clock-to-output delay is
-a few hundred picoseconds, so we expect the race to belong to the bench, but the routed controller's output times
-have not been put into a bench to check it. The fix to try is a d_cosim output delay set
-to that clock-to-output time in every bench, and then sa_offset with the macro's own sense timing. Not made here,
-because every macro bench must be run again after it.
+The controller changed the trim lines at the rising edge that opened the dummy read judging them. Inside
+ngspice, d_cosim answered 1 ns after its clock input (its default output delay), and the bridge and a kit buffer
+brought the lines to the amplifiers 1.14 to 1.17 ns after CLK, while the macro's own SAE comes 1.16 ns after CLK
+at ff_hot. A column_mc run at ff_hot without mismatch, its deck rerun with the trim lines written out, showed
+every calibration read firing SAE 1.162 ns after CLK, with T3 changing 23 ps before it and T4 6 ps after it. The
+sa_offset bench met the same race at ss, -20 C and 1.95 V, and its move to an ideal SAE 3 ns after CLK only hid
+it. Silicon would race too, because the routed controller's outputs leave it 0.46 to 0.60 ns after CLK at the
+flow's fast library and the amplifier's drains need about 1 ns after a code change.
+
+The controller now holds each new code for two dummy reads and judges only the second, so the code has a whole
+cycle to settle before the SAE that decides on it. Calibration takes 11 cycles in place of 7. The flow holds the
+trim lines to settling 1 ns before the next edge, and d_cosim in every bench answers after 2.7 ns, the routed
+controller's latest output at the slow library. sa_offset now fires SAE from the control block and the delay
+line as a dummy read does, with the column selects switching its mux slices. In the controller's testbench a
+dummy read decides on the code held before its opening edge, so a controller that judges a fresh code fails
+there (the previous RTL fails 14 code checks).
+
+Controller outputs behind delay cells
+-------------------------------------
+The stock flow buffered every port of the controller with clkdlybuf4s50_1, a delay cell, and the outputs left
+the block 3.3 to 5.2 ns after CLK at the slow library (ctrl_flow). The control block uses CAL, RESTORE and ROW
+within the cycle, so the flow now asks for buf_2 port buffers (``BUFFER_PORTS_ARGS``), and CAL comes from a
+flop like the other outputs. Every output now leaves 2.05 to 2.70 ns after CLK at the slow library and 0.46 to
+0.60 ns at the fast one.
+
+Restore row arriving with the strobe window
+-------------------------------------------
+RESTORE and ROW reach the control block a clock-to-output time after CLK, and the control block opens WL_EN for
+a restore once RESTORE arrives, taking the row address from ROW at the same moment. At the fast library ROW
+leaves the controller 0.48 to 0.56 ns after CLK and RESTORE 0.46 to 0.53 ns after it, so the two race through
+the address and strobe gates, and a restore could briefly select the previous restore row. At the slow library
+both leave about 2.5 ns after CLK, which delays the restore's word-line pulse and shortens it. The benches
+drive ROW and RESTORE from one d_cosim delay, so they show neither the skew nor its effect. This is not fixed
+here. Setting ROW one cycle ahead of RESTORE would take it out of the race.
 
 Offset deck of the model with buffered stimulus
 -----------------------------------------------

@@ -153,7 +153,7 @@ def windows(traces):
         ("Read", read - lead, read - lead + span, ("clk", "cs", "we", "a", "ready", "q")),
         ("Write", write - lead, write - lead + span, ("clk", "cs", "we", "a", "d", "m", "ready")),
         ("Masked write", masked - lead, masked - lead + span, ("clk", "cs", "we", "a", "d", "m", "ready")),
-        ("Reset, calibration and READY", release - 2 * CYCLE_PS, release + 10 * CYCLE_PS,
+        ("Reset, calibration and READY", release - 2 * CYCLE_PS, release + 14 * CYCLE_PS,
          ("clk", "rst_n", "cal", "ready", "restore", "q")),
         ("Forced restore", forced - CYCLE_PS - lead, forced - CYCLE_PS - lead + span,
          ("clk", "cs", "we", "a", "ready", "restore", "row")),

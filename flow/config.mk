@@ -16,3 +16,7 @@ export FAST_LIB_FILES = $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_
 # At 0.1 ns the routed block kept only 0.077 ns of hold slack under the 5% derate (trim[7] back to itself at ff).
 export HOLD_SLACK_MARGIN = 0.3
 export SETUP_SLACK_MARGIN = 0.2
+
+# The port buffers default to clkdlybuf4s50_1 here, a delay cell that put the outputs 3.3 to 5.2 ns after CLK at
+# the slow corner. The control block takes CAL, RESTORE and ROW within the cycle, so the ports get plain buffers.
+export BUFFER_PORTS_ARGS = -buffer_cell sky130_fd_sc_hd__buf_2

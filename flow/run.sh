@@ -19,15 +19,20 @@ paths=$work/worst_paths.log
 for lib in sky130_fd_sc_hd__ss_n40C_1v44.lib sky130_fd_sc_hd__ff_n40C_1v95.lib; do
     LIBERTY=$libs/$lib WORK_HOME=$work PATHS=$work/paths_$lib.txt openroad -no_splash -exit "$root/flow/slack.tcl" \
         > "$work/slack_$lib.log" 2>&1
-    grep -E '^(setup|hold)_slack_ns = ' "$work/slack_$lib.log" || { cat "$work/slack_$lib.log"; exit 1; }
+    figures=$(grep -E '^(setup|hold|trim)_slack_ns = |^clock_to_output_(max|min)_ns = ' "$work/slack_$lib.log" || true)
+    [ "$(grep -c . <<< "$figures")" -eq 5 ] || { cat "$work/slack_$lib.log"; exit 1; }
+    echo "$figures"
     [ -s "$work/paths_$lib.txt" ] || { echo "no path report for $lib" >&2; exit 1; }
     { echo "Worst setup and hold paths at $lib, 5% derate"; cat "$work/paths_$lib.txt"; } >> "$paths"
 done > "$work/slack.txt"
-for figure in setup_slack_ns hold_slack_ns; do
+for figure in setup_slack_ns hold_slack_ns trim_slack_ns clock_to_output_min_ns; do
     grep "^$figure = " "$work/slack.txt" | awk -v name="$figure" '
         { value = $3 + 0; if (NR == 1 || value < worst) worst = value }
         END { if (NR != 2) exit 1; print name " = " worst }'
 done
+grep "^clock_to_output_max_ns = " "$work/slack.txt" | awk '
+    { value = $3 + 0; if (NR == 1 || value > worst) worst = value }
+    END { if (NR != 2) exit 1; print "clock_to_output_max_ns = " worst }'
 
 # routing and antenna violations
 drc=$work/reports/sky130hd/sa_cal/base/5_route_drc.rpt

@@ -13,6 +13,31 @@ set_timing_derate -late 1.05
 puts "setup_slack_ns = [expr {[sta::worst_slack_cmd max] * 1e9}]"
 puts "hold_slack_ns = [expr {[sta::worst_slack_cmd min] * 1e9}]"
 
+# Clock-to-output of every output port, from CLK at the block's pin, and the setup slack of the trim lines
+# alone. An empty path list must fail, so each figure is taken from what was found.
+proc port_paths {ports delay} {
+    set path_ends [find_timing_paths -to $ports -path_delay $delay -group_path_count 1000 -endpoint_path_count 1]
+    if {[llength $path_ends] != [llength $ports]} {
+        error "[llength $path_ends] timed paths to [llength $ports] ports"
+    }
+    return $path_ends
+}
+
+set trim_slack {}
+foreach path_end [port_paths [get_ports {trim[*]}] max] {
+    lappend trim_slack [get_property $path_end slack]
+}
+puts "trim_slack_ns = [tcl::mathfunc::min {*}$trim_slack]"
+
+foreach delay {max min} {
+    set arrivals {}
+    foreach path_end [port_paths [all_outputs] $delay] {
+        lappend arrivals [get_property [lindex [get_property $path_end points] end] arrival]
+    }
+    set pick [expr {$delay eq "max" ? "max" : "min"}]
+    puts "clock_to_output_${delay}_ns = [tcl::mathfunc::$pick {*}$arrivals]"
+}
+
 # worst paths for the reader, kept out of the figures
 set fields {slew cap fanout input_pins}
 report_checks -path_delay max -format full_clock_expanded -fields $fields -digits 3 > $env(PATHS)

@@ -1,9 +1,10 @@
 // Calibration and restore controller for limpet-ram.
 // After reset it trims the four sense amplifiers in parallel with dummy reads: one warm-up cycle, one decision at
 // code zero that sets each sign bit, then a successive-approximation pass over the four magnitude bits, MSB first,
-// where a bit stays set while the amplifier still leans the same way. Decisions come from the output latches (q),
-// sampled at the edge after the dummy read. Afterwards it refreshes one row per slot of RESTORE_CYCLES / 16,
-// in the cycle after an edge with CS low, or in a forced cycle announced by READY low one edge ahead.
+// where a bit stays set while the amplifier still leans the same way. Each new code is held for two dummy reads and
+// only the second is judged, from the output latches (q) at the edge after it. Afterwards it refreshes one row per
+// slot of RESTORE_CYCLES / 16, in the cycle after an edge with CS low, or in a forced cycle announced by READY low
+// one edge ahead.
 `timescale 1ns / 1ps
 
 module sa_cal #(
@@ -33,6 +34,7 @@ module sa_cal #(
 
     phase_t               phase;
     logic [2:0]           step;
+    logic                 settling;
     logic [3:0]           sign;
     logic [3:0]           magnitude [4];
     logic [1:0]           trial_bit;
@@ -48,8 +50,6 @@ module sa_cal #(
         end
     end
 
-    assign cal = (phase == TRIM);
-
     // magnitude bit under trial: step 2 judges bit 3, step 5 judges bit 0
     assign trial_bit = 2'(3'd5 - step);
 
@@ -57,18 +57,29 @@ module sa_cal #(
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase <= RESET;
+            cal <= 1'b0;
             step <= '0;
+            settling <= 1'b0;
             sign <= '0;
             for (int amp = 0; amp < 4; amp++) magnitude[amp] <= '0;
         end else begin
             case (phase)
+                // CAL comes from its own flop, as every other output does, so that they all reach the control
+                // block at one clock-to-output time.
                 RESET: begin
                     phase <= TRIM;
+                    cal <= 1'b1;
                     step <= '0;
                 end
 
-                TRIM: begin
+                // The trim lines move at the edge that opens a dummy read, and its SAE follows soon after
+                // (1.16 ns at ff_hot), before the amplifier's drains have settled on the new code. So the read after a
+                // code change is thrown away, and the code is judged a whole cycle after it was set.
+                TRIM: if (settling) begin
+                    settling <= 1'b0;
+                end else begin
                     step <= step + 1'b1;
+                    settling <= (step >= 3'd1 && step <= 3'd4);
                     for (int amp = 0; amp < 4; amp++) begin
                         case (step)
                             // warm-up read done, now read at code zero
@@ -86,7 +97,10 @@ module sa_cal #(
                             default: ;
                         endcase
                     end
-                    if (step == 3'd5) phase <= RUN;
+                    if (step == 3'd5) begin
+                        phase <= RUN;
+                        cal <= 1'b0;
+                    end
                 end
 
                 default: ;
@@ -105,7 +119,7 @@ module sa_cal #(
             next_row <= '0;
             ready <= 1'b0;
         end else if (phase != RUN) begin
-            ready <= (phase == TRIM && step == 3'd5);
+            ready <= (phase == TRIM && step == 3'd5 && !settling);
             restore <= 1'b0;
         end else begin
             restore <= 1'b0;

@@ -38,6 +38,7 @@ module sa_cal_tb;
     int          forced = 0;
     int          held = 0;
     int          cal_cycles = 0;
+    logic [19:0] settled_trim = '0;
     logic [4:0]  unknown_ports = '0;
     logic        reset_seen = 1'b0;
 
@@ -63,12 +64,12 @@ module sa_cal_tb;
         .clk, .ready(cpu_ready), .q, .rst_n(cpu_rst_n), .cs(cpu_cs), .we, .a, .d, .m, .mark, .done, .errors
     );
 
-    function automatic real trim_mv(input int amp);
-        return (trim[5 * amp + 4] ? -1.0 : 1.0) * step_mv * trim[5 * amp +: 4];
+    function automatic real trim_mv(input logic [19:0] code, input int amp);
+        return (code[5 * amp + 4] ? -1.0 : 1.0) * step_mv * code[5 * amp +: 4];
     endfunction
 
-    function automatic real residual(input int amp);
-        return offset_mv[amp] + trim_mv(amp);
+    function automatic real residual(input int amp, input logic [19:0] code = trim);
+        return offset_mv[amp] + trim_mv(code, amp);
     endfunction
 
     // trim in steps, positive toward DL
@@ -162,6 +163,10 @@ module sa_cal_tb;
         end
     endtask
 
+    // A dummy read decides on the code held before its opening edge, because in silicon its SAE can fire before
+    // a code set at that edge has reached the amplifier. A controller that judges a fresh code gets stale answers.
+    always @(negedge clk) settled_trim = trim;
+
     // behavioural macro: accesses and dummy reads resolve within the cycle
     always @(posedge clk) begin
         logic       accepted, write;
@@ -176,7 +181,7 @@ module sa_cal_tb;
 
         #2;
         if (cal) begin
-            for (int amp = 0; amp < 4; amp++) q[amp] = residual(amp) > 0.0;
+            for (int amp = 0; amp < 4; amp++) q[amp] = residual(amp, settled_trim) > 0.0;
         end else if (accepted && write) begin
             for (int bit_index = 0; bit_index < 4; bit_index++)
                 if (mask[bit_index]) memory[address][bit_index] = data[bit_index];
