@@ -6,7 +6,7 @@ limpet-ram column_mc: the critical column under mismatch, between its neighbours
 .include $ROOT/cells/shield_cell.spice
 .include $ROOT/benches/harness_controller.inc
 .include $ROOT/benches/column.inc
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sa_cal_4096.vvp"]
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sa_cal_4096.vvp"] delay={controller_delay}
 
 * neighbour=0 moves the bitline coupling to ground, row0_start is the value row 0's cell holds before its write
 .param neighbour=1 row0_start=1
