@@ -102,12 +102,24 @@ Bench runs
      - short
      - about 21 s
      - signoff sim
-   * - sa_offset
-     - four amplifiers with data-line slices, controller
-     - tt
-     - 40
-     - 62 to 124 s
-     - signoff sim at tt, and its deck at ss_cold and ff_hot
+   * - sa_offset, mismatch sample
+     - four amplifiers with four mux slices each, control block, delay line, controller
+     - ss_cold, ff_hot
+     - 28
+     - 206 s (ff_hot) and 248 s (ss_cold), the mean wall time of 10 runs
+     - signoff sim
+   * - sa_offset, nominal with the trim-step sweep
+     - as above
+     - ss_cold, ff_hot
+     - 105
+     - about 810 s
+     - signoff sim
+   * - sa_offset, nominal without sweep or second calibration (the trim fault's row)
+     - as above
+     - ff_hot
+     - 28
+     - 191 s
+     - signoff sim
    * - model
      - column, cell and amplifier block runs, Python model
      - each
@@ -188,11 +200,12 @@ harness part that the macro benches share (``benches/harness_controller.inc``), 
 trim outputs of amplifiers 1 to 3, which drive nothing here, and ties the three absent amplifiers' outputs low
 with kit tie cells. That is about 1,709 transistors, of which the control block has 846, the column 224 and the decoder 200.
 
-The run is 15 cycles. Reset is a pulse before the first clock edge, so the controller's seven cycles of
-calibration start at 5 ns, and the eight accesses follow from 180 ns: a write of 1 to word 15.0 and its read, a
+The run is 19 cycles. Reset is a pulse before the first clock edge, so the controller's eleven cycles of
+calibration start at 5 ns, and the eight accesses follow from 280 ns: a write of 1 to word 15.0 and its read, a
 write to word 15.1 (a half-select of the cell holding 1), a write of 0 and its read, a write to word 15.2 (a
 half-select holding 0), and a write of 1 to word 0.0 and its read. The cell is checked at the end of every
-write, and the run stops at the last check of Q, at 380 ns.
+write, and the run stops at the last check of Q, at 480 ns. Calibration took seven cycles until the controller
+began to judge each trim code a cycle after setting it, and the cost figures below come from that shorter deck.
 
 Where the time goes
 ~~~~~~~~~~~~~~~~~~~

@@ -221,8 +221,10 @@ No cell upsets for a 100 fC strike on Q1, QB1, Q2 or QB2, in either stored value
 extracted cell. At 1 pC (a stretch goal) four strikes upset the cell at ss_cold, where the secondary levels are
 only 0.24 V apart after a write, and none at tt or ff_hot.
 
-Calibration ends 7 cycles after reset. Over 10 mismatch samples of the four amplifiers, the worst offset is
-11.4 mV before trim and 1.6 mV (ss_cold) and 3.4 mV (ff_hot) after, against 5 mV.
+Calibration ends 11 cycles after reset. Over 10 mismatch samples of the four amplifiers, with SAE and the column
+selects from the macro's own control block and delay line, the worst offset is 11.6 mV (ss_cold) and 10.9 mV
+(ff_hot) before trim and 1.6 mV and 2.6 mV after, against 5 mV (``signoff sim`` of sa_offset, schematic). The
+plot below comes from the earlier deck, which fired SAE from an ideal source 3 ns after CLK.
 
 .. figure:: sa_offset.png
 

@@ -538,6 +538,36 @@ line as a dummy read does, with the column selects switching its mux slices. In 
 dummy read decides on the code held before its opening edge, so a controller that judges a fresh code fails
 there (the previous RTL fails 14 code checks).
 
+The sa_offset runs below are ``signoff sim`` at each corner on the schematic, 10 mismatch samples for the offsets
+and the nominal run for the codes and the trim step. The CI run of commit be6bad3, with the ideal SAE, had
+1.625 mV at ss_cold and 3.375 mV at ff_hot after trim.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Worst offset before trim
+     - Worst offset after trim
+     - cal_cycles
+     - Codes for +10 and -10 mV
+     - Mean trim step
+   * - ss_cold
+     - 11.625 mV
+     - 1.625 mV
+     - 11
+     - 7, -7
+     - 1.25 mV
+   * - ff_hot
+     - 10.875 mV
+     - 2.625 mV
+     - 11
+     - 3, -3
+     - 2.83 mV
+
+In about half of the runs the operating point needs ngspice's gmin stepping, and ngspice then reports "Too many
+iterations without convergence" at the first stop of the run. The run goes on from the converged point, and the
+two reset cycles that follow settle the latches before anything is judged.
+
 Controller outputs behind delay cells
 -------------------------------------
 The stock flow buffered every port of the controller with clkdlybuf4s50_1, a delay cell, and the outputs left

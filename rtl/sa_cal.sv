@@ -72,9 +72,10 @@ module sa_cal #(
                     step <= '0;
                 end
 
-                // The trim lines move at the edge that opens a dummy read, and its SAE follows soon after
-                // (1.16 ns at ff_hot), before the amplifier's drains have settled on the new code. So the read after a
-                // code change is thrown away, and the code is judged a whole cycle after it was set.
+                // The trim lines move at the edge that opens a dummy read, whose SAE can fire 1.16 ns later (ff_hot),
+                // before the amplifier's drains have settled on the new code. So the read after a code change is
+                // thrown away and the code is judged a whole cycle after it was set. That margin holds whatever the
+                // routed block's clock-to-output time, at the cost of four more calibration cycles.
                 TRIM: if (settling) begin
                     settling <= 1'b0;
                 end else begin

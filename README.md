@@ -70,6 +70,10 @@ radiation, trim and the crossings. The figures below come from the clean-clone C
 
 The controller's testbench, run against the model's trim figures, has 0 failures and 0 unknown outputs after
 reset, and the routed controller has 13.4 ns of setup slack, 0.283 ns of hold slack and no violations.
+Since that run the controller judges each trim code a cycle after setting it. Calibration now takes 11 cycles,
+the trimmed offset over 10 samples is at most 1.625 mV at ss_cold and 2.625 mV at ff_hot, and the routed
+controller has 14.37 ns of setup slack, 0.261 ns of hold slack and 21.05 ns on the trim lines (`signoff sim`
+of sa_offset, and `flow/run.sh`).
 `signoff run signoff/core.toml` ends in SIGNOFF PASS: the cell (55.2 um2), the column (984.96 um2) and the array
 (14,233 um2) are DRC clean and LVS matched, with 0 upsets at 100 fC and 0 column read errors at every corner on
 the extracted blocks. The model predicts about 1e-3 failures per read at ss_cold and 1.5 V, set by the spread of
