@@ -232,11 +232,11 @@ start-up file and ``.options acct``, at ss_cold and 1.5 V without mismatch, with
      - 30,007
      - 7,497
      - 82 s
-   * - critical column as committed, mismatch samples 1 to 16 in ``signoff sim``, two or three at once
+   * - critical column as committed, mismatch samples 1 to 40 in ``signoff sim``, three at once
      - 1,059
      -
      -
-     - 59 to 90 s
+     - 50 to 80 s
 
 The iterations did not change: each cycle's time points are set by the edges of the strobes, the precharge and
 the amplifier, which the bench keeps. What the cut saves is the cost of an iteration, about 37 % at the same
@@ -329,12 +329,12 @@ kickback itself.
      - 0.402
      - 167.8
      - 76 s
-   * - ss_cold, samples 1 to 16, three at once
+   * - ss_cold, samples 1 to 40, three at once
      - 0 in each
-     - 38.0 to 284.0
-     - 0.690 to 0.792
+     - 10.4 to 284.0
+     - 0.681 to 0.844
      - 38.5 to 182.1
-     - 59 to 90 s
+     - 50 to 80 s
    * - ff_hot, samples 1 to 4
      - 0 in each
      - 331.8 to 440.1
@@ -344,9 +344,10 @@ kickback itself.
 
 Every run peaked at 0.82 GB. At ss_cold and 1.35 V the nominal run gives 3 failures: the written 1 ends its
 write at 0.670 V (as before), and both reads after a half-select decide the wrong way (-19.9 and -11.9 mV at
-SAE), the second of a 0 that the half-select lifted to 0.36 V. Its kickback figures fail with those reads. The least differential at ss_cold, 38.0 mV in sample 10 (the read of 0 in row 0,
-with BL2 discharging beside BLB1), is far under the 105 mV that the issue sets for the 40 samples, so the delay
-line would have to grow (see the failure notes). An s50 in place of the s25 delay cell moves SAE about 0.5 ns
+SAE), the second of a 0 that the half-select lifted to 0.36 V. Its kickback figures fail with those reads. The least differential over the 40 samples at ss_cold, 10.4 mV in sample 31, with
+25.8 and 38.0 mV in samples 24 and 10, is far under the 105 mV that the issue sets, so the delay line would have
+to grow (see the failure notes). No read failed, because the trimmed amplifier still decided on those few
+millivolts. An s50 in place of the s25 delay cell moves SAE about 0.5 ns
 later, and the read access grows by about as much. It raised sample 7 from 74.9 to 103.7 mV, still short, and
 lowered sample 10 from 38.0 to 16.7 mV. The delay line is unchanged here.
 

@@ -569,9 +569,9 @@ Read margin beside a discharging neighbour
 ------------------------------------------
 With the bitline coupling kept (9.73 fF from BLB0 to BL1 and from BLB1 to BL2, about 30 % of a bitline's
 load), the nominal column at ss_cold and 1.5 V keeps 144.4 mV at SAE, against 207.0 mV with the coupling moved to
-ground. Over mismatch samples 1 to 16 of ``signoff sim`` the least was 38.0 mV (sample 10, the read of 0 in row 0,
-with BL2 discharging beside BLB1), under the 105 mV that the issue sets for the 40 samples, though no read
-failed. With the second delay cell an s50 in place of the s25, WL to SAE grows by about 0.5 ns. Sample 7 then
+ground. Over the 40 mismatch samples of ``signoff sim`` the least was 10.4 mV (sample 31), then 25.8 and 38.0 mV
+(samples 24 and 10, the read of 0 in row 0 with BL2 discharging beside BLB1), far under the 105 mV that the issue
+sets, though no read failed. With the second delay cell an s50 in place of the s25, WL to SAE grows by about 0.5 ns. Sample 7 then
 gives 103.7 mV (from 74.9 mV) and sample 5 141.2 mV (from 95.1 mV), but sample 10 drops from 38.0 to 16.7 mV. In
 that read the weak cell takes BLB1 down more slowly than the neighbour's line, 30 % of whose swing reaches the
 read pair, takes BL1 down, so the differential shrinks the longer WL stays open. The lasting fix is less coupling between neighbouring bitlines in
