@@ -302,8 +302,8 @@ start-up file).
 Coupled figures and mismatch
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The committed deck at 1.5 V, nominal runs by hand with signoff's start-up file and mismatch samples from ``signoff sim signoff/sram.toml
-column_mc --at vdd=1.5 --samples N -j 2``. With the neighbours discharging, kickback_mv no longer measures the
+The committed deck at 1.5 V, nominal runs by hand with signoff's start-up file, and mismatch samples from
+``signoff sim signoff/sram.toml column_mc --at vdd=1.5 --samples N``. With the neighbours discharging, kickback_mv no longer measures the
 amplifier's kickback alone. Between SAE and the decision the neighbour keeps pulling the high bitline down, after
 the mux slice has let go of the data line, and that drift is most of the figure. The quiet runs above give the
 kickback itself.
