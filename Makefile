@@ -5,12 +5,13 @@ COSIM := build/cosim
 RTL := rtl/sa_cal.sv rtl/sa_cal_cosim.sv
 CONFIGS := $(wildcard signoff/*.toml)
 
-# Each ngspice run of the SKY130 models holds about 4 GB, so runs are limited by memory as well as cores.
-JOBS ?= $(shell python3 -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES'); print(max(1, min(os.cpu_count(), int(memory // 4.8e9))))")
+# An ngspice run of the whole macro holds about 4 GB and every other run at most 1.5 GB. macro_function's three
+# corners are the only whole-macro runs left, so the jobs are what memory allows beside those three.
+JOBS ?= $(shell python3 -c "import os; memory = os.sysconf('SC_PAGE_SIZE') * os.sysconf('SC_PHYS_PAGES'); print(max(1, min(os.cpu_count(), 3 + int((memory - 3 * 4.8e9) // 1.5e9))))")
 LIMITS := $(wildcard signoff/*.limits.toml)
 
 STIMULUS_RTL := rtl/sa_cal.sv tb/macro_cpu.sv tb/stimulus.sv
-COSIM_TARGETS := $(COSIM)/sa_cal_4096.vvp $(COSIM)/sa_cal_256.vvp $(COSIM)/sa_cal_bench.vvp $(COSIM)/sa_cal_tb.vvp
+COSIM_TARGETS := $(COSIM)/sa_cal_4096.vvp $(COSIM)/sa_cal_512.vvp $(COSIM)/sa_cal_bench.vvp $(COSIM)/sa_cal_tb.vvp
 STIMULUS_TARGETS := build/stimulus/macro_function.inc build/stimulus/macro_read.inc build/stimulus/column.inc \
                     build/stimulus/column_reference.inc
 
@@ -35,7 +36,7 @@ PRESET := 5.0=1001 5.2=0110 5.3=1100 10.0=0110 10.1=1001 10.3=0011
 build/ic/macro_function_ic.inc: benches/initial_state.py Makefile | build/ic
 	python3 $< xdut.xarray $@ $(addprefix --word ,$(PRESET))
 
-# the controller as d_cosim runs it; macro_function shortens the restore interval to 256 cycles
+# the controller as d_cosim runs it; macro_function shortens the restore interval to 512 cycles
 $(COSIM)/sa_cal_%.vvp: $(RTL) | $(COSIM)
 	$(IVERILOG) -g2012 -o $@ -s sa_cal_cosim -Psa_cal_cosim.RESTORE_CYCLES=$* $(RTL)
 
@@ -52,7 +53,7 @@ build/stimulus/$(1).inc: $(STIMULUS_RTL) | build/stimulus
 		-Pstimulus.RESTORE_CYCLES=$(3) -Pstimulus.ALL_COLUMNS=$(4) $(STIMULUS_RTL)
 	vvp -n build/stimulus/$(1).vvp +output=$$@ > build/stimulus/$(1).log
 endef
-$(eval $(call stimulus_rule,macro_function,0,256,1))
+$(eval $(call stimulus_rule,macro_function,0,512,1))
 $(eval $(call stimulus_rule,column,1,4096,0))
 $(eval $(call stimulus_rule,macro_read,2,4096,1))
 $(eval $(call stimulus_rule,column_reference,4,4096,0))

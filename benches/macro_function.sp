@@ -10,7 +10,7 @@ limpet-ram macro_function: calibration, checkerboard, inverse and masked writes,
 .include $ROOT/benches/harness.inc
 .include $ROOT/benches/macro.inc
 .include $ROOT/build/ic/macro_function_ic.inc
-.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sa_cal_256.vvp"] delay={controller_delay}
+.model controller d_cosim simulation="ivlng" sim_args=["$ROOT/build/cosim/sa_cal_512.vvp"] delay={controller_delay}
 
 * The operating point of the whole array takes many minutes, so the run starts from the initial conditions
 * instead (uic in the generated tran line). The cell nodes are judged, so the floating secondaries need a gmin
@@ -20,8 +20,8 @@ limpet-ram macro_function: calibration, checkerboard, inverse and masked writes,
 .save v(CLK) v(READY) v(Q3) v(Q2) v(Q1) v(Q0) i(vmeter)
 
 * Calibration, 16 writes, an idle cycle, 16 reads, then each row's inverse written and read back in the next
-* cycle, from row 15 down, and two masked writes each read back. The restore interval of 256 cycles puts forced
-* restores and an idle restore inside the pattern. The stimulus checks Q after every read and every cell of the
+* cycle, from row 15 down, and two masked writes each read back. The restore interval of 512 cycles puts an idle
+* restore and a forced one inside the pattern. The stimulus checks Q after every read and every cell of the
 * row after each masked write.
 .include $ROOT/build/stimulus/macro_function.inc
 .meas tran bit_errors param='read_errors + cell_errors'

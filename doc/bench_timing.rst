@@ -182,15 +182,18 @@ Function run
 ------------
 
 macro_function is the longest bench in CI, and since read access and supply current moved onto it it is the only
-run of the whole macro there. Its pattern keeps the 88 cycles it had before: two cycles of reset, seven of
-calibration, 75 accesses, three forced restores and one closing cycle. The accesses are
+run of the whole macro there. Its pattern takes 90 cycles: two cycles of reset, eleven of calibration, 75
+accesses, one forced restore and one closing cycle. The accesses are
 the 16 checkerboard writes, one idle cycle for an idle restore, 16 reads, the inverse pass (each row's inverse
 written and read back in the next cycle, from row 15 down, 32 cycles) and the ten accesses of the two masked
 writes. The 33 timed reads and the 32 metered cycles are ngspice measures, evaluated after the transient on the
 saved CLK, Q and supply meter vectors.
 
-The three runs below are ``signoff sim signoff/sram.toml macro_function`` at commit 84666a5 on the extracted array,
-started together with load 7 to 11 on the eight cores. CPU is the user time of the whole signoff sim.
+The controller now takes eleven cycles to calibrate, and the restore interval went from 256 to 512 cycles so that
+the run stays within 90 cycles with one idle and one forced restore in it. The three runs below are the earlier
+88-cycle pattern (seven cycles of calibration, three forced restores), ``signoff sim signoff/sram.toml
+macro_function`` at commit 84666a5 on the extracted array, started together with load 7 to 11 on the eight cores.
+CPU is the user time of the whole signoff sim.
 
 .. list-table::
    :header-rows: 1
@@ -262,11 +265,12 @@ capacitors take out again. The neighbour cells take WLC and WLB from the held ro
 leaves their secondaries at a written cell's levels. In row 15 both neighbours hold 1 and in row 0 both hold 0,
 so in every judged read the neighbour beside the high bitline discharges its own line.
 
-The run is 15 cycles: seven of calibration from 5 ns, then from 180 ns a write of 1 to word 15.1 and its read, a
+The run is 19 cycles: eleven of calibration from 5 ns, then from 280 ns a write of 1 to word 15.1 and its read, a
 write of 1 to word 15.0 (a half-select of the cell holding 1, with the write driver pulling BLB0 low beside BL1)
 and the read of word 15.1, a write of 0 to word 0.1 and its read, and a write of 0 to word 0.2 (a half-select
 holding 0, with BL2 pulled low beside BLB1) and the read of word 0.1. The cell is checked at the end of every
-write, and the run stops at the last check of Q, at 380 ns.
+write, and the run stops at the last check of Q, at 480 ns. The cost figures below come from the 15-cycle deck,
+with seven cycles of calibration, made before the controller began to judge each trim code a cycle after setting it.
 
 Cost
 ~~~~

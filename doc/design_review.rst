@@ -3,7 +3,8 @@ Design review
 
 The plan was reviewed before design work by readers who had only the specification and the plan. Findings 1 to 10
 come from the first review, findings 11 to 13 from a second reading, and findings 14 to 19 from a review of the
-first circuit, made by reading its netlists and benches and rerunning macro_read at tt. Each row gives the case that fails, its
+first circuit, made by reading its netlists and benches and rerunning macro_read at tt, and findings 20 to 23 and 26
+from a review of the corners and the drawn core, which reran column_mc on four mismatch samples. Each row gives the case that fails, its
 severity, the fix that went into the design, and the run that covers it with its result so far. A result marked
 "not run" has a bench or a part that does not exist yet, and the item stands in the pending list.
 
@@ -178,3 +179,62 @@ severity, the fix that went into the design, and the run that covers it with its
      - sa_offset prints the steps between adjacent codes in each corner's nominal run. Over 10 samples the
        largest step was 1.49 LSB at ss_cold and 1.25 LSB at ff_hot, and the worst trimmed offset 2.125 and
        3.625 mV, so neither threshold is crossed and the trim is unchanged.
+   * - 20
+     - column_mismatch was never measured in CI. The column bench held 1,729 transistors, 876 of them the control
+       block and 200 the decoder, and cost 2.7 CPU-minutes a run at ss_cold, so CI cut every run short.
+     - blocker
+     - The control is split into a front end (input flops, accept logic, row predecode) and a back end (the
+       strobe window onward), and the macro instantiates both. The column bench keeps the back end, the
+       column and its periphery, the row drivers and the sense timing in transistors, 1,059 in all, and drives
+       the front end's outputs from ideal sources through kit buffers, settled within 0.33 ns of the clock edge
+       at ff_hot against a window that opens 0.8 ns after it.
+     - signoff sim, extracted column, nominal, neighbours quiet, against the full bench: least differential
+       -2.3 % at ss_cold and -4.3 % at ff_hot, WL to SAE and kickback within 1.3 %. A run takes 50 to 83 s of
+       analysis at ss_cold, three at once, against the aim of 45 s. The ff_hot differential and the run cost
+       miss their aims and stand in the pending list.
+   * - 21
+     - The read margin under mismatch was not measured after the delay line was cut. Four samples at ss_cold
+       gave 131.7 to 191.3 mV against 214 mV nominal.
+     - high
+     - column_mc prints each run's least differential at SAE. Where the least of 40 samples at ss_cold falls
+       under 105 mV the delay line is lengthened.
+     - signoff sim, 40 samples at ss_cold and 1.5 V, extracted column with its neighbours coupled: 0 failures,
+       but a least differential of 10.4 mV (sample 31), 25.8 mV (sample 24) and 38.0 mV (sample 10). A second
+       delay cell of the s50 type (0.5 ns more) raised sample 5 from 95.1 to 141.2 mV but lowered sample 10 from
+       38.0 to 16.7 mV, because the neighbour's bitline keeps pulling the read pair while WL is open, so the
+       delay line is unchanged. The margin needs less bitline coupling or a smaller read-current spread, and
+       stands in the pending list.
+   * - 22
+     - Calibration decided on a trim code that was still switching: the trim lines changed 1.14 ns after CLK in
+       the benches and SAE fired 1.16 ns after it at ff_hot. sa_offset hid the race with an ideal SAE.
+     - high
+     - The controller holds each new code for two dummy reads and judges only the second, so the code has a
+       whole cycle to settle. Calibration takes 11 cycles. Every d_cosim controller answers 2.7 ns after its
+       clock, the routed block's latest output at the slow library. sa_offset takes SAE, precharge and the
+       column selects from the control and the sense timing. The flow constrains the trim outputs to settle
+       1 ns before the next edge.
+     - ctrl_flow: 21.053 ns of slack on the trim lines, 14.374 ns setup and 0.261 ns hold slack. sa_offset,
+       signoff sim, 10 samples a corner: 0.375 to 1.625 mV after trim at ss_cold and 1.125 to 2.625 mV at
+       ff_hot, 11 calibration cycles. ctrl_bench: 0 failures; the previous controller fails 14 of its code
+       checks.
+   * - 23
+     - No bench saw the coupling between neighbouring bitlines. In two extracted columns a read of 0 beside a
+       discharging neighbour lost 21 % of its differential, and column_mc judged the column at the array's edge.
+     - high
+     - column_mc judges column 1, between columns 0 and 2, each coupled to it by the extracted 9.73 fF. In
+       every judged read the neighbour beside the high bitline discharges, and every half-select pulls that
+       line low beside the held cell. The half-selected word is read back in the next cycle.
+     - signoff sim, extracted column, nominal: the least differential falls from 207.0 to 144.4 mV at ss_cold
+       and from 534.4 to 395.1 mV at ff_hot with the neighbours active, 0 failures. Under mismatch see 21.
+   * - 26
+     - CI took 104 minutes and 393 CPU-minutes on 8 cores. macro_read and supply ran four more whole-macro
+       runs to measure what the function run already passes through.
+     - medium
+     - Read access and supply current come from macro_function, which times every read of its pattern and
+       meters the inverse pass. macro_read and supply left the sign-off configuration. The trim fault fails a
+       new short row, one nominal sa_offset run at ff_hot. CI runs as many jobs as memory allows beside the three
+       whole-macro runs.
+     - macro_function, signoff sim on the extracted array before the calibration change: access 2.093 ns,
+       4.462 ns and 1.638 ns and supply current 130.8, 104.1 and 152.5 uA at tt, ss_cold and ff_hot, 0 bit
+       errors. The faults cost about 4.7 CPU-minutes together (trim fault 220 s). The CI figures are in the
+       bench timing note.

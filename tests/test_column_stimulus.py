@@ -58,17 +58,17 @@ def test_reads_are_the_judged_column_with_the_right_high_line(column):
 
 
 def test_front_end_known_answer(column):
-    # calibration from the first edge at 5 ns, first access at 180 ns, writes and reads alternating after it
-    assert high_intervals(column, "READ_CYCLE")[:4] == [(205.0, 230.0), (255.0, 280.0), (305.0, 330.0),
-                                                       (355.0, 380.0)]
-    assert high_intervals(column, "WRITE_CYCLE")[:2] == [(180.0, 205.0), (230.0, 255.0)]
-    assert high_intervals(column, "SENSE_ON")[0] == (5.0, 155.0)
-    assert high_intervals(column, "WL_ON") == [(180.0, None)]
-    assert high_intervals(column, "HIGH3") == [(180.0, 280.0)]
-    assert high_intervals(column, "HIGH0") == [(5.0, 180.0), (280.0, None)]
+    # calibration from the first edge at 5 ns, first access at 280 ns, writes and reads alternating after it
+    assert high_intervals(column, "READ_CYCLE")[:4] == [(305.0, 330.0), (355.0, 380.0), (405.0, 430.0),
+                                                       (455.0, 480.0)]
+    assert high_intervals(column, "WRITE_CYCLE")[:2] == [(280.0, 305.0), (330.0, 355.0)]
+    assert high_intervals(column, "SENSE_ON")[0] == (5.0, 255.0)
+    assert high_intervals(column, "WL_ON") == [(280.0, None)]
+    assert high_intervals(column, "HIGH3") == [(280.0, 380.0)]
+    assert high_intervals(column, "HIGH0") == [(5.0, 280.0), (380.0, None)]
     # column 1 for every judged access, column 0 and then column 2 for the half-selects
-    assert high_intervals(column, "A0_Q")[0] == (30.0, 230.0)
-    assert high_intervals(column, "A1_Q") == [(330.0, 355.0)]
+    assert high_intervals(column, "A0_Q")[0] == (30.0, 330.0)
+    assert high_intervals(column, "A1_Q") == [(430.0, 455.0)]
 
 
 def test_controller_checked_in_calibration_and_after(column):
@@ -81,8 +81,8 @@ def test_controller_checked_in_calibration_and_after(column):
             checks[(node, float(at))] = found[f"controller_error{index}"]
     # READY low and CAL high in the first cycle, READY high and CAL low in the last
     assert ">" in checks[("READY", 17.5)] and "<" in checks[("CAL", 17.5)]
-    assert "<" in checks[("READY", 367.5)] and ">" in checks[("CAL", 367.5)]
-    assert max(at for _, at in checks) < 380.0
+    assert "<" in checks[("READY", 467.5)] and ">" in checks[("CAL", 467.5)]
+    assert max(at for _, at in checks) < 480.0
 
 
 def test_reference_pattern_reads_three_times(tmp_path):

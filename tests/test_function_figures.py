@@ -22,7 +22,7 @@ def generated(tmp_path_factory):
     program = folder / "macro_function.vvp"
     deck = folder / "macro_function.inc"
     subprocess.run(["iverilog", "-g2012", "-o", str(program), "-s", "stimulus", "-Pstimulus.PATTERN=0",
-                    "-Pstimulus.RESTORE_CYCLES=256", "-Pstimulus.ALL_COLUMNS=1", *map(str, SOURCES)],
+                    "-Pstimulus.RESTORE_CYCLES=512", "-Pstimulus.ALL_COLUMNS=1", *map(str, SOURCES)],
                    check=True, capture_output=True)
     subprocess.run(["vvp", "-n", str(program), f"+output={deck}"], check=True, capture_output=True, cwd=folder)
     return deck.read_text().splitlines()
@@ -108,7 +108,7 @@ def number(figures, name):
 
 def test_pattern_within_budget(generated):
     cycles = int(re.search(r"over (\d+) cycles", "\n".join(generated))[1])
-    assert cycles <= 88
+    assert cycles <= 90
     summary = next(line for line in generated if "reads timed" in line)
     assert summary == "* 33 reads timed on 130 bits of Q, 1 untimed, and 32 cycles metered"
 
