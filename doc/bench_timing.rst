@@ -238,6 +238,11 @@ the masked read of word 10.2 at ff_hot. Over the 130 timed bit edges of a run th
 to 4,150 s that the previous pattern of the same 88 cycles took in CI. We did not run the previous pattern on
 this machine, so its time points are not known and the two cannot be compared more closely.
 
+macro_read now runs only for the datasheet's read plot, from its own configuration (``signoff sim
+doc/read_plot.toml macro_read --corner tt``, commit 25205a4, extracted array). Its stimulus carries the same
+generated clock-to-Q measures, and over its three timed reads they gave 2.080 ns, the access that its own last-read
+measures give, in 641 s of analysis.
+
 Column bench
 ------------
 
