@@ -107,11 +107,21 @@ sim: all
 pytest:
 	python3 -m pytest -q tests
 
+# The configurations run side by side, because the core's runs are short beside the macro's, and their reports
+# are printed one after the other.
 signoff: all
+	@mkdir -p build/signoff_logs
 	@for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
+		( signoff run -j $(JOBS) $$config > build/signoff_logs/$$name.log 2>&1; \
+		  echo $$? > build/signoff_logs/$$name.status ) & \
+	done; wait
+	@status=0; for config in $(filter-out $(LIMITS),$(CONFIGS)); do \
+		name=$$(basename $$config .toml); \
 		echo "== signoff run $$config"; \
-		signoff run -j $(JOBS) $$config || exit 1; \
-	done
+		cat build/signoff_logs/$$name.log; \
+		[ "$$(cat build/signoff_logs/$$name.status 2>/dev/null)" = 0 ] || status=1; \
+	done; exit $$status
 
 # what CI runs
 test: pytest signoff
