@@ -105,6 +105,10 @@ xwrite0 DL0 DLB0 DW0 WEN0 VDD VSS write_driver
 xsense0 DL0 DLB0 SAE OUT0 OUTN0 T4 T3 T2 T1 T0 VDD VSS sense_amp
 xlatch0 OUT0 OUTN0 Q0 VDD VSS output_latch
 
+* Measurement probe, no load on the circuit: it falls through vdd/2 when the first amplifier output does, while
+* the other is still high, whichever way the read decides.
+bdecision DECISION VSS v=v(OUT0)*v(OUTN0)/vdd
+
 * Rows 0 and 15: the cells not in place at 0.75, 1.15 and 1.09 fF (13 on WL, 15 on WLC and WLB), and the
 * array's extracted row line (38.9, 43.8 and 31.2 fF) less the 2.47, 2.75 and 1.98 fF that the extracted column
 * carries itself.

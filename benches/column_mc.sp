@@ -23,7 +23,7 @@ limpet-ram column_mc: the critical column under mismatch, between its neighbours
 * by up to 20 %, and 3e-15 by 2.1 %. Bypass skips device evaluations whose terminals have not moved.
 .options xtrtol=2 chgtol=2e-15 bypass=1 nostepsizelimit
 
-.save v(CLK) v(SAE) v(BL1) v(BLB1) v(OUT0) v(OUTN0) v(Q0)
+.save v(CLK) v(SAE) v(BL1) v(BLB1) v(OUT0) v(OUTN0) v(DECISION) v(Q0)
 
 * Calibration, then each write of the cell and each half-select of it is read in the next cycle. The stimulus
 * checks Q0 after every read, the cell after every write, and READY and CAL of the controller in every cycle,

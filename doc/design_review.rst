@@ -198,8 +198,11 @@ severity, the fix that went into the design, and the run that covers it with its
      - high
      - column_mc prints each run's least differential at SAE. Where the least of 40 samples at ss_cold falls
        under 105 mV the delay line is lengthened.
-     - signoff sim, 40 samples at ss_cold and 1.5 V, extracted column with its neighbours coupled: 0 failures,
-       but a least differential of 10.4 mV (sample 31), 25.8 mV (sample 24) and 38.0 mV (sample 10). A second
+     - signoff sim, 40 samples at ss_cold and 1.5 V, extracted column with its neighbours coupled, seven
+       calibration cycles: 0 failures, but a least differential of 10.4 mV (sample 31), 25.8 mV (sample 24) and
+       38.0 mV (sample 10). With eleven calibration cycles sample 31 read a 1 with 10.3 mV at SAE and decided 0,
+       so the row fails (22 of its 40 runs completed in that signoff sim; ff_hot, 39 of 40: 0 failures, at least
+       245.7 mV). A second
        delay cell of the s50 type (0.5 ns more) raised sample 5 from 95.1 to 141.2 mV but lowered sample 10 from
        38.0 to 16.7 mV, because the neighbour's bitline keeps pulling the read pair while WL is open, so the
        delay line is unchanged. The margin needs less bitline coupling or a smaller read-current spread, and

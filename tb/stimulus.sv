@@ -192,9 +192,11 @@ module stimulus #(
 
     // Column bench: bitline differential at SAE, WL to SAE, and the kickback on the high bitline up to the
     // decision, signed so that a differential the wrong way comes out negative. An SAE that fires outside
-    // this read's high phase is caught by sae_late.
+    // this read's high phase is caught by sae_late. The decision is the first amplifier output to fall (the
+    // bench's DECISION probe), so a read that decides the wrong way still has its kickback measured and is
+    // counted by the Q check.
     task automatic measure_read(input logic [3:0] row_index, input logic value, input real start);
-        string high, low, falling, after;
+        string high, low, after;
         if (value) begin
             high = $sformatf("BL%0d", JUDGED);
             low = $sformatf("BLB%0d", JUDGED);
@@ -202,7 +204,6 @@ module stimulus #(
             high = $sformatf("BLB%0d", JUDGED);
             low = $sformatf("BL%0d", JUDGED);
         end
-        falling = value ? "OUTN0" : "OUT0";
         after = $sformatf("td=%0.3fn", start);
         $fdisplay(deck, ".meas tran sae_at%0d when v(SAE)='vdd/2' rise=1 %s", reads, after);
         $fdisplay(deck, ".meas tran wl_at%0d when v(WL%0d)='vdd/2' rise=1 %s", reads, row_index, after);
@@ -210,7 +211,7 @@ module stimulus #(
         $fdisplay(deck, ".meas tran high_sae%0d find v(%s) when v(SAE)='vdd/2' rise=1 %s", reads, high, after);
         $fdisplay(deck, ".meas tran low_sae%0d find v(%s) when v(SAE)='vdd/2' rise=1 %s", reads, low, after);
         $fdisplay(deck, ".meas tran bl_diff%0d param='high_sae%0d - low_sae%0d'", reads, reads, reads);
-        $fdisplay(deck, ".meas tran high_decision%0d find v(%s) when v(%s)='vdd/2' fall=1 %s", reads, high, falling,
+        $fdisplay(deck, ".meas tran high_decision%0d find v(%s) when v(DECISION)='vdd/2' fall=1 %s", reads, high,
                   after);
         $fdisplay(deck, ".meas tran kick%0d param='abs(high_sae%0d - high_decision%0d)'", reads, reads, reads);
         $fdisplay(deck, ".meas tran kick_share%0d param='kick%0d / bl_diff%0d'", reads, reads, reads);

@@ -97,3 +97,36 @@ def test_missing_output_fails(tmp_path):
     run, deck = build(tmp_path, 1, output=False)
     assert "give +output=FILE" in run.stdout + run.stderr
     assert not deck.exists()
+
+
+def test_decision_is_the_first_output_to_fall(column):
+    found = measures(column)
+    assert all("when v(DECISION)='vdd/2' fall=1" in found[f"high_decision{read}"] for read in range(4))
+
+
+def probe_line():
+    text = (ROOT / "benches" / "column.inc").read_text()
+    return next(line for line in text.splitlines() if line.lower().startswith("bdecision"))
+
+
+@pytest.mark.parametrize("first, second", [("OUT0", "OUTN0"), ("OUTN0", "OUT0")])
+def test_decision_probe_known_answer(tmp_path, first, second):
+    # the first output falls from 10 ns to 11 ns, the other 5 ns later: the probe crosses vdd/2 at 10.5 ns
+    deck = ["decision probe", ".param vdd=1.5", "vground VSS 0 0",
+            f"v{first} {first} VSS pwl(0 1.5 10n 1.5 11n 0)", f"v{second} {second} VSS pwl(0 1.5 15n 1.5 16n 0)",
+            probe_line(), ".tran 0.01n 20n", ".meas tran decided when v(DECISION)='vdd/2' fall=1", ".end"]
+    path = tmp_path / "probe.sp"
+    path.write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
+    decided = re.search(r"^decided\s*=\s*(\S+)", result.stdout, re.M)
+    assert decided, result.stdout + result.stderr
+    assert float(decided[1]) == pytest.approx(10.5e-9, abs=0.02e-9)
+
+
+def test_decision_probe_without_outputs_fails(tmp_path):
+    deck = ["decision probe", ".param vdd=1.5", "vground VSS 0 0", probe_line(), ".tran 0.01n 20n",
+            ".meas tran decided when v(DECISION)='vdd/2' fall=1", ".end"]
+    path = tmp_path / "probe.sp"
+    path.write_text("\n".join(deck) + "\n")
+    result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
+    assert not re.search(r"^decided\s*=\s*\d", result.stdout, re.M)
