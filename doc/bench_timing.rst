@@ -540,3 +540,28 @@ were chosen on the worst single read.
 With the shared harness part in place of the bench's own copy, the nominal run at ss_cold and 1.5 V gave the
 same figures to the last printed digit (211.8 mV, 0.754 ns, 4.73 % kickback, 0 failures) in 77 s of analysis
 (``signoff sim`` on a copy of the configuration with a 15-minute limit, machine otherwise idle).
+
+CI run
+------
+
+The clean-clone CI run of commit 9205c78 (``.ci/run`` with an empty HOME, the two configurations side by side,
+eight jobs) took 4,351 s of wall time and 32,316 s of user time on the eight cores. Its ngspice time by bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - ngspice time
+   * - macro_function
+     - 3
+     - 3,832 s (tt), 3,424 s (ss_cold), 3,908 s (ff_hot)
+   * - column_mc
+     - 160
+     - 12,357 s in all, 56 to 108 s a run
+   * - sa_offset, seu, model, ctrl_flow, ctrl_bench, faults and signoff/core.toml
+     - 
+     - about 8,800 s of user time in all (the rest of the total)
+
+The wall time is inside the 80-minute limit, and set by macro_function. The CPU time is over the 400-minute budget
+(pending list).

@@ -190,8 +190,9 @@ severity, the fix that went into the design, and the run that covers it with its
        at ff_hot against a window that opens 0.8 ns after it.
      - signoff sim, extracted column, nominal, neighbours quiet, against the full bench: least differential
        -2.3 % at ss_cold and -4.3 % at ff_hot, WL to SAE and kickback within 1.3 %. A run takes 50 to 83 s of
-       analysis at ss_cold, three at once, against the aim of 45 s. The ff_hot differential and the run cost
-       miss their aims and stand in the pending list.
+       analysis at ss_cold, three at once, against the aim of 45 s, and 56 to 108 s in the clean-clone CI run
+       of commit 9205c78, where both rows ran 40 samples at each corner and every run finished. The ff_hot
+       differential and the run cost miss their aims and stand in the pending list.
    * - 21
      - The read margin under mismatch was not measured after the delay line was cut. Four samples at ss_cold
        gave 131.7 to 191.3 mV against 214 mV nominal.
@@ -201,7 +202,7 @@ severity, the fix that went into the design, and the run that covers it with its
      - signoff sim, 40 samples at ss_cold and 1.5 V, extracted column with its neighbours coupled, seven
        calibration cycles: 0 failures, but a least differential of 10.4 mV (sample 31), 25.8 mV (sample 24) and
        38.0 mV (sample 10). With eleven calibration cycles sample 31 read a 1 with 10.3 mV at SAE and decided 0,
-       so the row fails (22 of its 40 runs completed in that signoff sim; ff_hot, 39 of 40: 0 failures, at least
+       so the row fails, as it did in the clean-clone CI run of commit 9205c78 (ff_hot: 0 failures, at least
        245.7 mV). A second
        delay cell of the s50 type (0.5 ns more) raised sample 5 from 95.1 to 141.2 mV but lowered sample 10 from
        38.0 to 16.7 mV, because the neighbour's bitline keeps pulling the read pair while WL is open, so the
@@ -239,5 +240,6 @@ severity, the fix that went into the design, and the run that covers it with its
        whole-macro runs.
      - macro_function, signoff sim on the extracted array before the calibration change: access 2.093 ns,
        4.462 ns and 1.638 ns and supply current 130.8, 104.1 and 152.5 uA at tt, ss_cold and ff_hot, 0 bit
-       errors. The faults cost about 4.7 CPU-minutes together (trim fault 220 s). The CI figures are in the
-       bench timing note.
+       errors. The faults cost about 4.7 CPU-minutes together (trim fault 220 s). The clean-clone CI run of
+       commit 9205c78 took 72.5 minutes on 8 cores, inside 80, but 539 CPU-minutes, over 400: access 2.09,
+       4.46 and 1.64 ns, 130.5 uA at tt, 0 bit errors. The CPU budget stands in the pending list.

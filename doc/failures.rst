@@ -624,7 +624,8 @@ With the bitline coupling kept (9.73 fF from BLB0 to BL1 and from BLB1 to BL2, a
 load), the nominal column at ss_cold and 1.5 V keeps 144.4 mV at SAE, against 207.0 mV with the coupling moved to
 ground. Over the 40 mismatch samples of ``signoff sim`` the least was 10.4 mV (sample 31), then 25.8 and 38.0 mV
 (samples 24 and 10, the read of 0 in row 0 with BL2 discharging beside BLB1), far under the 105 mV that the issue
-sets, though no read failed. With the second delay cell an s50 in place of the s25, WL to SAE grows by about 0.5 ns. Sample 7 then
+sets, though no read failed then. Once calibration judged each code a cycle after setting it, sample 31 read a 1
+with 10.3 mV at SAE and decided 0 (clean-clone CI run of commit 9205c78). With the second delay cell an s50 in place of the s25, WL to SAE grows by about 0.5 ns. Sample 7 then
 gives 103.7 mV (from 74.9 mV) and sample 5 141.2 mV (from 95.1 mV), but sample 10 drops from 38.0 to 16.7 mV. In
 that read the weak cell takes BLB1 down more slowly than the neighbour's line, 30 % of whose swing reaches the
 read pair, takes BL1 down, so the differential shrinks the longer WL stays open. The lasting fix is less coupling between neighbouring bitlines in
@@ -638,3 +639,14 @@ puts in the run's ``spice`` folder (``set ngbehavior=hsa`` among others). Withou
 sample came out different: sample 2 of column_mc at ss_cold gave 10.6 mV at SAE by hand and 163.8 mV in signoff.
 Hand runs now set HOME to that folder, and then give signoff's figures to the last digit. The nominal figures
 moved by under 1 % between the two.
+
+A missed stop in the offset deck
+--------------------------------
+The sa_offset deck steps through calibration a cycle at a time with ``stop when time = ...`` and ``resume``, and
+reads READY and the trim lines after each stop. In the clean-clone CI run of commit 9205c78, sample 8 at ss_cold
+stopped at 29 ns but ran through the stop at 54 ns to the end of the transient at 4.5 us. Every later step then
+found scalars in place of vectors (``indexing a scalar (ready_level)``), and the sample gave no figure, so the
+trimmed-offset row failed as not measured. Running the same deck again repeated the miss. The cause inside ngspice
+is not traced. The deck needs a stepping that cannot pass its stop, for example one transient with the
+calibration read from the saved vectors afterwards, and a check that each stop was met. This is open in the
+pending list.
