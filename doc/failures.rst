@@ -647,6 +647,7 @@ reads READY and the trim lines after each stop. In the clean-clone CI run of com
 stopped at 29 ns but ran through the stop at 54 ns to the end of the transient at 4.5 us. Every later step then
 found scalars in place of vectors (``indexing a scalar (ready_level)``), and the sample gave no figure, so the
 trimmed-offset row failed as not measured. Running the same deck again repeated the miss. The cause inside ngspice
-is not traced. The deck needs a stepping that cannot pass its stop, for example one transient with the
+is not traced. A hand copy with ``stop when time >`` in place of ``=`` met every stop, but READY stayed low through
+all 40 cycles and every offset search ended at its limits, so this sample has a second fault, not traced either. The deck needs a stepping that cannot pass its stop, for example one transient with the
 calibration read from the saved vectors afterwards, and a check that each stop was met. This is open in the
 pending list.
