@@ -19,7 +19,7 @@ xload_q0 Q0 VSS VSS VDD VDD q_load0 sky130_fd_sc_hd__inv_1
 * margin depends on the sources' timing.
 * Bits 1 to 3 of the word are masked off and their write drivers stay idle.
 xcontrol VDD VSS CLK CLK_B READ_CYCLE WRITE_CYCLE WL_ON CUT_ON SENSE_ON A1_Q A0_Q VSS VSS VSS D0_Q VSS VSS VSS M0_Q
-+ SAE PRE_N WL_EN ACC CUT SENSE CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3
++ SAE PRE_N0 PRE_N1 PRE_N2 PRE_N3 WL_EN ACC CUT SENSE CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3
 + WEN3 WEN2 WEN1 WEN0 DW3 DW2 DW1 DW0 control_back
 xsense_timing SENSE SAE VDD VSS sense_timing
 
@@ -93,10 +93,10 @@ cbitline_b3 BLB3 VSS 27.3f
 
 * Bit 0 of the word. Columns 0, 2 and 3 keep their precharge and mux slice, because a write to one of them leaves
 * DL0 or DLB0 low and only their precharge restores it before the next read of column 1.
-xprecharge0 BL0 BLB0 PRE_N VDD precharge
-xprecharge1 BL1 BLB1 PRE_N VDD precharge
-xprecharge2 BL2 BLB2 PRE_N VDD precharge
-xprecharge3 BL3 BLB3 PRE_N VDD precharge
+xprecharge0 BL0 BLB0 PRE_N0 VDD precharge
+xprecharge1 BL1 BLB1 PRE_N1 VDD precharge
+xprecharge2 BL2 BLB2 PRE_N2 VDD precharge
+xprecharge3 BL3 BLB3 PRE_N3 VDD precharge
 xmux0 BL0 BLB0 DL0 DLB0 CSEL0 CSELN0 VDD VSS column_mux
 xmux1 BL1 BLB1 DL0 DLB0 CSEL1 CSELN1 VDD VSS column_mux
 xmux2 BL2 BLB2 DL0 DLB0 CSEL2 CSELN2 VDD VSS column_mux
@@ -123,8 +123,12 @@ cload_wlb15 WLB15 VSS 45.5f
 cload_acc ACC VSS 26f
 cload_cut CUT VSS 66f
 
-* 12 more precharge cells at 3.12 fF, three more mux slices on each select at 1.56 fF (SEL) and 2.20 fF (SEL_N)
-cload_pre PRE_N VSS 37f
+* three more precharge cells on each precharge line at 3.12 fF, three more mux slices on each select at 1.56 fF
+* (SEL) and 2.20 fF (SEL_N)
+cload_pre0 PRE_N0 VSS 9.4f
+cload_pre1 PRE_N1 VSS 9.4f
+cload_pre2 PRE_N2 VSS 9.4f
+cload_pre3 PRE_N3 VSS 9.4f
 cload_csel0 CSEL0 VSS 4.7f
 cload_csel1 CSEL1 VSS 4.7f
 cload_csel2 CSEL2 VSS 4.7f

@@ -26,7 +26,7 @@ xselect_drive select_source VSS VSS VDD VDD CS sky130_fd_sc_hd__buf_2
 * high, so once READY is up every cycle is a read of word 2 (A1 = 1, A0 = 0), and an idle edge never lets the
 * controller slip a restore cycle, which fires no SAE, into a bisection. Write inputs are held low.
 xcontrol VDD VSS CLK CS READY VSS VSS VSS VSS VSS VDD VSS VSS VSS VSS VSS VSS VSS VSS VSS CAL RESTORE ROW3 ROW2
-+ ROW1 ROW0 SAE PRE_N WL_EN ACC CUT SENSE RA3 RA2 RA1 RA0 CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3
++ ROW1 ROW0 SAE PRE_N0 PRE_N1 PRE_N2 PRE_N3 WL_EN ACC CUT SENSE RA3 RA2 RA1 RA0 CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3
 + WEN3 WEN2 WEN1 WEN0 DW3 DW2 DW1 DW0 control
 xsense_timing SENSE SAE VDD VSS sense_timing
 cwire_sae SAE VSS 18f $ the periphery's SAE wire
@@ -196,13 +196,13 @@ xtrim_drive0 a_t0 VSS VSS VDD VDD T0 sky130_fd_sc_hd__buf_2
 * and 3 hang on DL and DLB with their bitlines precharged. The differential is applied through 5 kOhm on the
 * bitlines of column 2, with the common mode at VDD, so precharge and equalisation still act on it while PRE_N
 * is low.
-.subckt group BL_SOURCE BLB_SOURCE DL DLB PRE_N CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3 VDD VSS
+.subckt group BL_SOURCE BLB_SOURCE DL DLB PRE_N0 PRE_N1 PRE_N2 PRE_N3 CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3 VDD VSS
 rsource BL_SOURCE BL2 5k
 rsource_b BLB_SOURCE BLB2 5k
-xprecharge0 BL0 BLB0 PRE_N VDD precharge
-xprecharge1 BL1 BLB1 PRE_N VDD precharge
-xprecharge2 BL2 BLB2 PRE_N VDD precharge
-xprecharge3 BL3 BLB3 PRE_N VDD precharge
+xprecharge0 BL0 BLB0 PRE_N0 VDD precharge
+xprecharge1 BL1 BLB1 PRE_N1 VDD precharge
+xprecharge2 BL2 BLB2 PRE_N2 VDD precharge
+xprecharge3 BL3 BLB3 PRE_N3 VDD precharge
 xmux0 BL0 BLB0 DL DLB CSEL0 CSELN0 VDD VSS column_mux
 xmux1 BL1 BLB1 DL DLB CSEL1 CSELN1 VDD VSS column_mux
 xmux2 BL2 BLB2 DL DLB CSEL2 CSELN2 VDD VSS column_mux
@@ -227,10 +227,10 @@ vbl2 bl_source2 VSS {vdd}
 vblb2 blb_source2 VSS {vdd}
 vbl3 bl_source3 VSS {vdd}
 vblb3 blb_source3 VSS {vdd}
-xgroup0 bl_source0 blb_source0 DL0 DLB0 PRE_N CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3 VDD VSS group
-xgroup1 bl_source1 blb_source1 DL1 DLB1 PRE_N CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3 VDD VSS group
-xgroup2 bl_source2 blb_source2 DL2 DLB2 PRE_N CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3 VDD VSS group
-xgroup3 bl_source3 blb_source3 DL3 DLB3 PRE_N CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3 VDD VSS group
+xgroup0 bl_source0 blb_source0 DL0 DLB0 PRE_N0 PRE_N1 PRE_N2 PRE_N3 CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3 VDD VSS group
+xgroup1 bl_source1 blb_source1 DL1 DLB1 PRE_N0 PRE_N1 PRE_N2 PRE_N3 CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3 VDD VSS group
+xgroup2 bl_source2 blb_source2 DL2 DLB2 PRE_N0 PRE_N1 PRE_N2 PRE_N3 CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3 VDD VSS group
+xgroup3 bl_source3 blb_source3 DL3 DLB3 PRE_N0 PRE_N1 PRE_N2 PRE_N3 CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3 VDD VSS group
 
 * write drivers, amplifiers and output latches
 xwrite0 DL0 DLB0 DW0 WEN0 VDD VSS write_driver

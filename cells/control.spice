@@ -45,12 +45,12 @@ xra0 a2_q select_q ROW0 select_n_q VSS VSS VDD VDD RA0 sky130_fd_sc_hd__a22o_1
 .ends control_front
 
 .subckt control VDD VSS CLK CS READY WE A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 M3 M2 M1 M0 CAL RESTORE ROW3 ROW2 ROW1 ROW0
-+ SAE PRE_N WL_EN ACC CUT SENSE RA3 RA2 RA1 RA0 CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3
++ SAE PRE_N0 PRE_N1 PRE_N2 PRE_N3 WL_EN ACC CUT SENSE RA3 RA2 RA1 RA0 CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3
 + WEN3 WEN2 WEN1 WEN0 DW3 DW2 DW1 DW0
 xfront VDD VSS clk_b CS READY WE A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 M3 M2 M1 M0 CAL RESTORE ROW3 ROW2 ROW1 ROW0
 + RA3 RA2 RA1 RA0 read_cycle write_cycle wl_on cut_on sense_on a1_q a0_q d3_q d2_q d1_q d0_q m3_q m2_q m1_q m0_q
 + control_front
 xback VDD VSS CLK clk_b read_cycle write_cycle wl_on cut_on sense_on a1_q a0_q d3_q d2_q d1_q d0_q
-+ m3_q m2_q m1_q m0_q SAE PRE_N WL_EN ACC CUT SENSE CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3
++ m3_q m2_q m1_q m0_q SAE PRE_N0 PRE_N1 PRE_N2 PRE_N3 WL_EN ACC CUT SENSE CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3
 + WEN3 WEN2 WEN1 WEN0 DW3 DW2 DW1 DW0 control_back
 .ends control

@@ -1,6 +1,6 @@
 * limpet-ram control back end: the clock buffer, the strobe window and everything after it
 .subckt control_back VDD VSS CLK CLK_B READ_CYCLE WRITE_CYCLE WL_ON CUT_ON SENSE_ON A1_Q A0_Q
-+ D3_Q D2_Q D1_Q D0_Q M3_Q M2_Q M1_Q M0_Q SAE PRE_N WL_EN ACC CUT SENSE CSEL0 CSEL1 CSEL2 CSEL3
++ D3_Q D2_Q D1_Q D0_Q M3_Q M2_Q M1_Q M0_Q SAE PRE_N0 PRE_N1 PRE_N2 PRE_N3 WL_EN ACC CUT SENSE CSEL0 CSEL1 CSEL2 CSEL3
 + CSELN0 CSELN1 CSELN2 CSELN3 WEN3 WEN2 WEN1 WEN0 DW3 DW2 DW1 DW0
 
 * clock
@@ -32,17 +32,30 @@ xwin_write CLK_B clk_late VSS VSS VDD VDD win_write sky130_fd_sc_hd__and2_1
 * row strobes
 * ACC closes at the falling edge and WL_EN and CUT only when the window closes,
 * so WL closes before WLC and WLB. In a write ACC also opens late, after them.
+* In a read ACC closes once SAE rises: the amplifier has the differential by
+* then, and the row's cells stop pulling their bitlines, so the selected pair
+* keeps its differential and the other columns' precharge below holds theirs
+* for a nanosecond rather than half a cycle.
 xwl_en clk_open wl_on VSS VSS VDD VDD WL_EN sky130_fd_sc_hd__and2_4 $ 16 final gates and 80 um, one stage for the critical edge
 xcut clk_open cut_on VSS VSS VDD VDD cut_gate sky130_fd_sc_hd__and2_1
 xcut_buf cut_gate VSS VSS VDD VDD CUT sky130_fd_sc_hd__buf_4 $ 16 wl_drivers and 80 um
-xacc read_cycle win_read write_cycle win_write VSS VSS VDD VDD acc_gate sky130_fd_sc_hd__a22o_1
+xacc read_cycle win_read sae_n write_cycle win_write VSS VSS VDD VDD acc_gate sky130_fd_sc_hd__a32o_1 $ read term ends at SAE
 xacc_buf acc_gate VSS VSS VDD VDD ACC sky130_fd_sc_hd__buf_4 $ 16 wl_drivers and 80 um
 xsense clk_open sense_on VSS VSS VDD VDD sense_gate sky130_fd_sc_hd__and2_1
 xsense_buf sense_gate VSS VSS VDD VDD SENSE sky130_fd_sc_hd__buf_2 $ one delay line, kept close to the WL_EN edge
 
-* precharge, off from the rising edge until the row lines have closed
-xpre CLK_B clk_late VSS VSS VDD VDD pre_n_gate sky130_fd_sc_hd__or2_1
-xpre_buf pre_n_gate VSS VSS VDD VDD PRE_N sky130_fd_sc_hd__buf_8 $ 16 precharge cells and 100 um
+* precharge, one line a column select, off from the rising edge until the row
+* lines have closed. In a read only the selected column of each bit lets go of
+* its bitlines: the other twelve stay precharged, so a bitline beside the read
+* pair holds at the supply while the row's cells pull on it, and its 9.7 fF of
+* coupling into the read pair carries no swing. Bit i sits in columns 4i to
+* 4i + 3, so no read pair has a selected neighbour. Writes release every
+* column, since a held bitline would draw its cell's current for the whole
+* write window.
+xpre0 CLK_B clk_late col0 write_cycle VSS VSS VDD VDD PRE_N0 sky130_fd_sc_hd__o22a_2 $ four precharge cells and 100 um
+xpre1 CLK_B clk_late col1 write_cycle VSS VSS VDD VDD PRE_N1 sky130_fd_sc_hd__o22a_2 $ four precharge cells and 100 um
+xpre2 CLK_B clk_late col2 write_cycle VSS VSS VDD VDD PRE_N2 sky130_fd_sc_hd__o22a_2 $ four precharge cells and 100 um
+xpre3 CLK_B clk_late col3 write_cycle VSS VSS VDD VDD PRE_N3 sky130_fd_sc_hd__o22a_2 $ four precharge cells and 100 um
 
 * column select from the latched address
 xcol0 a1_q a0_q VSS VSS VDD VDD col0 sky130_fd_sc_hd__nor2_1
@@ -82,7 +95,10 @@ xdw_buf1 d1_q VSS VSS VDD VDD DW1 sky130_fd_sc_hd__buf_2 $ one write driver and 
 xdw_buf0 d0_q VSS VSS VDD VDD DW0 sky130_fd_sc_hd__buf_2 $ one write driver and 50 um
 
 * wire, metal1 at 0.2 fF/um
-cwire_pre PRE_N VSS 20f
+cwire_pre0 PRE_N0 VSS 20f
+cwire_pre1 PRE_N1 VSS 20f
+cwire_pre2 PRE_N2 VSS 20f
+cwire_pre3 PRE_N3 VSS 20f
 cwire_acc ACC VSS 16f
 cwire_cut CUT VSS 16f
 cwire_csel0 CSEL0 VSS 20f

@@ -9,7 +9,7 @@
 
 * control and timing
 xcontrol VDD VSS CLK CS READY WE A5 A4 A3 A2 A1 A0 D3 D2 D1 D0 M3 M2 M1 M0 CAL RESTORE ROW3 ROW2 ROW1 ROW0
-+ SAE PRE_N WL_EN ACC CUT SENSE RA3 RA2 RA1 RA0 CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3
++ SAE PRE_N0 PRE_N1 PRE_N2 PRE_N3 WL_EN ACC CUT SENSE RA3 RA2 RA1 RA0 CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3
 + WEN3 WEN2 WEN1 WEN0 DW3 DW2 DW1 DW0 control
 xsense_timing SENSE SAE VDD VSS sense_timing
 
@@ -33,22 +33,22 @@ xwl14 SEL14 ACC CUT WL14 WLC14 WLB14 VDD VSS wl_driver
 xwl15 SEL15 ACC CUT WL15 WLC15 WLB15 VDD VSS wl_driver
 
 * columns: bit i of a word in column 4i + A[1:0]
-xprecharge0 BL0 BLB0 PRE_N VDD precharge
-xprecharge1 BL1 BLB1 PRE_N VDD precharge
-xprecharge2 BL2 BLB2 PRE_N VDD precharge
-xprecharge3 BL3 BLB3 PRE_N VDD precharge
-xprecharge4 BL4 BLB4 PRE_N VDD precharge
-xprecharge5 BL5 BLB5 PRE_N VDD precharge
-xprecharge6 BL6 BLB6 PRE_N VDD precharge
-xprecharge7 BL7 BLB7 PRE_N VDD precharge
-xprecharge8 BL8 BLB8 PRE_N VDD precharge
-xprecharge9 BL9 BLB9 PRE_N VDD precharge
-xprecharge10 BL10 BLB10 PRE_N VDD precharge
-xprecharge11 BL11 BLB11 PRE_N VDD precharge
-xprecharge12 BL12 BLB12 PRE_N VDD precharge
-xprecharge13 BL13 BLB13 PRE_N VDD precharge
-xprecharge14 BL14 BLB14 PRE_N VDD precharge
-xprecharge15 BL15 BLB15 PRE_N VDD precharge
+xprecharge0 BL0 BLB0 PRE_N0 VDD precharge
+xprecharge1 BL1 BLB1 PRE_N1 VDD precharge
+xprecharge2 BL2 BLB2 PRE_N2 VDD precharge
+xprecharge3 BL3 BLB3 PRE_N3 VDD precharge
+xprecharge4 BL4 BLB4 PRE_N0 VDD precharge
+xprecharge5 BL5 BLB5 PRE_N1 VDD precharge
+xprecharge6 BL6 BLB6 PRE_N2 VDD precharge
+xprecharge7 BL7 BLB7 PRE_N3 VDD precharge
+xprecharge8 BL8 BLB8 PRE_N0 VDD precharge
+xprecharge9 BL9 BLB9 PRE_N1 VDD precharge
+xprecharge10 BL10 BLB10 PRE_N2 VDD precharge
+xprecharge11 BL11 BLB11 PRE_N3 VDD precharge
+xprecharge12 BL12 BLB12 PRE_N0 VDD precharge
+xprecharge13 BL13 BLB13 PRE_N1 VDD precharge
+xprecharge14 BL14 BLB14 PRE_N2 VDD precharge
+xprecharge15 BL15 BLB15 PRE_N3 VDD precharge
 xmux0 BL0 BLB0 DL0 DLB0 CSEL0 CSELN0 VDD VSS column_mux
 xmux1 BL1 BLB1 DL0 DLB0 CSEL1 CSELN1 VDD VSS column_mux
 xmux2 BL2 BLB2 DL0 DLB0 CSEL2 CSELN2 VDD VSS column_mux
