@@ -97,13 +97,19 @@ column mux connects the four addressed columns to the data lines. A delay line o
 fires SAE, the StrongARM amplifiers decide, and the output latches drive Q. The column mux is switched off while SAE is
 high, so the amplifiers' kickback stays off the bitlines. Q holds its value until the next read.
 
+Only the four addressed columns release their precharge in a read. The other twelve stay precharged while WL is
+high, so the bitline beside each read pair holds at the supply and its 9.7 fF of coupling into the pair carries
+no swing. Bit i lives in columns 4i to 4i+3, so a read pair never has an addressed neighbour. WL falls as SAE
+rises, which ends the held columns' cell current about a nanosecond after it starts and leaves the addressed
+bitlines at their sensed differential.
+
 .. code-block:: text
 
    CLK   __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾
    CS    ‾‾‾‾‾‾(held high at the edge)‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
    WE    ______________________________________________________
    A     ==X== A ==X===========================================
-   WL    ______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________
+   WL    ______/‾‾‾‾\__________________________________________
    SAE   __________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\__________________________
    Q     ==== old ======X===== data at A ======================
          |<- access ->|

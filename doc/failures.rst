@@ -632,6 +632,14 @@ read pair, takes BL1 down, so the differential shrinks the longer WL stays open.
 the layout (a supply line between columns, or twisted pairs), or a smaller spread of the written cell's read
 current (the write assist of the level budget). The delay line is left as it was in this change.
 
+The fix taken is in the periphery. The precharge now comes on four lines, one per column select, and in a read
+only the addressed column of each bit releases its bitlines, so both neighbours of a read pair stay precharged
+while their cells pull on them. The word line of a read closes as SAE rises, so the held columns draw their cells'
+current for about a nanosecond rather than half a cycle. With the same delay line the 40 samples at ss_cold and
+1.5 V gave no failure and a least differential of 97.8 mV, then 116.0 and 118.1 mV, and the nominal run 190.2 mV
+(``signoff sim`` of column_mc, schematic periphery, extracted column). One clkdlybuf4s15 more in the delay line
+takes the nominal run to 243.3 mV with WL to SAE at 0.94 ns, from 0.71 ns.
+
 Hand runs without signoff's start-up file
 -----------------------------------------
 A deck that ``signoff sim`` writes, run by hand with ngspice in its folder, misses the start-up file that signoff
