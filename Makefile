@@ -15,7 +15,7 @@ COSIM_TARGETS := $(COSIM)/sa_cal_4096.vvp $(COSIM)/sa_cal_512.vvp $(COSIM)/sa_ca
 STIMULUS_TARGETS := build/stimulus/macro_function.inc build/stimulus/macro_read.inc build/stimulus/column.inc \
                     build/stimulus/column_reference.inc
 
-.PHONY: all cosim initial stimulus layout extract sim test ctrl_bench pytest signoff crossings read_plot clean
+.PHONY: all cosim initial stimulus layout extract sim test ctrl_bench pytest signoff crossings read_plot sa_trim clean
 
 all: cosim initial stimulus layout extract
 
@@ -155,6 +155,11 @@ read_plot: all
 		&& ngspice -b wave.sp > wave.log 2>&1
 	python3 doc/plots.py read $(READ_RUN)/spec/macro_read/tt/wave.txt --names "$(shell echo '$(READ_NODES)' | tr ' ' ',')" \
 		--window 354,360 --label "macro_read at tt, extracted array, last read" doc/read_tt.png
+
+# The datasheet's trim steps and the codes for +10 and -10 mV, outside CI: sa_offset's nominal runs with the
+# trim-step sweep and the second calibration, from their own configuration.
+sa_trim: all
+	signoff sim doc/sa_trim.toml sa_offset --corner ss_cold,ff_hot -j 2 --out build/plots/sa_trim
 
 clean:
 	rm -rf build

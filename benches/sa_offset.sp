@@ -7,7 +7,7 @@ limpet-ram sa_offset: four sense amplifiers trimmed by the controller, offset be
 .include $ROOT/cells/precharge.spice
 .include $ROOT/cells/column_mux.spice
 .include $ROOT/cells/write_driver.spice
-.include $ROOT/cells/control.spice
+.include $ROOT/cells/control_back.spice
 .include $ROOT/cells/sense_timing.spice
 
 * supply and clock
@@ -22,14 +22,15 @@ xreset_drive reset_source VSS VSS VDD VDD RST_N sky130_fd_sc_hd__buf_2
 vselect select_source VSS {vdd}
 xselect_drive select_source VSS VSS VDD VDD CS sky130_fd_sc_hd__buf_2
 
-* The macro's control block and delay line make SAE, PRE_N and the column selects, as in a dummy read. CS stays
-* high, so once READY is up every cycle is a read of word 2 (A1 = 1, A0 = 0), and an idle edge never lets the
-* controller slip a restore cycle, which fires no SAE, into a bisection. Write inputs are held low.
-xcontrol VDD VSS CLK CS READY VSS VSS VSS VSS VSS VDD VSS VSS VSS VSS VSS VSS VSS VSS VSS CAL RESTORE ROW3 ROW2
-+ ROW1 ROW0 SAE PRE_N0 PRE_N1 PRE_N2 PRE_N3 WL_EN ACC CUT SENSE RA3 RA2 RA1 RA0 CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3
-+ WEN3 WEN2 WEN1 WEN0 DW3 DW2 DW1 DW0 control
+* Control back end and sense timing, as in a dummy read of word 2 (A1 = 1, A0 = 0). CS stays high, so once
+* READY is up every cycle is a read, and an idle edge never lets the controller slip a restore cycle, which fires
+* no SAE, into a bisection. Write inputs are held low.
+xcontrol VDD VSS CLK CLK_B READ_CYCLE VSS WL_ON CUT_ON SENSE_ON VDD VSS VSS VSS VSS VSS VSS VSS VSS VSS
++ SAE PRE_N0 PRE_N1 PRE_N2 PRE_N3 WL_EN ACC CUT SENSE CSEL0 CSEL1 CSEL2 CSEL3 CSELN0 CSELN1 CSELN2 CSELN3
++ WEN3 WEN2 WEN1 WEN0 DW3 DW2 DW1 DW0 control_back
 xsense_timing SENSE SAE VDD VSS sense_timing
 cwire_sae SAE VSS 18f $ the periphery's SAE wire
+cload_clk_b CLK_B VSS 17f $ the front end's 19 flop clocks, as in the column bench
 
 * calibration controller
 .model to_digital adc_bridge in_low={vdd/2} in_high={vdd/2} rise_delay=20p fall_delay=20p
@@ -41,25 +42,39 @@ aadc [CLK RST_N CS Q3 Q2 Q1 Q0] [d_clk d_rst_n d_cs d_q3 d_q2 d_q1 d_q0] to_digi
 acal [d_clk d_rst_n d_cs d_q3 d_q2 d_q1 d_q0]
 + [d_ready d_cal d_restore d_row3 d_row2 d_row1 d_row0 d_t19 d_t18 d_t17 d_t16 d_t15 d_t14 d_t13 d_t12 d_t11 d_t10
 + d_t9 d_t8 d_t7 d_t6 d_t5 d_t4 d_t3 d_t2 d_t1 d_t0] sacal
-adac [d_ready d_cal d_restore d_row3 d_row2 d_row1 d_row0] [a_ready a_cal a_restore a_row3 a_row2 a_row1 a_row0]
-+ to_analog
+adac [d_ready] [a_ready] to_analog
 xready_drive a_ready VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_2
-xcal_drive a_cal VSS VSS VDD VDD CAL sky130_fd_sc_hd__buf_2
-xrestore_drive a_restore VSS VSS VDD VDD RESTORE sky130_fd_sc_hd__buf_2
-xrow_drive3 a_row3 VSS VSS VDD VDD ROW3 sky130_fd_sc_hd__buf_2
-xrow_drive2 a_row2 VSS VSS VDD VDD ROW2 sky130_fd_sc_hd__buf_2
-xrow_drive1 a_row1 VSS VSS VDD VDD ROW1 sky130_fd_sc_hd__buf_2
-xrow_drive0 a_row0 VSS VSS VDD VDD ROW0 sky130_fd_sc_hd__buf_2
+
+* Control front end
+* The input flops, the accept logic and the cycle-type gates are ideal logic here, with the front end's own
+* function: a flop of CS and READY clocked by CLK, a calibration cycle while CAL is high and that flop is low,
+* and a restore cycle likewise. Each result reaches the back end through a buf_2. The flop switches 20 ps after
+* CLK crosses half supply, a flop delay ahead of the one it stands for, and its lines settle within about 0.3 ns
+* at ff_hot, while the replica path opens the window 0.8 ns after the edge there and 1.4 ns after it at
+* ss_cold. The CAL terms move when the controller's outputs do, 2.7 ns after the edge, as in the macro. None of
+* these lines moves in a judged cycle: READ_CYCLE and SENSE_ON sit high from the cycle after READY rises, and
+* through calibration SENSE_ON is high from the warm-up read on. Every figure comes from SAE, the precharge
+* lines and the selects of the back end, and from the controller's own count of cycles.
+.model front_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
+aaccept [d_cs d_ready] d_accept gate_and
+aaccess d_accept d_clk NULL NULL d_access d_idle front_flop
+acal_cycle [d_idle d_cal] d_cal_cycle gate_and
+arestore_cycle [d_idle d_restore] d_restore_cycle gate_and
+awl_on [d_access d_restore_cycle] d_wl_on gate_or
+asense_on [d_access d_cal_cycle] d_sense_on gate_or
+afront_dac [d_access d_wl_on d_restore_cycle d_sense_on] [a_read_cycle a_wl_on a_cut_on a_sense_on] to_analog
+xread_drive a_read_cycle VSS VSS VDD VDD READ_CYCLE sky130_fd_sc_hd__buf_2
+xwl_on_drive a_wl_on VSS VSS VDD VDD WL_ON sky130_fd_sc_hd__buf_2
+xcut_on_drive a_cut_on VSS VSS VDD VDD CUT_ON sky130_fd_sc_hd__buf_2
+xsense_on_drive a_sense_on VSS VSS VDD VDD SENSE_ON sky130_fd_sc_hd__buf_2
 
 * Each trim line comes from the controller, or from its force source while SWEEP is high. The offset before trim
 * is taken with every force at 0. The selection is made in XSPICE gates, which cost far less than kit muxes, and
-* a kit buffer drives each line as in the macro benches. The sweep of trim steps triples a run, so it runs in the
-* nominal run of each corner alone (no mismatch switched in), and never at the crossings, which set trim_steps
-* to 0.
-.param trim_steps={1 - MC_MM_SWITCH}
+* a kit buffer drives each line as in the macro benches. The trim-step sweep (trim_steps = 1) and a second
+* calibration with +10 and -10 mV applied (second_calibration = 1) are judged by no sign-off row, and triple a
+* run, so they run only for the datasheet and the crossings.
+.param trim_steps=0 second_calibration=0
 vsteps steps_flag VSS {trim_steps}
-* The second calibration, whose codes no row judges, is left out of the mismatch samples as well.
-.param second_calibration={1 - MC_MM_SWITCH}
 vsecond second_flag VSS {second_calibration}
 vsweep sweep_source VSS 0
 .model gate_and d_and rise_delay=1p fall_delay=1p
@@ -258,25 +273,44 @@ xload_q3 Q3 VSS VSS VDD VDD q_load3 sky130_fd_sc_hd__inv_1
 * device evaluations whose terminals have not moved, most of the control block in any cycle.
 .options xtrtol=2 chgtol=2e-15 bypass=1 nostepsizelimit
 
-* The run stops 1 ns before each rising edge of CLK, while precharge is on, reads the output latches and sets
-* the next differential of each amplifier. Offsets are found by bisection, one decision a cycle. The offset
-* printed is the one the amplifier adds to its input, positive when it leans to DL. A code is printed signed,
-* positive for T4 = 1, which loads the DL side.
+* Stop marker, a breakpoint 1 ns before each rising edge of CLK
+vstop_mark stop_mark VSS pulse(0 1 4n 1n 1n 0 25n)
+
+* The run stops just after each marker point, while precharge is on, reads the output latches and sets the next
+* differential of each amplifier. Offsets are found by bisection, one decision a cycle. The offset printed is the
+* one the amplifier adds to its input, positive when it leans to DL. A code is printed signed, positive for
+* T4 = 1, which loads the DL side.
+* Each step deletes the last stop, stops on 'time >' the next marker point and checks that the run stopped
+* within 0.5 ns after it. ngspice meets a 'time =' stop only on a time point within a few ULP of it, and a run
+* that missed one went on to its end. A missed stop prints an error and quits, so the run gives no figure.
+* 'delete all' drops the save list as well, which the running analysis has already read.
 .control
 save v(CLK) v(SAE) v(RST_N) v(READY) v(Q0) v(Q1) v(Q2) v(Q3) v(T0) v(T1) v(T2) v(T3) v(T4) v(T5) v(T6) v(T7)
 + v(T8) v(T9) v(T10) v(T11) v(T12) v(T13) v(T14) v(T15) v(T16) v(T17) v(T18) v(T19)
 let supply = @vsupply[dc]
 let period = 25e-9
+let stop_window = 0.5e-9
 let cycle = 1
-let stop_time = 5e-9 + cycle * period - 1e-9
-stop when time = $&stop_time
+let stop_time = 4e-9 + cycle * period
+stop when time > $&stop_time
 tran 500p 4500n
+let now = time[length(time) - 1]
+if (now le stop_time) + (now gt stop_time + stop_window) > 0
+  echo "error: the run stopped at $&now s, not just after $&stop_time s, so no figure is printed"
+  quit 1
+end
 
 * settle with the controller in reset, so every trim code is zero
 let cycle = cycle + 1
-let stop_time = 5e-9 + cycle * period - 1e-9
-stop when time = $&stop_time
+let stop_time = 4e-9 + cycle * period
+delete all
+stop when time > $&stop_time
 resume
+let now = time[length(time) - 1]
+if (now le stop_time) + (now gt stop_time + stop_window) > 0
+  echo "error: the run stopped at $&now s, not just after $&stop_time s, so no figure is printed"
+  quit 1
+end
 
 * calibration from reset release, with DL = DLB
 foreach amp 0 1 2 3
@@ -289,9 +323,15 @@ let ready = 0
 while cal_cycles < 40
   let cycle = cycle + 1
   let cal_cycles = cal_cycles + 1
-  let stop_time = 5e-9 + cycle * period - 1e-9
-  stop when time = $&stop_time
+  let stop_time = 4e-9 + cycle * period
+  delete all
+  stop when time > $&stop_time
   resume
+  let now = time[length(time) - 1]
+  if (now le stop_time) + (now gt stop_time + stop_window) > 0
+    echo "error: the run stopped at $&now s, not just after $&stop_time s, so no figure is printed"
+    quit 1
+  end
   let ready_level = v(READY)
   if ready_level[length(ready_level) - 1] > supply / 2
     let ready = 1
@@ -333,9 +373,15 @@ while step < 8
     alter vblb$amp dc = $&level
   end
   let cycle = cycle + 1
-  let stop_time = 5e-9 + cycle * period - 1e-9
-  stop when time = $&stop_time
+  let stop_time = 4e-9 + cycle * period
+  delete all
+  stop when time > $&stop_time
   resume
+  let now = time[length(time) - 1]
+  if (now le stop_time) + (now gt stop_time + stop_window) > 0
+    echo "error: the run stopped at $&now s, not just after $&stop_time s, so no figure is printed"
+    quit 1
+  end
   foreach amp 0 1 2 3
     let decision = v(Q$amp)
     if decision[length(decision) - 1] > supply / 2
@@ -362,9 +408,15 @@ while step < 7
     alter vblb$amp dc = $&level
   end
   let cycle = cycle + 1
-  let stop_time = 5e-9 + cycle * period - 1e-9
-  stop when time = $&stop_time
+  let stop_time = 4e-9 + cycle * period
+  delete all
+  stop when time > $&stop_time
   resume
+  let now = time[length(time) - 1]
+  if (now le stop_time) + (now gt stop_time + stop_window) > 0
+    echo "error: the run stopped at $&now s, not just after $&stop_time s, so no figure is printed"
+    quit 1
+  end
   foreach amp 0 1 2 3
     let decision = v(Q$amp)
     if decision[length(decision) - 1] > supply / 2
@@ -394,17 +446,29 @@ if second_run gt 0.5
   alter vblb0 dc = $&level
   alter vbl1 dc = $&level
   let cycle = cycle + 1
-  let stop_time = 5e-9 + cycle * period - 1e-9
-  stop when time = $&stop_time
+  let stop_time = 4e-9 + cycle * period
+  delete all
+  stop when time > $&stop_time
   resume
+  let now = time[length(time) - 1]
+  if (now le stop_time) + (now gt stop_time + stop_window) > 0
+    echo "error: the run stopped at $&now s, not just after $&stop_time s, so no figure is printed"
+    quit 1
+  end
   alter vreset dc = $&supply
   let recal_cycles = 0
   while recal_cycles < 40
     let cycle = cycle + 1
     let recal_cycles = recal_cycles + 1
-    let stop_time = 5e-9 + cycle * period - 1e-9
-    stop when time = $&stop_time
+    let stop_time = 4e-9 + cycle * period
+    delete all
+    stop when time > $&stop_time
     resume
+    let now = time[length(time) - 1]
+    if (now le stop_time) + (now gt stop_time + stop_window) > 0
+      echo "error: the run stopped at $&now s, not just after $&stop_time s, so no figure is printed"
+      quit 1
+    end
     let ready_level = v(READY)
     if ready_level[length(ready_level) - 1] > supply / 2
       let recal_ready = 1
@@ -494,9 +558,15 @@ if sweep_steps gt 0.5
         alter vblb$amp dc = $&level
       end
       let cycle = cycle + 1
-      let stop_time = 5e-9 + cycle * period - 1e-9
-      stop when time = $&stop_time
+      let stop_time = 4e-9 + cycle * period
+      delete all
+      stop when time > $&stop_time
       resume
+      let now = time[length(time) - 1]
+      if (now le stop_time) + (now gt stop_time + stop_window) > 0
+        echo "error: the run stopped at $&now s, not just after $&stop_time s, so no figure is printed"
+        quit 1
+      end
       foreach amp 0 1 2 3
         let decision = v(Q$amp)
         if decision[length(decision) - 1] gt supply / 2
@@ -616,6 +686,9 @@ if sweep_steps gt 0.5
   echo "step_min_lsb = $&step_min_lsb"
   echo "step_sweep_clipped = $&clipped"
 end
+
+* cost of the run: ngspice's own CPU time, iterations and time points
+rusage time totiter traniter tranpoints
 .endc
 
 .end

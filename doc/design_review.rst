@@ -56,7 +56,8 @@ severity, the fix that went into the design, and the run that covers it with its
        got the same code.
      - high
      - The controller reads the output latches, which the benches include.
-     - sa_offset applies +10 mV and -10 mV to two amplifiers and prints their codes: +3 and -3 at tt.
+     - sa_offset applies +10 mV and -10 mV to two amplifiers and prints their codes: +3 and -3 at tt. It
+       runs outside CI, from ``make sa_trim`` and the crossings.
    * - 6
      - A strike on Q2 holding 0 leaves it near VDD until the next write or restore of its row, which shares that
        charge with Q3 and Q1 while nothing hardens the cell.
@@ -176,9 +177,9 @@ severity, the fix that went into the design, and the run that covers it with its
      - medium
      - Print the step between adjacent codes at ss_cold and ff_hot, and even the units or end the search on the
        code nearest zero if a step exceeds 1.5 LSB or the margin is under 1 mV.
-     - sa_offset prints the steps between adjacent codes in each corner's nominal run. Over 10 samples the
-       largest step was 1.49 LSB at ss_cold and 1.25 LSB at ff_hot, and the worst trimmed offset 2.125 and
-       3.625 mV, so neither threshold is crossed and the trim is unchanged.
+     - sa_offset prints the steps between adjacent codes in the nominal runs of ``make sa_trim``, outside CI.
+       Over 10 samples the largest step was 1.49 LSB at ss_cold and 1.25 LSB at ff_hot, and the worst trimmed
+       offset 2.125 and 3.625 mV, so neither threshold is crossed and the trim is unchanged.
    * - 20
      - column_mismatch was never measured in CI. The column bench held 1,729 transistors, 876 of them the control
        block and 200 the decoder, and cost 2.7 CPU-minutes a run at ss_cold, so CI cut every run short.

@@ -642,12 +642,27 @@ moved by under 1 % between the two.
 
 A missed stop in the offset deck
 --------------------------------
-The sa_offset deck steps through calibration a cycle at a time with ``stop when time = ...`` and ``resume``, and
-reads READY and the trim lines after each stop. In the clean-clone CI run of commit 9205c78, sample 8 at ss_cold
-stopped at 29 ns but ran through the stop at 54 ns to the end of the transient at 4.5 us. Every later step then
-found scalars in place of vectors (``indexing a scalar (ready_level)``), and the sample gave no figure, so the
-trimmed-offset row failed as not measured. Running the same deck again repeated the miss. The cause inside ngspice
-is not traced. A hand copy with ``stop when time >`` in place of ``=`` met every stop, but READY stayed low through
-all 40 cycles and every offset search ended at its limits, so this sample has a second fault, not traced either. The deck needs a stepping that cannot pass its stop, for example one transient with the
-calibration read from the saved vectors afterwards, and a check that each stop was met. This is open in the
-pending list.
+The sa_offset deck steps through calibration a cycle at a time from its control section, and reads READY and
+the trim lines after each stop. It used ``stop when time = X`` and ``resume``. In the clean-clone CI run of
+commit 9205c78, sample 8 at ss_cold stopped at 29 ns but ran through the stop at 54 ns to the end of the
+transient at 4.5 us. Every later step then found scalars in place of vectors (``indexing a scalar
+(ready_level)``), and the sample gave no figure, so the trimmed-offset row failed as not measured.
+
+ngspice meets an equality stop only on a time point within three units in the last place of the stop time. We
+reran that sample's deck with a ``>`` stop at 54 ns and listed its time points. The step was growing through
+the quiet precharge phase (47.1, 48.1, 50.1 ns), and the points around the stop were 53.9993 ns and then
+55.0 ns, the clock edge. No point came close enough to 54 ns, so the stop was passed. The same deck with a 100 ns
+transient, whose shorter maximum step puts a point at 54.0 ns, met it. Which stop a run misses therefore
+depends on the step sequence of the sample, the corner and the transient length, and on main (commit 8d19a60)
+the same sample meets every stop and gives 6.625 mV before and 0.875 mV after trim with 11 calibration cycles.
+
+The hand copy with ``stop when time >`` that kept READY low had no second fault in the design. It set a new
+stop at each step but never deleted the old ones, so the first, ``time > 29 ns``, held from then on, and every
+``resume`` stopped again one time point later. Its log shows that stop, and no other, met 57 times. The 40
+calibration steps and the bisections after them each advanced the run by one time point rather than a cycle,
+so READY could not rise and no decision was made.
+
+The deck now deletes the last stop and sets ``stop when time >`` the next stop point at each step, and a pulse
+source puts a breakpoint on every stop point, 1 ns before the rising edge of CLK. After each stop it checks that
+the run stopped within 0.5 ns after that point. A step that misses prints an error and quits with exit code 1,
+so the run gives no figure and the row fails as not measured.

@@ -99,6 +99,7 @@ make sim     # the whole macro at typical, with the controller, through signoff 
 make test    # what CI runs: pytest, signoff run on each configuration, then the pending list
 make crossings   # each block's shortest bench at the crossings, outside CI, into doc/crossings.rst
 make read_plot   # the datasheet's read at tt, outside CI
+make sa_trim     # the datasheet's trim steps and the codes for +10 and -10 mV, outside CI
 ```
 
 `make` builds the controller and the bench processor for d_cosim (`build/cosim/`), the initial state of the
