@@ -264,9 +264,9 @@ xload_q0 Q0 VSS VSS VDD VDD q_load0 sky130_fd_sc_hd__inv_1
 xload_q1 Q1 VSS VSS VDD VDD q_load1 sky130_fd_sc_hd__inv_1
 xload_q2 Q2 VSS VSS VDD VDD q_load2 sky130_fd_sc_hd__inv_1
 xload_q3 Q3 VSS VSS VDD VDD q_load3 sky130_fd_sc_hd__inv_1
-.ic v(xlatch0.state)=0 v(xlatch0.state_n)={vdd} v(xlatch1.state)=0 v(xlatch1.state_n)={vdd}
-.ic v(xlatch2.state)=0 v(xlatch2.state_n)={vdd} v(xlatch3.state)=0 v(xlatch3.state_n)={vdd}
 
+* The output latches get no .ic. With one, ngspice set them back to it on some resumes at ff_hot, just before
+* the edge at which the controller reads them. Their first judged state is set by the warm-up read.
 .options klu
 
 * Solver settings as in column_mc: the d_cosim controller would otherwise force trtol to 1, and bypass skips
@@ -319,7 +319,7 @@ foreach amp 0 1 2 3
 end
 alter vreset dc = $&supply
 let cal_cycles = 0
-let ready = 0
+let calibrated = 0
 while cal_cycles < 40
   let cycle = cycle + 1
   let cal_cycles = cal_cycles + 1
@@ -334,7 +334,7 @@ while cal_cycles < 40
   end
   let ready_level = v(READY)
   if ready_level[length(ready_level) - 1] > supply / 2
-    let ready = 1
+    let calibrated = 1
     break
   end
 end
@@ -595,7 +595,7 @@ end
 * figures
 let offset_before_mv = vecmax(abs(before))
 let offset_after_mv = vecmax(abs(after))
-if ready = 0
+if calibrated = 0
   echo "calibration did not finish within 40 cycles"
   let cal_cycles = 1000
   let offset_after_mv = 1000
