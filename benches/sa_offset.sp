@@ -49,12 +49,13 @@ xready_drive a_ready VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_2
 * The input flops, the accept logic and the cycle-type gates are ideal logic here, with the front end's own
 * function: a flop of CS and READY clocked by CLK, a calibration cycle while CAL is high and that flop is low,
 * and a restore cycle likewise. Each result reaches the back end through a buf_2. The flop switches 20 ps after
-* CLK crosses half supply, a flop delay ahead of the one it stands for, and its lines settle within about 0.3 ns
-* at ff_hot, while the replica path opens the window 0.8 ns after the edge there and 1.4 ns after it at
-* ss_cold. The CAL terms move when the controller's outputs do, 2.7 ns after the edge, as in the macro. None of
-* these lines moves in a judged cycle: READ_CYCLE and SENSE_ON sit high from the cycle after READY rises, and
-* through calibration SENSE_ON is high from the warm-up read on. Every figure comes from SAE, the precharge
-* lines and the selects of the back end, and from the controller's own count of cycles.
+* CLK crosses half supply, a flop delay ahead of the one it stands for: READ_CYCLE crosses half supply 0.13 ns
+* after CLK at ff_hot and 0.21 ns at ss_cold, while the replica path opens the window 0.47 and 1.28 ns after it.
+* The CAL terms move when the controller's outputs do, 2.7 ns after the edge, as in the macro. None of these
+* lines moves in a judged cycle: READ_CYCLE and SENSE_ON sit high from the cycle after READY rises, and through
+* calibration SENSE_ON is high from the warm-up read on. So every figure comes from SAE, the precharge lines and
+* the selects of the back end, and from the controller's own count of cycles. Without mismatch SAE fires 1.15 ns
+* after CLK at ff_hot and 3.16 ns at ss_cold, 14 and 27 ps earlier than with the whole control block.
 .model front_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
 aaccept [d_cs d_ready] d_accept gate_and
 aaccess d_accept d_clk NULL NULL d_access d_idle front_flop
@@ -267,6 +268,7 @@ xload_q3 Q3 VSS VSS VDD VDD q_load3 sky130_fd_sc_hd__inv_1
 
 * The output latches get no .ic. With one, ngspice set them back to it on some resumes at ff_hot, just before
 * the edge at which the controller reads them. Their first judged state is set by the warm-up read.
+
 .options klu
 
 * Solver settings as in column_mc: the d_cosim controller would otherwise force trtol to 1, and bypass skips

@@ -103,11 +103,11 @@ Bench runs
      - about 21 s
      - signoff sim
    * - sa_offset
-     - four amplifiers with data-line slices, controller
-     - tt
-     - 40
-     - 62 to 124 s
-     - signoff sim at tt, and its deck at ss_cold and ff_hot
+     - four amplifiers with data-line slices, control back end, controller
+     - ss_cold, ff_hot
+     - 28
+     - 101 to 154 s (see below)
+     - signoff sim, two at once
    * - model
      - column, cell and amplifier block runs, Python model
      - each
@@ -540,6 +540,60 @@ were chosen on the worst single read.
 With the shared harness part in place of the bench's own copy, the nominal run at ss_cold and 1.5 V gave the
 same figures to the last printed digit (211.8 mV, 0.754 ns, 4.73 % kickback, 0 failures) in 77 s of analysis
 (``signoff sim`` on a copy of the configuration with a 15-minute limit, machine otherwise idle).
+
+Offset bench
+------------
+
+sa_offset holds the four sense amplifiers with their write drivers, output latches and data-line slices (the
+precharge and mux slice of four columns each), the control block's back end, the sense timing and the
+controller in d_cosim, 1,214 transistors in all. The control's front end (input flops, accept logic and
+cycle-type gates) is ideal XSPICE logic through four buf_2 cells, where the whole control block made the deck
+1,756 transistors. A run is 28 cycles: two in reset, eleven of calibration, eight bisection steps before trim
+and seven after it. The trim-step sweep and the second calibration, which no sign-off row judges, ran in every
+nominal run and made it 584 to 737 s in the CI run of commit 9205c78. They now run only from ``make sa_trim``.
+
+The figures below are ``signoff sim signoff/sram.toml sa_offset --corner ss_cold,ff_hot -j 2`` and the same
+with ``--corner tt --samples 0``, on commit 43eaa5f, schematic, two runs at once with the machine's load at 6
+to 8. The CPU is ngspice's own analysis time, and the time points and iterations are those ngspice prints at
+the end of the run.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Runs
+     - CPU a run
+     - Time points
+     - Iterations
+   * - ss_cold
+     - 10 samples
+     - 106 to 154 s
+     - 13,380 to 13,806
+     - 54,984 to 56,983
+   * - ff_hot
+     - 10 samples
+     - 101 to 130 s
+     - 11,362 to 11,749
+     - 44,464 to 46,187
+   * - tt, ss_cold, ff_hot
+     - nominal
+     - 106 s, 121 s, 86 s
+     - 12,278, 13,096, 11,273
+     - 48,131, 53,494, 43,709
+
+The old deck, with the whole control block, took 198 s of CPU for sample 8 at ss_cold (by hand with signoff's
+start-up file, load near 13). The 23 runs above, 20 samples and three nominal runs of which the ff_hot one also
+serves sa_offset_trimmed_nominal, took 2,736 s of analysis together, against 7,660 s in the CI run of commit
+9205c78.
+
+Against the old deck, without mismatch (old deck on commit 8d19a60 with the sweep and second calibration off,
+new deck on commit 43eaa5f), both gave 11 calibration cycles and code 0 on every amplifier at ss_cold and
+ff_hot. Every amplifier's offset came out -0.125 mV before and after trim in the old deck at both corners and in
+the new deck at ss_cold, and +0.125 mV in the new deck at ff_hot, which is the same threshold within the last
+bisection step. SAE fires 3.16 ns after CLK at ss_cold and 1.15 ns at ff_hot, 27 and 14 ps earlier than in the
+old deck. The mismatch samples cannot be compared one to one, because the device count changed and with it the
+draw each device gets for a given seed: sample 8 at ss_cold gave 6.625 mV before and 0.875 mV after trim in the
+old deck and 1.625 and 1.125 mV in the new one.
 
 CI run
 ------

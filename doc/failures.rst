@@ -665,4 +665,19 @@ so READY could not rise and no decision was made.
 The deck now deletes the last stop and sets ``stop when time >`` the next stop point at each step, and a pulse
 source puts a breakpoint on every stop point, 1 ns before the rising edge of CLK. After each stop it checks that
 the run stopped within 0.5 ns after that point. A step that misses prints an error and quits with exit code 1,
-so the run gives no figure and the row fails as not measured.
+so the run gives no figure and the row fails as not measured. The deck also kept its calibration flag in a
+control vector named ``ready``, which replaced the node vector of READY in the transient's plot (it held 2,462
+points against 6,266 time points in one run here), so the flag is now called ``calibrated``.
+
+Output latches put back to their initial condition at a resume
+--------------------------------------------------------------
+The first cut of the offset deck with ``stop when time >`` calibrated every ff_hot sample wrongly: codes of -15
+or -7 on all four amplifiers, and trimmed offsets at the end of the search (15.875 mV), while ss_cold came out
+as before. Its waveforms (sample 1 at ff_hot, first 330 ns) showed every output latch falling from 1 to 0 in
+the first step after some resumes (79.1, 104.1, 154.1 and 204.1 ns), with both of its set and reset inputs low
+and the amplifier outputs precharged. The latches fell to exactly the state of their ``.ic`` lines, so the
+controller read 0 at every second edge of its calibration. Without the ``.ic`` lines the same run had no such
+fall and gave code 0 for amplifier 0 in place of -15. Bypass off did not help, and nor did stopping 2 ps
+before the stop point. The latches now start from the operating point, and the warm-up read of calibration sets
+them before any decision is judged.
+
