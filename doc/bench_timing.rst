@@ -550,7 +550,8 @@ controller in d_cosim, 1,214 transistors in all. The control's front end (input 
 cycle-type gates) is ideal XSPICE logic through four buf_2 cells, where the whole control block made the deck
 1,756 transistors. A run is 28 cycles: two in reset, eleven of calibration, eight bisection steps before trim
 and seven after it. The trim-step sweep and the second calibration, which no sign-off row judges, ran in every
-nominal run and made it 584 to 737 s in the CI run of commit 9205c78. They now run only from ``make sa_trim``.
+nominal run and made it 584 to 737 s in the CI run of commit 9205c78. They now run only from ``make sa_trim``,
+whose two runs took 507 s (ss_cold) and 434 s (ff_hot) with 52,009 and 44,458 time points on commit 6679a6a.
 
 The figures below are ``signoff sim signoff/sram.toml sa_offset --corner ss_cold,ff_hot -j 2`` and the same
 with ``--corner tt --samples 0``, on commit 43eaa5f, schematic, two runs at once with the machine's load at 6
