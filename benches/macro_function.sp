@@ -17,6 +17,11 @@ limpet-ram macro_function: calibration, checkerboard, inverse and masked writes,
 * below their leakage. Bypass skips the idle cells' model evaluation, about a fifth of the run, and moved no
 * periphery delay by more than 1 % against a 10 ps reference (bench timing note).
 .options klu gmin=1e-15 bypass=1 acct
+* No step-size limit lets the idle part of each cycle step past the 0.25 ns print step, which saved a tenth of
+* the iterations. Against a 9.7 ps maximum-step reference it reads like the 0.25 ns limit did (bench timing note).
+* We keep trtol at 1: xtrtol=2 saved a sixth of the iterations but put SAE 2.3 % late and the differential at SAE
+* 5.9 % high.
+.options nostepsizelimit
 .save v(CLK) v(READY) v(Q3) v(Q2) v(Q1) v(Q0) i(vmeter)
 
 * Calibration, 16 writes, an idle cycle, 16 reads, then each row's inverse written and read back in the next

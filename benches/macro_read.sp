@@ -17,6 +17,11 @@ limpet-ram macro_read: read access from the clock edge to Q, far word after a re
 * below their leakage. Bypass skips the idle cells' model evaluation, about a fifth of the run, and moved no
 * periphery delay by more than 1 % against a 10 ps reference (bench timing note).
 .options klu gmin=1e-15 bypass=1
+* No step-size limit lets the idle part of each cycle step past the 0.25 ns print step, which saved a tenth of
+* the iterations. Against a 9.7 ps maximum-step reference it reads like the 0.25 ns limit did (bench timing note).
+* We keep trtol at 1: xtrtol=2 saved a sixth of the iterations but put SAE 2.3 % late and the differential at SAE
+* 5.9 % high.
+.options nostepsizelimit
 .save v(CLK) v(Q3) v(Q2) v(Q1) v(Q0) v(xdut.wl15) v(xdut.xperiphery.sae)
 
 * word 15.3 (0101) and word 0.0 (1010) written, then read in turn, so every bit of Q changes in each read
