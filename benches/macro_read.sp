@@ -18,9 +18,9 @@ limpet-ram macro_read: read access from the clock edge to Q, far word after a re
 * periphery delay by more than 1 % against a 10 ps reference (bench timing note).
 .options klu gmin=1e-15 bypass=1
 * No step-size limit lets the idle part of each cycle step past the 0.25 ns print step, which saved a tenth of
-* the iterations. Against a 9.7 ps maximum-step reference it reads like the 0.25 ns limit did (bench timing note).
-* We keep trtol at 1: xtrtol=2 saved a sixth of the iterations but put SAE 2.3 % late and the differential at SAE
-* 5.9 % high.
+* the iterations. Against a 9.7 ps maximum-step reference it keeps the 0.25 ns limit's own error, 0.5 % on
+* clock-to-Q and 1.4 % on the differential at SAE (bench timing note). We keep trtol at 1, because xtrtol=2 saved
+* a sixth of the iterations but put SAE 2.3 % late and the differential 5.9 % high.
 .options nostepsizelimit
 .save v(CLK) v(Q3) v(Q2) v(Q1) v(Q0) v(xdut.wl15) v(xdut.xperiphery.sae)
 

@@ -281,9 +281,9 @@ and ``.options acct``, three at a time beside other runs on the machine.
      -
      -
    * - reference: trtol 1, 9.7 ps maximum step
-     - 46,760 accepted points to 450 ns
+     - 52,672 accepted points to 507 ns
      -
-     - about 62 minutes of wall time to 450 ns
+     - 72 minutes of wall time to 507 ns
 
 The reference first ran with a maximum step of exactly 10 ps and stopped with "timestep too small" at 67.5 ns, a
 falling clock edge, where the step grid met the clock's breakpoint. With 9.7 ps it runs through.
@@ -291,7 +291,8 @@ falling clock edge, where the step grid met the clock's breakpoint. With 9.7 ps 
 We compared each setting with the reference on the figures that the function run judges, from the saved waveforms:
 every clock-to-Q of a timed read (CLK at half supply to each Q bit at half supply), the differential at SAE of
 every read on the data lines and on the read column's bitlines, CLK to SAE, and the supply current averaged over
-the metered cycles. The reference had reached 450 ns when this was written, so the comparison covers calibration and the first read (word 0.0) only.
+the metered cycles. The reference had reached 507 ns when we stopped it, so the comparison covers calibration, the reads of words 0.0 and
+1.1 and the inverse read of word 1.1 (the first two timed reads), and the first two of the four metered cycles.
 
 .. list-table::
    :header-rows: 1
@@ -300,12 +301,16 @@ the metered cycles. The reference had reached 450 ns when this was written, so t
      - Deck before
      - nostepsizelimit
      - xtrtol 2
+   * - Clock-to-Q, the two timed reads (8 bits)
+     - +0.53 %
+     - +0.50 %
+     - +1.38 %
    * - Differential at SAE, data lines
-     - +1.38 %
-     - +1.38 %
+     - +1.67 %
+     - +1.43 %
      - +5.86 %
    * - Differential at SAE, read column's bitlines
-     - +1.25 %
+     - +1.41 %
      - +1.26 %
      - +4.97 %
    * - CLK to SAE, reads
@@ -316,11 +321,17 @@ the metered cycles. The reference had reached 450 ns when this was written, so t
      - +0.86 %
      - +0.86 %
      - +2.83 %
+   * - Supply current, first two metered cycles
+     - +0.52 %
+     - +0.27 %
+     - +0.09 %
 
-The deck before and the committed setting sit within 0.7 % of each other on every judged figure, and both read
-the first differential 1.4 % high against the reference, above the 1 % we aimed at. The 0.25 ns step has the same
-error, so this is the cost of trtol 1 at the macro's own step and not of the new setting. A trtol of 2 cuts more
-iterations (30 % on the whole run below) but moves SAE and the differential by several percent, so we left it out.
+The deck before and the committed setting sit within 0.7 % of each other on every judged figure. Both keep
+clock-to-Q and the supply current within 1 % of the reference, and both read the differential at SAE up to 1.4 to
+1.7 % high, above the 1 % we aimed at. The 0.25 ns limit had the same error, so it comes from trtol 1 at the
+macro's own step and not from the new setting. A trtol of 2 cuts more iterations (122,056 on the whole run at tt
+below, against 174,306 for the earlier design in CI) but moves SAE and the differential by several percent, so we
+left it out.
 
 Whole runs of the new design
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
