@@ -74,6 +74,10 @@ xright0 BL2 BLB2 WL0 WLC_HOLD WLB_HOLD VDD VSS shield_cell
 * array does, so those are taken out again with negative capacitors, which leaves BL1 at 22.8 fF and BLB1 at
 * 22.2 fF as in the array. With neighbour=0 the coupling goes to ground and column 1 gets the lone column's
 * BL and the array's BLB as column 0 had them (20.2 and 22.2 fF).
+* The neighbour cells hold the value the judged cell is read with, so while WL is open they pull the line
+* beside the high bitline (BLB0 in row 15, BL2 in row 0), the harmful polarity. A read releases only column 1's
+* precharge, so PRE_N0 and PRE_N2 hold those lines and the coupling carries only their sag into the read pair.
+* The stimulus measures that sag in every judged read (neighbour_sag_mv).
 ccouple_left BLB0 BL1 {neighbour * 9.73f}
 ccouple_right BLB1 BL2 {neighbour * 9.73f}
 cquiet_left BLB0 VSS {(1 - neighbour) * 9.73f}
@@ -92,7 +96,8 @@ cbitline3 BL3 VSS 27.9f
 cbitline_b3 BLB3 VSS 27.3f
 
 * Bit 0 of the word. Columns 0, 2 and 3 keep their precharge and mux slice, because a write to one of them leaves
-* DL0 or DLB0 low and only their precharge restores it before the next read of column 1.
+* DL0 or DLB0 low and only their precharge restores it before the next read of column 1, and because their own
+* precharge line is what holds a neighbour's bitline in a read.
 xprecharge0 BL0 BLB0 PRE_N0 VDD precharge
 xprecharge1 BL1 BLB1 PRE_N1 VDD precharge
 xprecharge2 BL2 BLB2 PRE_N2 VDD precharge

@@ -38,5 +38,6 @@ limpet-ram column_mc: the critical column under mismatch, between its neighbours
 .meas tran wl_to_sae_ns param='wl_to_sae_least * 1e9'
 .meas tran kickback_mv param='kick_most * 1000'
 .meas tran kickback_pct param='kick_share_most * 100'
+.meas tran neighbour_sag_mv param='neighbour_sag_most * 1000'
 
 .end

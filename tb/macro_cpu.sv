@@ -87,9 +87,10 @@ module macro_cpu #(
             end
 
             // Bit 0 of column 1, which has a neighbour column on each side. The neighbours hold 1 in row 15 and 0
-            // in row 0, the value the cell is read with, so in every read the neighbour beside the high bitline
-            // discharges. Each half-select writes that neighbour and pulls its line low beside the held cell's
-            // high bitline. Every write and every half-select is read in the next cycle.
+            // in row 0, the value the cell is read with, so in every read the neighbour cell beside the high
+            // bitline pulls on its line, against its own precharge. Each half-select writes that neighbour and
+            // pulls its line low beside the held cell's high bitline. Every write and every half-select is read
+            // in the next cycle.
             1: begin
                 accesses[length++] = write(15, 1, 4'b1111) | 17'b1;
                 accesses[length++] = read(15, 1);

@@ -194,9 +194,10 @@ module stimulus #(
     // decision, signed so that a differential the wrong way comes out negative. An SAE that fires outside
     // this read's high phase is caught by sae_late. The decision is the first amplifier output to fall (the
     // bench's DECISION probe), so a read that decides the wrong way still has its kickback measured and is
-    // counted by the Q check.
+    // counted by the Q check. The neighbour lines that run beside BL and BLB are watched over the whole high
+    // phase, and their sag is taken from the supply they are precharged to.
     task automatic measure_read(input logic [3:0] row_index, input logic value, input real start);
-        string high, low, after;
+        string high, low, after, window, beside_bl, beside_blb;
         if (value) begin
             high = $sformatf("BL%0d", JUDGED);
             low = $sformatf("BLB%0d", JUDGED);
@@ -217,6 +218,16 @@ module stimulus #(
         $fdisplay(deck, ".meas tran kick_share%0d param='kick%0d / bl_diff%0d'", reads, reads, reads);
         $fdisplay(deck, ".meas tran wl_to_sae%0d param='sae_at%0d - wl_at%0d'", reads, reads, reads);
         $fdisplay(deck, ".save v(WL%0d)", row_index);
+
+        // neighbour lines beside the read pair
+        beside_bl = $sformatf("BLB%0d", JUDGED - 1);
+        beside_blb = $sformatf("BL%0d", JUDGED + 1);
+        window = $sformatf("from=%0.3fn to=%0.3fn", start, start + PERIOD / 2);
+        $fdisplay(deck, ".meas tran beside_bl_least%0d min v(%s) %s", reads, beside_bl, window);
+        $fdisplay(deck, ".meas tran beside_blb_least%0d min v(%s) %s", reads, beside_blb, window);
+        $fdisplay(deck, ".meas tran sag%0d param='vdd - min(beside_bl_least%0d, beside_blb_least%0d)'", reads, reads,
+                  reads);
+        $fdisplay(deck, ".save v(%s) v(%s)", beside_bl, beside_blb);
         reads++;
     endtask
 
@@ -408,6 +419,7 @@ module stimulus #(
             extreme("wl_to_sae_least", "min", "wl_to_sae", reads);
             extreme("kick_most", "max", "kick", reads);
             extreme("kick_share_most", "max", "kick_share", reads);
+            extreme("neighbour_sag_most", "max", "sag", reads);
         end
         if (levels > 0) begin
             extreme("judged_secondary_low_max", "max", "secondary_low", levels);
