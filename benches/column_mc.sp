@@ -16,12 +16,14 @@ limpet-ram column_mc: the critical column under mismatch, between its neighbours
 * need a gmin below their leakage.
 .options klu gmin=1e-15
 
-* Solver settings, checked against the same deck with a 9.7 ps maximum step and trtol 1, which they move by at
-* most 1.4 % on any read's differential, WL to SAE delay or kickback. The d_cosim controller would otherwise
-* force trtol to 1. A chgtol below the default keeps the truncation error of the small cell and delay cell nodes
-* in check, where the default let a freshly written secondary level, and so the next read's differential, move
-* by up to 20 %, and 3e-15 by 2.1 %. Bypass skips device evaluations whose terminals have not moved.
-.options xtrtol=2 chgtol=2e-15 bypass=1 nostepsizelimit
+* Solver settings, checked against the same deck with a 9.7 ps maximum step, trtol 1 and no bypass, nominal at
+* ss_cold and ff_hot and 1.5 V. They move the least differential, WL to SAE and kickback by at most 2.8 %, and any
+* single read's figure by at most 3.6 %. xtrtol 5 and 7 cut the iterations further but moved the kickback by 20 %
+* and 7 %. The d_cosim controller would otherwise force trtol to 1. A chgtol below the default keeps the truncation
+* error of the small cell and delay cell nodes in check, where the default let a freshly written secondary level,
+* and so the next read's differential, move by up to 20 %. Bypass skips device evaluations whose terminals have
+* not moved.
+.options xtrtol=4 chgtol=2e-15 bypass=1 nostepsizelimit
 
 .save v(CLK) v(SAE) v(BL1) v(BLB1) v(OUT0) v(OUTN0) v(DECISION) v(Q0)
 

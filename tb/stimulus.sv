@@ -194,10 +194,11 @@ module stimulus #(
     // decision, signed so that a differential the wrong way comes out negative. An SAE that fires outside
     // this read's high phase is caught by sae_late. The decision is the first amplifier output to fall (the
     // bench's DECISION probe), so a read that decides the wrong way still has its kickback measured and is
-    // counted by the Q check. The neighbour lines that run beside BL and BLB are watched over the whole high
-    // phase, and their sag is taken from the supply they are precharged to.
+    // counted by the Q check. The neighbour lines beside BL and BLB are read at SAE, against the supply they
+    // are precharged to. After SAE the amplifier drags the low line through the closing mux slice, and that
+    // swing couples into its neighbour with no bearing on the decision, so the sag is not taken later.
     task automatic measure_read(input logic [3:0] row_index, input logic value, input real start);
-        string high, low, after, window, beside_bl, beside_blb;
+        string high, low, after, beside_bl, beside_blb;
         if (value) begin
             high = $sformatf("BL%0d", JUDGED);
             low = $sformatf("BLB%0d", JUDGED);
@@ -222,11 +223,11 @@ module stimulus #(
         // neighbour lines beside the read pair
         beside_bl = $sformatf("BLB%0d", JUDGED - 1);
         beside_blb = $sformatf("BL%0d", JUDGED + 1);
-        window = $sformatf("from=%0.3fn to=%0.3fn", start, start + PERIOD / 2);
-        $fdisplay(deck, ".meas tran beside_bl_least%0d min v(%s) %s", reads, beside_bl, window);
-        $fdisplay(deck, ".meas tran beside_blb_least%0d min v(%s) %s", reads, beside_blb, window);
-        $fdisplay(deck, ".meas tran sag%0d param='vdd - min(beside_bl_least%0d, beside_blb_least%0d)'", reads, reads,
-                  reads);
+        $fdisplay(deck, ".meas tran beside_bl_sae%0d find v(%s) when v(SAE)='vdd/2' rise=1 %s", reads, beside_bl,
+                  after);
+        $fdisplay(deck, ".meas tran beside_blb_sae%0d find v(%s) when v(SAE)='vdd/2' rise=1 %s", reads, beside_blb,
+                  after);
+        $fdisplay(deck, ".meas tran sag%0d param='vdd - min(beside_bl_sae%0d, beside_blb_sae%0d)'", reads, reads, reads);
         $fdisplay(deck, ".save v(%s) v(%s)", beside_bl, beside_blb);
         reads++;
     endtask

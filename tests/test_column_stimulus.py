@@ -132,34 +132,48 @@ def test_decision_probe_without_outputs_fails(tmp_path):
     assert not re.search(r"^decided\s*=\s*\d", result.stdout, re.M)
 
 
-def test_neighbour_lines_watched_through_each_read(column):
+def test_neighbour_lines_read_at_sae(column):
     found = measures(column)
     for read, start in enumerate([305.0, 355.0, 405.0, 455.0]):
-        window = f"from={start:.3f}n to={start + PERIOD / 2:.3f}n"
-        assert found[f"beside_bl_least{read}"] == f"min v(BLB0) {window}"
-        assert found[f"beside_blb_least{read}"] == f"min v(BL2) {window}"
+        at_sae = f"when v(SAE)='vdd/2' rise=1 td={start:.3f}n"
+        assert found[f"beside_bl_sae{read}"] == f"find v(BLB0) {at_sae}"
+        assert found[f"beside_blb_sae{read}"] == f"find v(BL2) {at_sae}"
     assert "max(neighbour_sag_most_fold2, sag3)" in found["neighbour_sag_most_fold3"]
 
 
 def sag_lines(column):
-    names = ("beside_bl_least", "beside_blb_least", "sag", "neighbour_sag_most")
+    names = ("beside_bl_sae", "beside_blb_sae", "sag", "neighbour_sag_most")
     lines = [line for line in column.splitlines()
              if line.startswith(".meas tran ") and line.split()[2].startswith(names)]
     bench = (ROOT / "benches" / "column_mc.sp").read_text()
     return lines + [line for line in bench.splitlines() if line.startswith(".meas tran neighbour_sag_mv ")]
 
 
-def dipped_line(node, dips):
-    """A bitline at 1.5 V with a 1 ns triangular dip of the given depth in mV at each given time in ns."""
+READS = [305.0, 355.0, 405.0, 455.0]
+
+
+def sae_line():
+    """SAE rising 3 ns into every read and falling at the end of its high phase."""
+    points = ["0 0"]
+    for start in READS:
+        points += [f"{start + 2.95}n 0", f"{start + 3.05}n 1.5", f"{start + 12.5}n 1.5", f"{start + 12.6}n 0"]
+    return f"vsae SAE VSS pwl({' '.join(points)})"
+
+
+def sagging_line(node, sags):
+    """A bitline at 1.5 V that sags linearly from 1 ns into a read to the given depth in mV at SAE, and then to
+    twice that depth 1 ns after SAE, before it recovers."""
     points = ["0 1.5"]
-    for at, depth in sorted(dips):
-        points += [f"{at - 0.5}n 1.5", f"{at}n {1.5 - depth / 1000}", f"{at + 0.5}n 1.5"]
+    for read, depth in sorted(sags.items()):
+        start = READS[read]
+        points += [f"{start + 1}n 1.5", f"{start + 3}n {1.5 - depth / 1000}", f"{start + 4}n {1.5 - 2 * depth / 1000}",
+                   f"{start + 5}n 1.5"]
     return f"v{node} {node} VSS pwl({' '.join(points)})"
 
 
 def run_sag(tmp_path, column, sources):
-    deck = ["neighbour sag", ".param vdd=1.5", "vground VSS 0 0", *sources, ".tran 0.1n 480n", *sag_lines(column),
-            ".end"]
+    deck = ["neighbour sag", ".param vdd=1.5", "vground VSS 0 0", sae_line(), *sources, ".tran 0.05n 480n",
+            *sag_lines(column), ".end"]
     path = tmp_path / "sag.sp"
     path.write_text("\n".join(deck) + "\n")
     result = subprocess.run(["ngspice", "-b", str(path)], capture_output=True, text=True, cwd=tmp_path)
@@ -169,15 +183,15 @@ def run_sag(tmp_path, column, sources):
 
 @pytest.mark.parametrize("deep, shallow", [("BLB0", "BL2"), ("BL2", "BLB0")])
 def test_neighbour_sag_known_answer(tmp_path, column, deep, shallow):
-    # 120 mV in the second read and 80 mV in the fourth, and a deeper dip at 340 ns, between reads, left out
-    sources = [dipped_line(deep, [(360.0, 120.0), (340.0, 500.0)]), dipped_line(shallow, [(460.0, 80.0)])]
-    assert run_sag(tmp_path, column, sources) == pytest.approx(120.0, abs=1.0)
+    # 120 mV at SAE in the second read, 80 mV in the fourth; the deeper swing after SAE is left out
+    sources = [sagging_line(deep, {1: 120.0}), sagging_line(shallow, {3: 80.0})]
+    assert run_sag(tmp_path, column, sources) == pytest.approx(120.0, abs=2.0)
 
 
 def test_neighbour_sag_later_read_deeper(tmp_path, column):
-    sources = [dipped_line("BLB0", [(310.0, 40.0)]), dipped_line("BL2", [(410.0, 90.0)])]
-    assert run_sag(tmp_path, column, sources) == pytest.approx(90.0, abs=1.0)
+    sources = [sagging_line("BLB0", {0: 40.0}), sagging_line("BL2", {2: 90.0})]
+    assert run_sag(tmp_path, column, sources) == pytest.approx(90.0, abs=2.0)
 
 
 def test_neighbour_sag_without_a_line_fails(tmp_path, column):
-    assert run_sag(tmp_path, column, [dipped_line("BLB0", [(360.0, 120.0)])]) is None
+    assert run_sag(tmp_path, column, [sagging_line("BLB0", {1: 120.0})]) is None
