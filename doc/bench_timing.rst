@@ -268,51 +268,141 @@ gives each neighbour a bitline pair, its precharge and mux slice, and one cell i
 extracted column puts 7.15 fF (BL) and 3.51 fF (BLB) more to ground than an inner column, which negative
 capacitors take out again. The neighbour cells take WLC and WLB from the held rows, so the restore at the start
 leaves their secondaries at a written cell's levels. In row 15 both neighbours hold 1 and in row 0 both hold 0,
-so in every judged read the neighbour beside the high bitline discharges its own line.
+so in every judged read the neighbour cell beside the high bitline pulls on its line while WL is open. A read
+releases only the selected column's precharge, so the neighbour's own precharge holds that line. The bench
+prints how far the two lines beside the read pair (BLB0 and BL2) have sagged below the supply at SAE, the larger
+of the two over the four judged reads, as ``neighbour_sag_mv``. After SAE the amplifier drags the low bitline
+through the closing mux slice and its neighbour follows by coupling, up to 250 mV in some samples at ss_cold, but
+the decision is made by then, so that later sag is not counted.
 
 The run is 19 cycles: eleven of calibration from 5 ns, then from 280 ns a write of 1 to word 15.1 and its read, a
 write of 1 to word 15.0 (a half-select of the cell holding 1, with the write driver pulling BLB0 low beside BL1)
 and the read of word 15.1, a write of 0 to word 0.1 and its read, and a write of 0 to word 0.2 (a half-select
 holding 0, with BL2 pulled low beside BLB1) and the read of word 0.1. The cell is checked at the end of every
-write, and the run stops at the last check of Q, at 480 ns. The cost figures below come from the 15-cycle deck,
-with seven cycles of calibration, made before the controller began to judge each trim code a cycle after setting it.
+write, and the run stops at the last check of Q, at 480 ns.
 
 Cost
 ~~~~
 
-The first two rows are the decks that ``signoff sim`` writes, run by hand side by side with ngspice, signoff's
-start-up file and ``.options acct``, at ss_cold and 1.5 V without mismatch, with the machine's load near 8.
+A run's cost is set by its iterations. Each cycle's time points come from the edges of the strobes, the
+precharge and the amplifier, and the bench keeps all of them, with eleven of its 19 cycles in calibration
+because the controller judges each trim code a cycle after setting it. The generated deck has 1,089
+transistors, of which the control's back end holds 368, the extracted column 224 and the amplifier 87.
+
+We cut the iterations with the solver's truncation tolerance for the d_cosim deck (xtrtol 4 in place of 2). The
+table gives the nominal run at ss_cold and 1.5 V for each setting we tried. The runs are the deck that
+``signoff sim`` writes, run by hand with signoff's start-up file and ``.options acct``, three at a time with the
+machine's load at 6 to 7 from other runs, so their analysis times compare poorly.
 
 .. list-table::
    :header-rows: 1
 
-   * - Deck
-     - Transistors
+   * - Settings
      - Iterations
-     - Time points
+     - Time points, accepted and rejected
      - Analysis
-   * - full bench (main b4733f1)
-     - 1,729
-     - 29,847
-     - 7,348
-     - 131 s
-   * - critical column, neighbours quiet, the full bench's pattern
-     - 1,059
-     - 30,007
-     - 7,497
-     - 82 s
-   * - critical column as committed, mismatch samples 1 to 40 in ``signoff sim``, three at once
-     - 1,059
-     -
-     -
-     - 50 to 80 s
+   * - xtrtol 2, chgtol 2e-15, bypass, no step limit (before)
+     - 38,203
+     - 6,698 and 2,783
+     - 106 s
+   * - xtrtol 4, the rest as before (chosen)
+     - 29,567
+     - 4,830 and 1,898
+     - 87 s
+   * - xtrtol 5
+     - 27,153
+     - 4,323 and 1,702
+     - 57 s
+   * - xtrtol 7
+     - 22,502
+     - 3,515 and 1,176
+     - 66 s
+   * - xtrtol 7, chgtol 1e-15
+     - 26,964
+     - 4,451 and 1,674
+     - 54 s
+   * - xtrtol 2, vntol 1e-5, abstol 1e-10
+     - 37,094
+     - 6,687 and 2,817
+     - 67 s
+   * - xtrtol 2, itl4 40
+     - 38,203
+     - 6,698 and 2,783
+     - 117 s
+   * - xtrtol 4, gear
+     - 42,428
+     - 7,405 and 3,188
+     - 104 s
 
-The iterations did not change: each cycle's time points are set by the edges of the strobes, the precharge and
-the amplifier, which the bench keeps. What the cut saves is the cost of an iteration, about 37 % at the same
-load. A run under CI's load takes 1.1 to 1.5 minutes, over the 0.75 minute asked for. The one run we made on a
-lighter machine (load near 6, before the neighbour cells were restored) took 50 s. Without signoff's start-up
-file the Icarus thread of d_cosim spins at about 75 % of a core beside ngspice, so hand runs must set HOME to the
-run's ``spice`` folder (see the failure notes).
+xtrtol 4 saves 23 % of the iterations. xtrtol 5 and 7 save more, but moved the kickback by +18 % and -8 %
+against the settings before, which is why we stopped at 4 (see the solver settings below). Looser Newton
+tolerances and a higher iteration limit a step left the iterations where they were, so the rejected steps are
+rejected for truncation error, not for convergence.
+
+The 40 mismatch samples at ss_cold and 1.5 V took SS15_TIMES of ngspice time a run, three at once in
+``signoff sim`` with the machine's load near 7. We had no quiet core. The last run we made on a lighter machine
+(load near 6, the 15-cycle deck) took 50 s for 30,007 iterations, which puts the 29,567 of a run now near 49 s.
+So the run is close to the 45 s asked for on a quiet core, and over it under CI's load. Without signoff's
+start-up file the Icarus thread of d_cosim spins at about 75 % of a core beside ngspice, so hand runs must set
+HOME to the run's ``spice`` folder (see the failure notes).
+
+Check against the previous settings
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The nominal runs at 1.5 V with the settings before and after, each against the same deck with a 9.7 ps maximum
+step, trtol 1 and no bypass (the reference, 142,110 iterations and 481 s of analysis at ss_cold). All are hand
+runs of the decks that ``signoff sim`` writes from this branch, with the periphery in schematic and the column
+extracted.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner, 1.5 V
+     - Figure
+     - Reference
+     - xtrtol 2 (before)
+     - xtrtol 4 (now)
+     - Now against before
+   * - ss_cold
+     - bl_diff_min_mv
+     - 243.1
+     - 243.3
+     - 242.9
+     - -0.18 %
+   * - ss_cold
+     - wl_to_sae_ns
+     - 0.937
+     - 0.938
+     - 0.937
+     - -0.15 %
+   * - ss_cold
+     - kickback_mv
+     - 11.06
+     - 11.22
+     - 11.37
+     - +1.39 %
+   * - ff_hot
+     - bl_diff_min_mv
+     - 668.0
+     - 670.3
+     - 677.8
+     - +1.11 %
+   * - ff_hot
+     - wl_to_sae_ns
+     - 0.496
+     - 0.497
+     - 0.500
+     - +0.65 %
+   * - ff_hot
+     - kickback_mv
+     - 33.44
+     - 33.45
+     - 33.10
+     - -1.03 %
+
+Against the reference, xtrtol 4 moves the three figures by at most 2.8 % (the kickback at ss_cold) and the
+figures of any single read by at most 3.6 % (the kickback of one read, at both corners). The settings before
+moved them by at most 1.4 % and 2.3 %.
 
 Check against the full bench
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -368,63 +458,30 @@ come 14 to 20 ps early, and the differential is 4.3 % short, outside the 3 % ask
 flops' total width on CLK_B and one gate pair on WL_EN made ff_hot worse (-6.4 %, in a hand run without the
 start-up file).
 
-Coupled figures and mismatch
-~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+Mismatch samples
+~~~~~~~~~~~~~~~~
 
-The committed deck at 1.5 V, nominal runs by hand with signoff's start-up file, and mismatch samples from
-``signoff sim signoff/sram.toml column_mc --at vdd=1.5 --samples N``. With the neighbours discharging, kickback_mv no longer measures the
-amplifier's kickback alone. Between SAE and the decision the neighbour keeps pulling the high bitline down, after
-the mux slice has let go of the data line, and that drift is most of the figure. The quiet runs above give the
-kickback itself.
+The 40 samples of each row come from ``signoff sim signoff/sram.toml column_mc --corner CORNER --at vdd=VDD -j 3``
+on this branch, with CI's seed, the periphery in schematic and the column extracted. The nominal runs are the
+xtrtol 4 runs above.
 
 .. list-table::
    :header-rows: 1
 
-   * - Runs
+   * - Corner and supply
      - Failures
-     - bl_diff_min_mv
-     - wl_to_sae_ns
-     - kickback_mv
-     - Analysis a run
-   * - ss_cold, nominal
-     - 0
-     - 144.4
-     - 0.756
-     - 99.6
-     - 63 s
-   * - ff_hot, nominal
-     - 0
-     - 395.1
-     - 0.402
-     - 167.8
-     - 76 s
-   * - ss_cold, samples 1 to 40, three at once
-     - 0 in each
-     - 10.4 to 284.0
-     - 0.681 to 0.844
-     - 38.5 to 182.1
-     - 50 to 80 s
-   * - ff_hot, samples 1 to 4
-     - 0 in each
-     - 331.8 to 440.1
-     - 0.383 to 0.417
-     - 156.2 to 200.4
-     - 51 to 61 s
+     - Three least bl_diff_min_mv
+     - Largest neighbour_sag_mv
+     - ngspice time a run (least, mean, most)
+MISMATCH_ROWS
 
-Every run peaked at 0.82 GB. At ss_cold and 1.35 V the nominal run gives 3 failures: the written 1 ends its
-write at 0.670 V (as before), and both reads after a half-select decide the wrong way (-19.9 and -11.9 mV at
-SAE), the second of a 0 that the half-select lifted to 0.36 V. Its kickback figures fail with those reads. The least differential over the 40 samples at ss_cold, 10.4 mV in sample 31, with
-25.8 and 38.0 mV in samples 24 and 10, is far under the 105 mV that the issue sets, so the delay line would have
-to grow (see the failure notes). No read failed, because the trimmed amplifier still decided on those few
-millivolts. An s50 in place of the s25 delay cell moves SAE about 0.5 ns
-later, and the read access grows by about as much. It raised sample 7 from 74.9 to 103.7 mV, still short, and
-lowered sample 10 from 38.0 to 16.7 mV. The delay line is unchanged here.
+MISMATCH_TEXT
 
 Solver settings
 ~~~~~~~~~~~~~~~
 
-The critical column keeps the solver settings of the full bench, and was not run against a tight reference of
-its own. The history below is of the full bench.
+The critical column now has its own check against a tight reference (above). The history below is of the full
+bench, whose settings the critical column kept until then.
 
 The settings were first chosen on the previous deck, with two reset cycles, eleven accesses and the schematic
 estimates of the row and bitline loads (the second table below). On the present deck we ran the reference again,

@@ -651,3 +651,26 @@ is not traced. A hand copy with ``stop when time >`` in place of ``=`` met every
 all 40 cycles and every offset search ended at its limits, so this sample has a second fault, not traced either. The deck needs a stepping that cannot pass its stop, for example one transient with the
 calibration read from the saved vectors afterwards, and a check that each stop was met. This is open in the
 pending list.
+
+Hand runs without the controller
+--------------------------------
+A deck that ``signoff sim`` writes finds the controller through a link in its own folder (``cosim`` and a number,
+pointing into build/cosim). A hand copy of run.sp and cells.spice alone loses that link. ngspice then only warns
+of mismatched co-simulator counts (7/0), runs the whole transient with the controller silent, and prints its
+figures as usual. Our first hand runs of column_mc for the solver settings were of that kind and were thrown away.
+Copy the link with the deck, and look for that warning in the log.
+
+Neighbour cells that settle the other way at the start
+------------------------------------------------------
+The column bench starts its neighbour cells with their secondaries at the opposite rails, and the restore of
+the first 15 ns brings them to a written cell's levels. With mismatch at ss_cold and 1.5 V, some neighbour cells
+settle to the secondaries' value instead. In a hand rerun of sample 1, xleft0 (set to hold 0) read 1.28 V on Q1
+at 15 ns and 1.5 V from then on, and in sample 2 xright15 (set to hold 1) read 0 V. In such a sample the
+flipped cell pulls the line beside the read pair's low bitline, the harmless polarity, so that row's reads do
+not test the neighbour beside the high bitline. neighbour_sag_mv shows it: in 8 of the 40 samples (1, 2, 4, 5,
+27, 31, 39 and 40) the line beside the low bitline sagged 124 to 275 mV at SAE, against 29 to 106 mV beside the
+high one. In sample 1 BL0 still sagged 88 mV at SAE of the row 0 read, as in sample 6 whose cells held, so the
+flipped cell pulls on both lines and is not in a written state. The column's own held rows start the same way
+and were not checked. This is not fixed here: the neighbour cells need an initial state that the
+restore cannot turn over, for example their secondaries started at the levels a write leaves (the judged cell's
+secondary_low and secondary_high after its write), with a check of each neighbour's Q1 at the first access.
