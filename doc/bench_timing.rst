@@ -267,7 +267,8 @@ between each pair in the extraction, against 22.8 fF for the whole of BL1. The b
 gives each neighbour a bitline pair, its precharge and mux slice, and one cell in each accessed row. The lone
 extracted column puts 7.15 fF (BL) and 3.51 fF (BLB) more to ground than an inner column, which negative
 capacitors take out again. The neighbour cells take WLC and WLB from the held rows, so the restore at the start
-leaves their secondaries at a written cell's levels. In row 15 both neighbours hold 1 and in row 0 both hold 0,
+leaves their secondaries at a written cell's levels, though with mismatch some settle the other way instead (see
+the failure notes). In row 15 both neighbours hold 1 and in row 0 both hold 0,
 so in every judged read the neighbour cell beside the high bitline pulls on its line while WL is open. A read
 releases only the selected column's precharge, so the neighbour's own precharge holds that line. The bench
 prints how far the two lines beside the read pair (BLB0 and BL2) have sagged below the supply at SAE, the larger
@@ -339,12 +340,10 @@ against the settings before, which is why we stopped at 4 (see the solver settin
 tolerances and a higher iteration limit a step left the iterations where they were, so the rejected steps are
 rejected for truncation error, not for convergence.
 
-The 40 mismatch samples at ss_cold and 1.5 V took SS15_TIMES of ngspice time a run, three at once in
-``signoff sim`` with the machine's load near 7. We had no quiet core. The last run we made on a lighter machine
-(load near 6, the 15-cycle deck) took 50 s for 30,007 iterations, which puts the 29,567 of a run now near 49 s.
-So the run is close to the 45 s asked for on a quiet core, and over it under CI's load. Without signoff's
-start-up file the Icarus thread of d_cosim spins at about 75 % of a core beside ngspice, so hand runs must set
-HOME to the run's ``spice`` folder (see the failure notes).
+The 40 mismatch samples at ss_cold and 1.5 V took 51 to 93 s of ngspice time a run (mean 70 s), three at once
+in ``signoff sim`` with the machine's load near 7.5. That is over the 45 s asked for, and we had no quiet core
+to measure on. Without signoff's start-up file the Icarus thread of d_cosim spins at about 75 % of a core beside
+ngspice, so hand runs must set HOME to the run's ``spice`` folder (see the failure notes).
 
 Check against the previous settings
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
@@ -462,8 +461,7 @@ Mismatch samples
 ~~~~~~~~~~~~~~~~
 
 The 40 samples of each row come from ``signoff sim signoff/sram.toml column_mc --corner CORNER --at vdd=VDD -j 3``
-on this branch, with CI's seed, the periphery in schematic and the column extracted. The nominal runs are the
-xtrtol 4 runs above.
+on this branch, with CI's seed, the periphery in schematic and the column extracted.
 
 .. list-table::
    :header-rows: 1
