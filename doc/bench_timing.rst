@@ -468,12 +468,44 @@ on this branch, with CI's seed, the periphery in schematic and the column extrac
 
    * - Corner and supply
      - Failures
-     - Three least bl_diff_min_mv
-     - Largest neighbour_sag_mv
+     - Three least bl_diff_min_mv (sample)
+     - Largest neighbour_sag_mv (sample)
      - ngspice time a run (least, mean, most)
-MISMATCH_ROWS
+   * - ss_cold, 1.5 V
+     - 0
+     - 126.0 (5), 139.0 (38), 146.2 (15)
+     - 280.4 (39)
+     - 51, 70 and 93 s
+   * - ff_hot, 1.5 V
+     - 0
+     - 462.5 (35), 473.2 (9), 492.8 (37)
+     - 289.3 (39)
+     - 46, 62 and 75 s
+   * - ss_cold, 1.35 V
+     - 22, in 21 samples
+     - 0.2 (20), 0.3 (13), 0.5 (31)
+     - 223.3 (1)
+     - 58, 76 and 104 s
+   * - ff_hot, 1.35 V
+     - 0 of 40 runs finished
+     -
+     -
+     -
 
-MISMATCH_TEXT
+Every run finished. At 1.5 V no read, write or half-select failed at either corner. The least differential at
+ss_cold, 126.0 mV in sample 5, is above the 105 mV that the issue sets, so the delay line stays as it is. That
+margin is not settled, though. Sample 5 is one of the eight at ss_cold whose neighbour cell settled the other
+way at the start (see the failure notes), and its least read is in the row where that cell pulls the line
+beside the low bitline, which widens the differential. The same sample with its neighbours started too strong
+gave 59.9 mV, so the figure with a correctly written neighbour lies between the two and needs the fixed start.
+
+With its neighbours held, a line beside the high bitline sags at most 113 mV at SAE at ss_cold and 1.5 V, and at
+most 286 mV at ff_hot, where the least differential is still 462.5 mV. The larger ss_cold figure in the table
+comes from a flipped neighbour.
+
+At ss_cold and 1.35 V every failure is a cell check of the written 1, which ends its write under half the supply
+(the known miss of the write assist), and no read failed, though the least reads had under a millivolt at SAE.
+FF135_TEXT
 
 Solver settings
 ~~~~~~~~~~~~~~~

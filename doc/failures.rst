@@ -671,6 +671,12 @@ not test the neighbour beside the high bitline. neighbour_sag_mv shows it: in 8 
 27, 31, 39 and 40) the line beside the low bitline sagged 124 to 275 mV at SAE, against 29 to 106 mV beside the
 high one. In sample 1 BL0 still sagged 88 mV at SAE of the row 0 read, as in sample 6 whose cells held, so the
 flipped cell pulls on both lines and is not in a written state. The column's own held rows start the same way
-and were not checked. This is not fixed here: the neighbour cells need an initial state that the
-restore cannot turn over, for example their secondaries started at the levels a write leaves (the judged cell's
-secondary_low and secondary_high after its write), with a check of each neighbour's Q1 at the first access.
+and were not checked.
+
+We tried starting the neighbours' secondaries on the side their Q1 holds, in hand reruns of samples 1, 5 and 6.
+No neighbour turned over then, but every neighbour line sagged 309 to 351 mV at SAE, sample 6 (whose cells had
+held) dropped from 280.8 to 245.6 mV and sample 5 from 126.0 to 59.9 mV. A cell with its secondaries at the
+rails draws several times a written cell's read current, so that start is as wrong as the flip, and it was not
+kept. The neighbour cells need a start at the levels a write leaves (the judged cell's secondary_low and
+secondary_high after its write), or a write of their own in the pattern, and a check of each neighbour's Q1 at
+the first access. This is open.
