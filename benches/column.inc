@@ -63,6 +63,8 @@ xcolumn BL1 BLB1 WL0 WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_HOLD WL_
 * rows, so the restore at the start leaves their secondaries where a write would, at the corner's own levels.
 * With ideal rails there they drew several times a written cell's read current. Their own row's WLC and WLB
 * would only refresh those levels, because every write to a neighbour here writes the value it holds.
+* With mismatch at ss_cold some neighbours settle to their secondaries' value in that restore instead, and then
+* pull the line beside the low bitline, which shows as a large neighbour_sag_mv in that row's reads.
 xleft15 BL0 BLB0 WL15 WLC_HOLD WLB_HOLD VDD VSS shield_cell
 xleft0 BL0 BLB0 WL0 WLC_HOLD WLB_HOLD VDD VSS shield_cell
 xright15 BL2 BLB2 WL15 WLC_HOLD WLB_HOLD VDD VSS shield_cell
