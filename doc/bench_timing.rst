@@ -487,17 +487,17 @@ on this branch, with CI's seed, the periphery in schematic and the column extrac
      - 223.3 (1)
      - 58, 76 and 104 s
    * - ff_hot, 1.35 V
-     - 0 of 40 runs finished
-     -
-     -
-     -
+     - 0
+     - 421.4 (9), 421.5 (35), 455.2 (37)
+     - 249.4 (4)
+     - 47, 69 and 85 s
 
 Every run finished. At 1.5 V no read, write or half-select failed at either corner. The least differential at
 ss_cold, 126.0 mV in sample 5, is above the 105 mV that the issue sets, so the delay line stays as it is. That
 margin is not settled, though. Sample 5 is one of the eight at ss_cold whose neighbour cell settled the other
 way at the start (see the failure notes), and its least read is in the row where that cell pulls the line
 beside the low bitline, which widens the differential. The same sample with its neighbours started too strong
-gave 59.9 mV, so the figure with a correctly written neighbour lies between the two and needs the fixed start.
+gave 59.9 mV, so the figure with a correctly written neighbour is not known until the start is fixed.
 
 With its neighbours held, a line beside the high bitline sags at most 113 mV at SAE at ss_cold and 1.5 V, and at
 most 286 mV at ff_hot, where the least differential is still 462.5 mV. The larger ss_cold figure in the table
@@ -505,7 +505,7 @@ comes from a flipped neighbour.
 
 At ss_cold and 1.35 V every failure is a cell check of the written 1, which ends its write under half the supply
 (the known miss of the write assist), and no read failed, though the least reads had under a millivolt at SAE.
-FF135_TEXT
+At ff_hot and 1.35 V nothing failed, with at least 421.4 mV.
 
 Solver settings
 ~~~~~~~~~~~~~~~
