@@ -194,9 +194,11 @@ module stimulus #(
     // decision, signed so that a differential the wrong way comes out negative. An SAE that fires outside
     // this read's high phase is caught by sae_late. The decision is the first amplifier output to fall (the
     // bench's DECISION probe), so a read that decides the wrong way still has its kickback measured and is
-    // counted by the Q check.
+    // counted by the Q check. The neighbour lines beside BL and BLB are read at SAE, against the supply they
+    // are precharged to. After SAE the amplifier drags the low line through the closing mux slice, and that
+    // swing couples into its neighbour with no bearing on the decision, so the sag is not taken later.
     task automatic measure_read(input logic [3:0] row_index, input logic value, input real start);
-        string high, low, after;
+        string high, low, after, beside_bl, beside_blb;
         if (value) begin
             high = $sformatf("BL%0d", JUDGED);
             low = $sformatf("BLB%0d", JUDGED);
@@ -217,6 +219,16 @@ module stimulus #(
         $fdisplay(deck, ".meas tran kick_share%0d param='kick%0d / bl_diff%0d'", reads, reads, reads);
         $fdisplay(deck, ".meas tran wl_to_sae%0d param='sae_at%0d - wl_at%0d'", reads, reads, reads);
         $fdisplay(deck, ".save v(WL%0d)", row_index);
+
+        // neighbour lines beside the read pair
+        beside_bl = $sformatf("BLB%0d", JUDGED - 1);
+        beside_blb = $sformatf("BL%0d", JUDGED + 1);
+        $fdisplay(deck, ".meas tran beside_bl_sae%0d find v(%s) when v(SAE)='vdd/2' rise=1 %s", reads, beside_bl,
+                  after);
+        $fdisplay(deck, ".meas tran beside_blb_sae%0d find v(%s) when v(SAE)='vdd/2' rise=1 %s", reads, beside_blb,
+                  after);
+        $fdisplay(deck, ".meas tran sag%0d param='vdd - min(beside_bl_sae%0d, beside_blb_sae%0d)'", reads, reads, reads);
+        $fdisplay(deck, ".save v(%s) v(%s)", beside_bl, beside_blb);
         reads++;
     endtask
 
@@ -408,6 +420,7 @@ module stimulus #(
             extreme("wl_to_sae_least", "min", "wl_to_sae", reads);
             extreme("kick_most", "max", "kick", reads);
             extreme("kick_share_most", "max", "kick_share", reads);
+            extreme("neighbour_sag_most", "max", "sag", reads);
         end
         if (levels > 0) begin
             extreme("judged_secondary_low_max", "max", "secondary_low", levels);
