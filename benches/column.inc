@@ -130,12 +130,12 @@ cload_wlb15 WLB15 VSS 45.5f
 cload_acc ACC VSS 26f
 cload_cut CUT VSS 66f
 
-* three more precharge cells on each precharge line at 3.12 fF, three more mux slices on each select at 1.56 fF
+* three more precharge cells on each precharge line at 5.3 fF, three more mux slices on each select at 1.56 fF
 * (SEL) and 2.20 fF (SEL_N)
-cload_pre0 PRE_N0 VSS 9.4f
-cload_pre1 PRE_N1 VSS 9.4f
-cload_pre2 PRE_N2 VSS 9.4f
-cload_pre3 PRE_N3 VSS 9.4f
+cload_pre0 PRE_N0 VSS 15.9f
+cload_pre1 PRE_N1 VSS 15.9f
+cload_pre2 PRE_N2 VSS 15.9f
+cload_pre3 PRE_N3 VSS 15.9f
 cload_csel0 CSEL0 VSS 4.7f
 cload_csel1 CSEL1 VSS 4.7f
 cload_csel2 CSEL2 VSS 4.7f
@@ -159,9 +159,10 @@ cload_dw2 DW2 VSS 4.9f
 cload_dw3 DW3 VSS 4.9f
 
 * Initial state. Rows 1 to 14 hold 1, so their access devices leak on BLB and a read of 0 sees the worst case.
-* Their secondaries start at the opposite rails, as before a write, and the restore above brings them to the
-* levels the cut-off network passes. Row 15 starts holding 0 and row 0 holding row0_start, and each is written
-* before anything is judged.
+* Their secondaries start at half the supply, and the restore above takes each to the level the cut-off network
+* passes, from below for the 1 and from above for the 0, as a write leaves them. From the opposite rails the
+* opening network shared charge with the main nodes, and with mismatch some cells turned over. Row 15 starts
+* holding 0 and row 0 holding row0_start, and each is written before anything is judged.
 .ic v(BL0)={vdd} v(BLB0)={vdd} v(BL1)={vdd} v(BLB1)={vdd} v(BL2)={vdd} v(BLB2)={vdd} v(BL3)={vdd} v(BLB3)={vdd}
 .ic v(DL0)={vdd} v(DLB0)={vdd} v(WLB0)={vdd} v(WLB15)={vdd}
 .ic v(xcolumn.xcell15_q1)=0 v(xcolumn.xcell15_qb1)={vdd} v(xcolumn.xcell15_q2)=0 v(xcolumn.xcell15_qb2)={vdd}
@@ -169,42 +170,45 @@ cload_dw3 DW3 VSS 4.9f
 .ic v(xcolumn.xcell0_q1)={row0_start * vdd} v(xcolumn.xcell0_qb1)={(1 - row0_start) * vdd}
 + v(xcolumn.xcell0_q2)={row0_start * vdd} v(xcolumn.xcell0_qb2)={(1 - row0_start) * vdd}
 + v(xcolumn.xcell0_q3)={row0_start * vdd} v(xcolumn.xcell0_qb3)={(1 - row0_start) * vdd}
-.ic v(xcolumn.xcell1_q1)={vdd} v(xcolumn.xcell1_qb1)=0 v(xcolumn.xcell1_q2)=0 v(xcolumn.xcell1_qb2)={vdd}
-+ v(xcolumn.xcell1_q3)=0 v(xcolumn.xcell1_qb3)={vdd}
-.ic v(xcolumn.xcell2_q1)={vdd} v(xcolumn.xcell2_qb1)=0 v(xcolumn.xcell2_q2)=0 v(xcolumn.xcell2_qb2)={vdd}
-+ v(xcolumn.xcell2_q3)=0 v(xcolumn.xcell2_qb3)={vdd}
-.ic v(xcolumn.xcell3_q1)={vdd} v(xcolumn.xcell3_qb1)=0 v(xcolumn.xcell3_q2)=0 v(xcolumn.xcell3_qb2)={vdd}
-+ v(xcolumn.xcell3_q3)=0 v(xcolumn.xcell3_qb3)={vdd}
-.ic v(xcolumn.xcell4_q1)={vdd} v(xcolumn.xcell4_qb1)=0 v(xcolumn.xcell4_q2)=0 v(xcolumn.xcell4_qb2)={vdd}
-+ v(xcolumn.xcell4_q3)=0 v(xcolumn.xcell4_qb3)={vdd}
-.ic v(xcolumn.xcell5_q1)={vdd} v(xcolumn.xcell5_qb1)=0 v(xcolumn.xcell5_q2)=0 v(xcolumn.xcell5_qb2)={vdd}
-+ v(xcolumn.xcell5_q3)=0 v(xcolumn.xcell5_qb3)={vdd}
-.ic v(xcolumn.xcell6_q1)={vdd} v(xcolumn.xcell6_qb1)=0 v(xcolumn.xcell6_q2)=0 v(xcolumn.xcell6_qb2)={vdd}
-+ v(xcolumn.xcell6_q3)=0 v(xcolumn.xcell6_qb3)={vdd}
-.ic v(xcolumn.xcell7_q1)={vdd} v(xcolumn.xcell7_qb1)=0 v(xcolumn.xcell7_q2)=0 v(xcolumn.xcell7_qb2)={vdd}
-+ v(xcolumn.xcell7_q3)=0 v(xcolumn.xcell7_qb3)={vdd}
-.ic v(xcolumn.xcell8_q1)={vdd} v(xcolumn.xcell8_qb1)=0 v(xcolumn.xcell8_q2)=0 v(xcolumn.xcell8_qb2)={vdd}
-+ v(xcolumn.xcell8_q3)=0 v(xcolumn.xcell8_qb3)={vdd}
-.ic v(xcolumn.xcell9_q1)={vdd} v(xcolumn.xcell9_qb1)=0 v(xcolumn.xcell9_q2)=0 v(xcolumn.xcell9_qb2)={vdd}
-+ v(xcolumn.xcell9_q3)=0 v(xcolumn.xcell9_qb3)={vdd}
-.ic v(xcolumn.xcell10_q1)={vdd} v(xcolumn.xcell10_qb1)=0 v(xcolumn.xcell10_q2)=0 v(xcolumn.xcell10_qb2)={vdd}
-+ v(xcolumn.xcell10_q3)=0 v(xcolumn.xcell10_qb3)={vdd}
-.ic v(xcolumn.xcell11_q1)={vdd} v(xcolumn.xcell11_qb1)=0 v(xcolumn.xcell11_q2)=0 v(xcolumn.xcell11_qb2)={vdd}
-+ v(xcolumn.xcell11_q3)=0 v(xcolumn.xcell11_qb3)={vdd}
-.ic v(xcolumn.xcell12_q1)={vdd} v(xcolumn.xcell12_qb1)=0 v(xcolumn.xcell12_q2)=0 v(xcolumn.xcell12_qb2)={vdd}
-+ v(xcolumn.xcell12_q3)=0 v(xcolumn.xcell12_qb3)={vdd}
-.ic v(xcolumn.xcell13_q1)={vdd} v(xcolumn.xcell13_qb1)=0 v(xcolumn.xcell13_q2)=0 v(xcolumn.xcell13_qb2)={vdd}
-+ v(xcolumn.xcell13_q3)=0 v(xcolumn.xcell13_qb3)={vdd}
-.ic v(xcolumn.xcell14_q1)={vdd} v(xcolumn.xcell14_qb1)=0 v(xcolumn.xcell14_q2)=0 v(xcolumn.xcell14_qb2)={vdd}
-+ v(xcolumn.xcell14_q3)=0 v(xcolumn.xcell14_qb3)={vdd}
+.ic v(xcolumn.xcell1_q1)={vdd} v(xcolumn.xcell1_qb1)=0 v(xcolumn.xcell1_q2)={vdd / 2} v(xcolumn.xcell1_qb2)={vdd / 2}
++ v(xcolumn.xcell1_q3)={vdd / 2} v(xcolumn.xcell1_qb3)={vdd / 2}
+.ic v(xcolumn.xcell2_q1)={vdd} v(xcolumn.xcell2_qb1)=0 v(xcolumn.xcell2_q2)={vdd / 2} v(xcolumn.xcell2_qb2)={vdd / 2}
++ v(xcolumn.xcell2_q3)={vdd / 2} v(xcolumn.xcell2_qb3)={vdd / 2}
+.ic v(xcolumn.xcell3_q1)={vdd} v(xcolumn.xcell3_qb1)=0 v(xcolumn.xcell3_q2)={vdd / 2} v(xcolumn.xcell3_qb2)={vdd / 2}
++ v(xcolumn.xcell3_q3)={vdd / 2} v(xcolumn.xcell3_qb3)={vdd / 2}
+.ic v(xcolumn.xcell4_q1)={vdd} v(xcolumn.xcell4_qb1)=0 v(xcolumn.xcell4_q2)={vdd / 2} v(xcolumn.xcell4_qb2)={vdd / 2}
++ v(xcolumn.xcell4_q3)={vdd / 2} v(xcolumn.xcell4_qb3)={vdd / 2}
+.ic v(xcolumn.xcell5_q1)={vdd} v(xcolumn.xcell5_qb1)=0 v(xcolumn.xcell5_q2)={vdd / 2} v(xcolumn.xcell5_qb2)={vdd / 2}
++ v(xcolumn.xcell5_q3)={vdd / 2} v(xcolumn.xcell5_qb3)={vdd / 2}
+.ic v(xcolumn.xcell6_q1)={vdd} v(xcolumn.xcell6_qb1)=0 v(xcolumn.xcell6_q2)={vdd / 2} v(xcolumn.xcell6_qb2)={vdd / 2}
++ v(xcolumn.xcell6_q3)={vdd / 2} v(xcolumn.xcell6_qb3)={vdd / 2}
+.ic v(xcolumn.xcell7_q1)={vdd} v(xcolumn.xcell7_qb1)=0 v(xcolumn.xcell7_q2)={vdd / 2} v(xcolumn.xcell7_qb2)={vdd / 2}
++ v(xcolumn.xcell7_q3)={vdd / 2} v(xcolumn.xcell7_qb3)={vdd / 2}
+.ic v(xcolumn.xcell8_q1)={vdd} v(xcolumn.xcell8_qb1)=0 v(xcolumn.xcell8_q2)={vdd / 2} v(xcolumn.xcell8_qb2)={vdd / 2}
++ v(xcolumn.xcell8_q3)={vdd / 2} v(xcolumn.xcell8_qb3)={vdd / 2}
+.ic v(xcolumn.xcell9_q1)={vdd} v(xcolumn.xcell9_qb1)=0 v(xcolumn.xcell9_q2)={vdd / 2} v(xcolumn.xcell9_qb2)={vdd / 2}
++ v(xcolumn.xcell9_q3)={vdd / 2} v(xcolumn.xcell9_qb3)={vdd / 2}
+.ic v(xcolumn.xcell10_q1)={vdd} v(xcolumn.xcell10_qb1)=0 v(xcolumn.xcell10_q2)={vdd / 2} v(xcolumn.xcell10_qb2)={vdd / 2}
++ v(xcolumn.xcell10_q3)={vdd / 2} v(xcolumn.xcell10_qb3)={vdd / 2}
+.ic v(xcolumn.xcell11_q1)={vdd} v(xcolumn.xcell11_qb1)=0 v(xcolumn.xcell11_q2)={vdd / 2} v(xcolumn.xcell11_qb2)={vdd / 2}
++ v(xcolumn.xcell11_q3)={vdd / 2} v(xcolumn.xcell11_qb3)={vdd / 2}
+.ic v(xcolumn.xcell12_q1)={vdd} v(xcolumn.xcell12_qb1)=0 v(xcolumn.xcell12_q2)={vdd / 2} v(xcolumn.xcell12_qb2)={vdd / 2}
++ v(xcolumn.xcell12_q3)={vdd / 2} v(xcolumn.xcell12_qb3)={vdd / 2}
+.ic v(xcolumn.xcell13_q1)={vdd} v(xcolumn.xcell13_qb1)=0 v(xcolumn.xcell13_q2)={vdd / 2} v(xcolumn.xcell13_qb2)={vdd / 2}
++ v(xcolumn.xcell13_q3)={vdd / 2} v(xcolumn.xcell13_qb3)={vdd / 2}
+.ic v(xcolumn.xcell14_q1)={vdd} v(xcolumn.xcell14_qb1)=0 v(xcolumn.xcell14_q2)={vdd / 2} v(xcolumn.xcell14_qb2)={vdd / 2}
++ v(xcolumn.xcell14_q3)={vdd / 2} v(xcolumn.xcell14_qb3)={vdd / 2}
 
-* The neighbour cells of row 15 hold 1 and those of row 0 hold 0, their secondaries at the opposite rails until
-* the restore.
-.ic v(xleft15.q1)={vdd} v(xleft15.qb1)=0 v(xleft15.q2)=0 v(xleft15.qb2)={vdd} v(xleft15.q3)=0 v(xleft15.qb3)={vdd}
-.ic v(xright15.q1)={vdd} v(xright15.qb1)=0 v(xright15.q2)=0 v(xright15.qb2)={vdd} v(xright15.q3)=0
-+ v(xright15.qb3)={vdd}
-.ic v(xleft0.q1)=0 v(xleft0.qb1)={vdd} v(xleft0.q2)={vdd} v(xleft0.qb2)=0 v(xleft0.q3)={vdd} v(xleft0.qb3)=0
-.ic v(xright0.q1)=0 v(xright0.qb1)={vdd} v(xright0.q2)={vdd} v(xright0.qb2)=0 v(xright0.q3)={vdd} v(xright0.qb3)=0
+* The neighbour cells of row 15 hold 1 and those of row 0 hold 0, their secondaries at half the supply until the
+* restore, as in rows 1 to 14.
+.ic v(xleft15.q1)={vdd} v(xleft15.qb1)=0 v(xleft15.q2)={vdd / 2} v(xleft15.qb2)={vdd / 2} v(xleft15.q3)={vdd / 2}
++ v(xleft15.qb3)={vdd / 2}
+.ic v(xright15.q1)={vdd} v(xright15.qb1)=0 v(xright15.q2)={vdd / 2} v(xright15.qb2)={vdd / 2} v(xright15.q3)={vdd / 2}
++ v(xright15.qb3)={vdd / 2}
+.ic v(xleft0.q1)=0 v(xleft0.qb1)={vdd} v(xleft0.q2)={vdd / 2} v(xleft0.qb2)={vdd / 2} v(xleft0.q3)={vdd / 2}
++ v(xleft0.qb3)={vdd / 2}
+.ic v(xright0.q1)=0 v(xright0.qb1)={vdd} v(xright0.q2)={vdd / 2} v(xright0.qb2)={vdd / 2} v(xright0.q3)={vdd / 2}
++ v(xright0.qb3)={vdd / 2}
 
 * output latch holding 0, amplifier precharged, so nothing upsets them at the start
 .ic v(xlatch0.state)=0 v(xlatch0.state_n)={vdd}

@@ -26,6 +26,7 @@ limpet-ram column_mc: the critical column under mismatch, between its neighbours
 .options xtrtol=4 chgtol=2e-15 bypass=1 nostepsizelimit
 
 .save v(CLK) v(SAE) v(BL1) v(BLB1) v(OUT0) v(OUTN0) v(DECISION) v(Q0)
+.save v(xleft15.q1) v(xright15.q1) v(xleft0.q1) v(xright0.q1)
 
 * Calibration, then each write of the cell and each half-select of it is read in the next cycle. The stimulus
 * checks Q0 after every read, the cell after every write, and READY and CAL of the controller in every cycle,
@@ -41,5 +42,9 @@ limpet-ram column_mc: the critical column under mismatch, between its neighbours
 .meas tran kickback_mv param='kick_most * 1000'
 .meas tran kickback_pct param='kick_share_most * 100'
 .meas tran neighbour_sag_mv param='neighbour_sag_most * 1000'
+
+* neighbour cells after the restore at the start, before the first access
+.meas tran neighbour_high_least min par('min(v(xleft15.q1), v(xright15.q1))') from=270n to=280n
+.meas tran neighbour_low_most max par('max(v(xleft0.q1), v(xright0.q1))') from=270n to=280n
 
 .end

@@ -717,3 +717,14 @@ rails draws several times a written cell's read current, so that start is as wro
 kept. The neighbour cells need a start at the levels a write leaves (the judged cell's secondary_low and
 secondary_high after its write), or a write of their own in the pattern, and a check of each neighbour's Q1 at
 the first access. This is open.
+
+The neighbour cells and the column's rows 1 to 14 now start with their secondaries at half the supply, and the
+restore of the first 15 ns takes each to the level the cut-off network passes, as a write leaves them. No
+neighbour turned over in the 40 samples at ss_cold and 1.5 V (the row 15 neighbours held at least 1.4999 V and the
+row 0 ones at most 26 uV before the first access). The restored neighbours pull harder than the flipped ones did,
+and with 1 um precharge devices their lines sagged 218 to 340 mV at SAE, which left sample 5 at 69.7 mV. The
+precharge devices are now 2 um wide, which holds the sag to 162 mV at most, and the delay line ends in a
+clkdlybuf4s25 in place of the s15 (WL to SAE 1.16 ns at ss_cold). With both, the 40 samples gave no failure and a
+least differential of 87.2 mV, then 153.1 mV. That least read is the freshly written 0 of row 0 in sample 5,
+whose secondaries end the write at 0.676 and 0.728 V. Its read current is small because of that written level,
+and the longer delay line moved it by only 5 mV, so the 105 mV of the read budget waits for the write assist.
