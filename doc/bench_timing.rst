@@ -618,16 +618,34 @@ on this branch, with CI's seed, the periphery in schematic and the column extrac
      - 249.4 (4)
      - 47, 69 and 85 s
 
-Every run finished. At 1.5 V no read, write or half-select failed at either corner. The least differential at
-ss_cold, 126.0 mV in sample 5, is above the 105 mV that the issue sets, so the delay line stays as it is. That
-margin is not settled, though. Sample 5 is one of the eight at ss_cold whose neighbour cell settled the other
-way at the start (see the failure notes), and its least read is in the row where that cell pulls the line
-beside the low bitline, which widens the differential. The same sample with its neighbours started too strong
-gave 59.9 mV, so the figure with a correctly written neighbour is not known until the start is fixed.
+Every run finished. At 1.5 V no read, write or half-select failed at either corner. Sample 5 at ss_cold is one of
+the eight whose neighbour cell settled the other way at the start (see the failure notes), so its 126.0 mV did
+not stand.
 
-With its neighbours held, a line beside the high bitline sags at most 113 mV at SAE at ss_cold and 1.5 V, and at
-most 286 mV at ff_hot, where the least differential is still 462.5 mV. The larger ss_cold figure in the table
-comes from a flipped neighbour.
+The neighbours and held rows now start with their secondaries at half the supply, the precharge devices are 2 um
+wide and the delay line ends in a clkdlybuf4s25. The same command at 1.5 V, eight runs at once, then gave:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Failures
+     - Three least bl_diff_min_mv
+     - Largest neighbour_sag_mv
+     - ngspice time a run (least, mean, most)
+   * - ss_cold, 1.5 V
+     - 0
+     - 87.2 (5), 153.1 (15), 176.7 (20)
+     - 162.2
+     - 81, 105 and 120 s (before the s25, same load)
+   * - ff_hot, 1.5 V
+     - 0
+     - 551.3, 560.4, 600.5
+     - 168.0
+     - 52, 85 and 119 s
+
+No neighbour turned over. The 87.2 mV read is the freshly written 0 of row 0, whose secondaries end the write
+0.05 V apart, and it stands in the pending list for the write assist.
 
 At ss_cold and 1.35 V every failure is a cell check of the written 1, which ends its write under half the supply
 (the known miss of the write assist), and no read failed, though the least reads had under a millivolt at SAE.

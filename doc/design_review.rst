@@ -200,15 +200,15 @@ severity, the fix that went into the design, and the run that covers it with its
      - high
      - column_mc prints each run's least differential at SAE. Where the least of 40 samples at ss_cold falls
        under 105 mV the delay line is lengthened.
-     - signoff sim, 40 samples at ss_cold and 1.5 V, extracted column with its neighbours coupled, seven
-       calibration cycles: 0 failures, but a least differential of 10.4 mV (sample 31), 25.8 mV (sample 24) and
-       38.0 mV (sample 10). With eleven calibration cycles sample 31 read a 1 with 10.3 mV at SAE and decided 0,
-       so the row fails, as it did in the clean-clone CI run of commit 9205c78 (ff_hot: 0 failures, at least
-       245.7 mV). A second
-       delay cell of the s50 type (0.5 ns more) raised sample 5 from 95.1 to 141.2 mV but lowered sample 10 from
-       38.0 to 16.7 mV, because the neighbour's bitline keeps pulling the read pair while WL is open, so the
-       delay line is unchanged. The margin needs less bitline coupling or a smaller read-current spread, and
-       stands in the pending list.
+     - signoff sim, 40 samples at ss_cold and 1.5 V, extracted column between coupled neighbours. With the
+       neighbours discharging beside the read pair the least was 10.3 mV and sample 31 decided wrong (clean-clone
+       CI run of commit 9205c78), and a longer delay line made some samples worse. With the neighbours held by
+       their precharge (finding 23) the 40 samples gave 0 failures and at least 97.8 mV. The delay line then
+       grew by a clkdlybuf4s25 (WL to SAE 0.71 to 1.16 ns). With the neighbour cells started as a restore leaves
+       them and 2 um precharge devices, the least is 87.2 mV, then 153.1 and 176.7 mV, with 0 failures at
+       ss_cold, and 551.3 mV with 0 failures at ff_hot. The 87.2 mV read is a freshly written 0 whose
+       secondaries end 0.05 V apart, which the longer delay line moved by 5 mV, so it stands in the pending list
+       for the write assist.
    * - 22
      - Calibration decided on a trim code that was still switching: the trim lines changed 1.14 ns after CLK in
        the benches and SAE fired 1.16 ns after it at ff_hot. sa_offset hid the race with an ideal SAE.
@@ -226,11 +226,14 @@ severity, the fix that went into the design, and the run that covers it with its
      - No bench saw the coupling between neighbouring bitlines. In two extracted columns a read of 0 beside a
        discharging neighbour lost 21 % of its differential, and column_mc judged the column at the array's edge.
      - high
-     - column_mc judges column 1, between columns 0 and 2, each coupled to it by the extracted 9.73 fF. In
-       every judged read the neighbour beside the high bitline discharges, and every half-select pulls that
-       line low beside the held cell. The half-selected word is read back in the next cycle.
-     - signoff sim, extracted column, nominal: the least differential falls from 207.0 to 144.4 mV at ss_cold
-       and from 534.4 to 395.1 mV at ff_hot with the neighbours active, 0 failures. Under mismatch see 21.
+     - column_mc judges column 1, between columns 0 and 2, each coupled to it by the extracted 9.73 fF, with the
+       neighbour cell beside the high bitline in the harmful polarity in every judged read. The half-selected
+       word is read back in the next cycle. The periphery now keeps every unselected column precharged in a
+       read, on four precharge lines, one per column select, so the neighbours of a read pair hold their lines,
+       and the read's word line closes at SAE.
+     - signoff sim, extracted column, nominal at ss_cold: 144.4 mV with the neighbours discharging, 190.2 mV
+       with them held, against 207.0 mV with the coupling moved to ground. The held lines sag at most 162 mV
+       at SAE at ss_cold and 168 mV at ff_hot over 40 samples (neighbour_sag_mv). Under mismatch see 21.
    * - 26
      - CI took 104 minutes and 393 CPU-minutes on 8 cores. macro_read and supply ran four more whole-macro
        runs to measure what the function run already passes through.
