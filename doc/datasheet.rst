@@ -215,7 +215,9 @@ Timing
    The last read of macro_read at tt, row 15, bit 0 reading a 1 from column 3 (BLB3 falls), with the array
    extracted and the periphery from its schematic. Its access time is 2.08 ns, as in the CI run. Made by the
    steps of ``make read_plot``: a ``signoff sim`` of macro_read at tt, its deck run again by ngspice with the
-   drawn nodes written out, and ``python3 doc/plots.py read``.
+   drawn nodes written out, and ``python3 doc/plots.py read``. The plot and the table above predate the
+   split precharge and the word line that closes at SAE (commit 8d19a60), so WL stays high to the falling edge
+   here, and the delay line has since grown by a clkdlybuf4s25.
 
 The read_access row is judged on macro_function, not on this deck. Its figure is the slowest clock-to-Q over every
 bit that changes in any read of the function pattern, from CLK at half supply to the Q bit at half supply. Q
