@@ -17,11 +17,10 @@ limpet-ram macro_read: read access from the clock edge to Q, far word after a re
 * below their leakage. Bypass skips the idle cells' model evaluation, about a fifth of the run, and moved no
 * periphery delay by more than 1 % against a 10 ps reference (bench timing note).
 .options klu gmin=1e-15 bypass=1
-* No step-size limit lets the idle part of each cycle step past the 0.25 ns print step, which saved a tenth of
-* the iterations. Against a 9.7 ps maximum-step reference it keeps the 0.25 ns limit's own error, 0.5 % on
-* clock-to-Q and 1.4 % on the differential at SAE (bench timing note). We keep trtol at 1, because xtrtol=2 saved
-* a sixth of the iterations but put SAE 2.3 % late and the differential 5.9 % high.
-.options nostepsizelimit
+* The step stays within the 0.25 ns print step. Without that limit a 25-cycle copy of the pattern took a tenth
+* fewer iterations, but the whole function run at tt took 219,056 iterations and 4,904 s (9.4 a time point,
+* against 6.2 at ss_cold) and set CI's wall time. xtrtol=2 saved a sixth of the iterations but put SAE 2.3 % late
+* and the differential at SAE 5.9 % high against a 9.7 ps reference, so trtol stays at 1 (bench timing note).
 .save v(CLK) v(Q3) v(Q2) v(Q1) v(Q0) v(xdut.wl15) v(xdut.xperiphery.sae)
 
 * word 15.3 (0101) and word 0.0 (1010) written, then read in turn, so every bit of Q changes in each read

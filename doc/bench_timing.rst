@@ -372,6 +372,13 @@ tt in the short runs), and their cost is that of xtrtol 2, not of the committed 
 
 ss_cold was not run whole with the new design.
 
+In the clean-clone CI run of commit 1c364a9, eight jobs at once, the function runs without a step-size limit
+took 4,904 s at tt (219,056 iterations over 32,108 time points, 8,772 rejected), 3,536 s at ss_cold (141,212
+iterations) and 3,642 s at ff_hot (142,999). At tt the run needed 9.4 iterations an accepted time point against
+6.2 at ss_cold and 6.3 in the tt run of commit 9205c78 with the limit, and that one run set CI's wall time at 84.7
+minutes. The decks therefore keep the 0.25 ns limit again, as in that earlier CI run (3,832 s at tt). The final
+commit's decks were not run whole with it.
+
 Column bench
 ------------
 

@@ -182,10 +182,10 @@ column or the cell runs the extracted layout. The rows of ``signoff/core.toml`` 
 Note that signoff labels every run of the sign-off configuration "schematic" in its values table, which the View
 column repeats. The cell netlist of each run (cells.spice in its folder) shows that the seu bench simulated the
 cell as Magic extracted it, and the macro and column benches the array and column as ``make extract`` wrote them.
-The critical column, judged between its neighbours with their bitlines discharging beside it, misread once in the
-40 samples at ss_cold and 1.5 V (sample 31, a 1 read with 10.3 mV at SAE) and not at all at ff_hot, where the
-least differential was 245.7 mV. At 1.35 V it failed in 39 of the 40 samples at ss_cold (CI run of commit
-9205c78). Both rows are open items in the pending list.
+The critical column, judged between its neighbours, read, wrote and half-selected without a failure in the 40
+samples at ss_cold and at ff_hot at 1.5 V, with a least differential at SAE of 87.5 mV and 551.3 mV. At 1.35 V it
+failed in 34 of the 40 samples at ss_cold, each time a freshly written 1 that ended its write under half the
+supply (CI run of commit 1c364a9). The ss_cold margin and the 1.35 V row are open items in the pending list.
 
 Timing
 ~~~~~~
@@ -229,29 +229,28 @@ calibration is checked but not timed, because the latch still holds the calibrat
 not known when the deck is written. The masked read of word 5.1 changes bits 1 and 3 only, and those two are
 timed. That leaves 33 timed reads over 130 bit edges, and every row is timed at least once in the inverse pass.
 
-.. list-table:: Read access of the function pattern (macro_function, CI run of commit 9205c78, extracted array)
+.. list-table:: Read access of the function pattern (macro_function, CI run of commit 1c364a9, extracted array)
    :header-rows: 1
 
    * - Corner
      - Worst CLK to Q
    * - tt
-     - 2.09 ns
+     - 2.27 ns
    * - ss_cold
-     - 4.46 ns
+     - 4.85 ns
    * - ff_hot
-     - 1.64 ns
+     - 1.78 ns
 
-The delay from WL to SAE was sized on the column alone, so that the weakest freshly written cell at ss_cold gave
-at least 2.4 times the 105 mV the amplifier needs (column bench, two samples). With the neighbouring bitlines
-coupled that margin is gone (see above). The aim of 4 ns at the worst corner is missed by 0.46 ns in the function
-pattern.
+The delay from WL to SAE is sized on the critical column between its neighbours, so that the weakest of 40
+mismatch samples at ss_cold keeps its read. It ends in a clkdlybuf4s25, which gives 1.16 ns from WL to SAE at
+ss_cold. The aim of 4 ns at the worst corner is missed by 0.85 ns in the function pattern.
 
 Supply current, radiation and trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The macro draws 130.5 uA at tt, against 200 uA, averaged over the 32 cycles of macro_function's inverse pass, where
-each row's inverse is written and read back in the next cycle at 40 MHz (CI run of commit 9205c78, extracted
-array). A forced restore that falls inside the pass is left out of the average. The signoff sim runs of the
+The macro draws 153.0 uA at tt, against 200 uA, averaged over the 32 cycles of macro_function's inverse pass, where
+each row's inverse is written and read back in the next cycle at 40 MHz (CI run of commit 1c364a9, extracted
+array). The unselected columns that stay precharged in a read add to it while the word line is open. A forced restore that falls inside the pass is left out of the average. The signoff sim runs of the
 earlier 88-cycle pattern (commit 84666a5) gave 130.8 uA at tt, 104.1 uA at ss_cold and 152.5 uA at ff_hot.
 
 No cell upsets for a 100 fC strike on Q1, QB1, Q2 or QB2, in either stored value, at any corner, on the
@@ -259,10 +258,9 @@ extracted cell. At 1 pC (a stretch goal) four strikes upset the cell at ss_cold,
 only 0.24 V apart after a write, and none at tt or ff_hot.
 
 Calibration ends 11 cycles after reset. Over 10 mismatch samples of the four amplifiers, with SAE and the column
-selects from the macro's own control block and delay line, the worst offset is 11.6 mV (ss_cold) and 11.1 mV
-(ff_hot) before trim and 1.6 mV and 3.6 mV after, against 5 mV (sa_offset runs of the CI run of commit 9205c78,
-schematic). At ss_cold only 9 of the 10 samples gave a figure, because the deck missed a stop point in sample 8
-(pending list). The plot below comes from the earlier deck, which fired SAE from an ideal source 3 ns after CLK.
+selects from the macro's own control back end and delay line, the worst offset is 8.6 mV (ss_cold) and 10.1 mV
+(ff_hot) before trim and 1.4 mV and 3.1 mV after, against 5 mV (sa_offset runs of the CI run of commit 1c364a9,
+schematic). The plot below comes from an earlier deck, which fired SAE from an ideal source 3 ns after CLK.
 
 .. figure:: sa_offset.png
 

@@ -244,6 +244,9 @@ severity, the fix that went into the design, and the run that covers it with its
        whole-macro runs.
      - macro_function, signoff sim on the extracted array before the calibration change: access 2.093 ns,
        4.462 ns and 1.638 ns and supply current 130.8, 104.1 and 152.5 uA at tt, ss_cold and ff_hot, 0 bit
-       errors. The faults cost about 4.7 CPU-minutes together (trim fault 220 s). The clean-clone CI run of
-       commit 9205c78 took 72.5 minutes on 8 cores, inside 80, but 539 CPU-minutes, over 400: access 2.09,
-       4.46 and 1.64 ns, 130.5 uA at tt, 0 bit errors. The CPU budget stands in the pending list.
+       errors. The clean-clone CI run of commit 9205c78 took 72.5 minutes on 8 cores, inside 80, but 539
+       CPU-minutes, over 400. After the offset deck's front end became ideal logic and the column bench's
+       truncation tolerance rose, the clean-clone CI run of commit 1c364a9 took 494 CPU-minutes and 84.7
+       minutes, the function run at tt alone 4,904 s without a step-size limit: access 2.27, 4.85 and 1.78 ns,
+       153.0 uA at tt, 0 bit errors, faults 116 s together. The decks are back on the 0.25 ns step limit, and
+       the budget stands in the pending list.
