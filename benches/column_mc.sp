@@ -33,18 +33,20 @@ limpet-ram column_mc: the critical column under mismatch, between its neighbours
 * and measures each read at SAE.
 .include $ROOT/build/stimulus/column.inc
 
+* Neighbour cells after the restore at the start, before the first access. A neighbour that turned over would
+* leave its row's reads on the harmless side, so it counts as a failure, and a failed measure fails the figure.
+.meas tran neighbour_high_least min par('min(v(xleft15.q1), v(xright15.q1))') from=270n to=280n
+.meas tran neighbour_low_most max par('max(v(xleft0.q1), v(xright0.q1))') from=270n to=280n
+.meas tran neighbour_errors param='(neighbour_high_least < 0.75 * vdd) + (neighbour_low_most > 0.25 * vdd)'
+
 * An SAE outside its read's high phase counts as a read failure, and pushes the differential far below zero.
 * A failed measure leaves its figure failed, and a read that decides the wrong way fails the kickback figures
 * too, because the output that should fall never does.
-.meas tran failures param='read_errors + cell_errors + sae_late + controller_errors'
+.meas tran failures param='read_errors + cell_errors + sae_late + controller_errors + neighbour_errors'
 .meas tran bl_diff_min_mv param='bl_diff_least * 1000 - 10000 * sae_late'
 .meas tran wl_to_sae_ns param='wl_to_sae_least * 1e9'
 .meas tran kickback_mv param='kick_most * 1000'
 .meas tran kickback_pct param='kick_share_most * 100'
 .meas tran neighbour_sag_mv param='neighbour_sag_most * 1000'
-
-* neighbour cells after the restore at the start, before the first access
-.meas tran neighbour_high_least min par('min(v(xleft15.q1), v(xright15.q1))') from=270n to=280n
-.meas tran neighbour_low_most max par('max(v(xleft0.q1), v(xright0.q1))') from=270n to=280n
 
 .end

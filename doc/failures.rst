@@ -728,3 +728,6 @@ clkdlybuf4s25 in place of the s15 (WL to SAE 1.16 ns at ss_cold). With both, the
 least differential of 87.2 mV, then 153.1 mV. That least read is the freshly written 0 of row 0 in sample 5,
 whose secondaries end the write at 0.676 and 0.728 V. Its read current is small because of that written level,
 and the longer delay line moved it by only 5 mV, so the 105 mV of the read budget waits for the write assist.
+A neighbour that is not at least three quarters of the supply (row 15) or at most a quarter of it (row 0) just
+before the first access now counts as a column failure. A hand copy of the nominal ss_cold deck with the left
+neighbour of row 15 started at 0 gave one failure, and the deck as committed none.
