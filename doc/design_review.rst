@@ -233,7 +233,8 @@ severity, the fix that went into the design, and the run that covers it with its
        and the read's word line closes at SAE.
      - signoff sim, extracted column, nominal at ss_cold: 144.4 mV with the neighbours discharging, 190.2 mV
        with them held, against 207.0 mV with the coupling moved to ground. The held lines sag at most 162 mV
-       at SAE at ss_cold and 168 mV at ff_hot over 40 samples (neighbour_sag_mv). Under mismatch see 21.
+       at SAE at ss_cold and 168 mV at ff_hot over 40 samples (neighbour_sag_mv, clean-clone CI run of
+       commit 1c364a9). Under mismatch see 21.
    * - 26
      - CI took 104 minutes and 393 CPU-minutes on 8 cores. macro_read and supply ran four more whole-macro
        runs to measure what the function run already passes through.
