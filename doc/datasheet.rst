@@ -89,6 +89,12 @@ An access is accepted only when CS and READY are both high at the rising edge of
 cycle. The edge registers A, WE, D and M and releases the precharge. During the high half of the clock one row is
 accessed, and during the low half the bitlines are precharged again.
 
+CS, WE, A, D and M must stay stable for at least 2 ns after the rising edge of CLK. That is the hold that every
+testbench of the macro gives them: the bench processor changes its outputs 2 ns after the edge of its clock
+source, and each pin is driven through a kit buf_2 while CLK comes through a buf_8. No shorter hold has been
+verified. Note that the macro does not have the zero hold time of many synchronous macros: inputs that change
+just after the edge can write the wrong word at the fast corner.
+
 Read
 ~~~~
 
@@ -179,6 +185,10 @@ column or the cell runs the extracted layout. The rows of ``signoff/core.toml`` 
 
 .. include:: results.rst
 
+The read access and supply current rows were simulated with the kit's standard cells from their schematic
+netlists and each Q driving one kit inv_1, and the supply current leaves out the controller, as the Timing and
+Supply current sections say. The cells as laid out are slower.
+
 Note that signoff labels every run of the sign-off configuration "schematic" in its values table, which the View
 column repeats. The cell netlist of each run (cells.spice in its folder) shows that the seu bench simulated the
 cell as Magic extracted it, and the macro and column benches the array and column as ``make extract`` wrote them.
@@ -189,6 +199,11 @@ supply (CI run of commit 1c364a9). The ss_cold margin and the 1.35 V row are ope
 
 Timing
 ~~~~~~
+
+The figures in this section come from benches that simulate the kit's standard cells (the control, the delay
+line, the output latches and every driver) from their schematic netlists, which carry no junction or wiring
+capacitance, with each Q driving one kit inv_1. The cells as laid out are slower, so these times are not the
+ones to close the system's timing on. The 8 ns limit of the specification is judged on the same benches.
 
 .. list-table:: Read timing after the rising edge of CLK (macro_read, CI run of commit be6bad3)
    :header-rows: 1
@@ -250,7 +265,9 @@ Supply current, radiation and trim
 
 The macro draws 153.0 uA at tt, against 200 uA, averaged over the 32 cycles of macro_function's inverse pass, where
 each row's inverse is written and read back in the next cycle at 40 MHz (CI run of commit 1c364a9, extracted
-array). The unselected columns that stay precharged in a read add to it while the word line is open. A forced restore that falls inside the pass is left out of the average. The signoff sim runs of the
+array). This is the current of the transistor netlist (``sram256``) alone, with the kit's standard cells
+simulated from their schematic netlists, which carry no junction or wiring capacitance. The sa_cal controller
+runs in the bench as logic, so its current is not included. The unselected columns that stay precharged in a read add to it while the word line is open. A forced restore that falls inside the pass is left out of the average. The signoff sim runs of the
 earlier 88-cycle pattern (commit 84666a5) gave 130.8 uA at tt, 104.1 uA at ss_cold and 152.5 uA at ff_hot.
 
 No cell upsets for a 100 fC strike on Q1, QB1, Q2 or QB2, in either stored value, at any corner, on the

@@ -71,7 +71,11 @@ ended in SIGNOFF PASS, with the stretch rows and the project's own open items li
 | column_mismatch_1v35 (stretch), 40 samples | 0 failures | | up to 4, in 34 samples | 0 |
 
 Read access is the worst clock-to-Q over the 33 timed reads of macro_function, and supply current its average
-over the 32 alternating writes and reads of the inverse pass. In a read only the addressed column of each bit
+over the 32 alternating writes and reads of the inverse pass. Both come from a macro whose kit standard cells are
+simulated from their schematic netlists, with no junction or wiring capacitance, and each Q driving one kit
+inv_1, so the cells as laid out are slower. The supply current is that of the transistor netlist (sram256) and
+leaves out the sa_cal controller, which runs as logic. Inputs must stay stable for 2 ns after the rising edge of
+CLK, as in every testbench (datasheet, Operation). In a read only the addressed column of each bit
 releases its precharge, so both neighbours of a read pair hold their bitlines, and the word line closes at SAE.
 The least bitline differential at SAE of the critical column was 87.5 mV at ss_cold (a freshly written 0 whose
 secondaries end close together, an open item) and 551.3 mV at ff_hot, with the neighbour lines sagging at most
