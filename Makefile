@@ -13,7 +13,7 @@ LIMITS := $(wildcard signoff/*.limits.toml)
 STIMULUS_RTL := rtl/sa_cal.sv tb/macro_cpu.sv tb/stimulus.sv
 COSIM_TARGETS := $(COSIM)/sa_cal_4096.vvp $(COSIM)/sa_cal_512.vvp $(COSIM)/sa_cal_bench.vvp $(COSIM)/sa_cal_tb.vvp
 STIMULUS_TARGETS := build/stimulus/macro_function.inc build/stimulus/macro_read.inc build/stimulus/column.inc \
-                    build/stimulus/column_reference.inc
+                    build/stimulus/column_reference.inc build/stimulus/column_strike.inc
 
 .PHONY: all cosim initial stimulus layout extract sim test ctrl_bench pytest signoff crossings read_plot sa_trim clean
 
@@ -57,6 +57,7 @@ $(eval $(call stimulus_rule,macro_function,0,512,1))
 $(eval $(call stimulus_rule,column,1,4096,0))
 $(eval $(call stimulus_rule,macro_read,2,4096,1))
 $(eval $(call stimulus_rule,column_reference,4,4096,0))
+$(eval $(call stimulus_rule,column_strike,5,4096,0))
 
 # core layout from the Magic scripts: cell, column and array GDS, and the cell plot
 PDK_ROOT ?= /opt/pdk

@@ -3,7 +3,7 @@
 `timescale 1ns / 1ps
 
 module macro_cpu #(
-    parameter int PATTERN = 0,       // 0 function, 1 column, 2 read access, 4 column reference
+    parameter int PATTERN = 0,       // 0 function, 1 column, 2 read access, 4 column reference, 5 column strike
     parameter int RESET_CYCLES = 2,
     parameter logic [3:0] CHECKED = 4'b1111,
     parameter real OUTPUT_DELAY = 2.0
@@ -19,6 +19,7 @@ module macro_cpu #(
     output logic [3:0] m,
     output logic       mark,
     output logic       metering,
+    output logic [2:0] strike,
     output logic       done,
     output logic [7:0] errors
 );
@@ -28,6 +29,7 @@ module macro_cpu #(
 
     access_t    accesses [128];
     logic       metered [128];
+    logic [2:0] struck [128];
     logic [3:0] expected [64];
     int         length;
     int         pc;
@@ -49,13 +51,23 @@ module macro_cpu #(
         return {1'b1, 1'b0, 6'b0, 4'b0, 4'b0, 1'b0};
     endfunction
 
+    // node struck in an idle cycle, in each cell of rows 0 and 15 of the column bench
+    localparam logic [2:0] STRIKE_NONE = 3'd0;
+    localparam logic [2:0] STRIKE_Q1 = 3'd1;
+    localparam logic [2:0] STRIKE_QB1 = 3'd2;
+    localparam logic [2:0] STRIKE_Q2 = 3'd3;
+    localparam logic [2:0] STRIKE_QB2 = 3'd4;
+
     function automatic logic [3:0] checkerboard(input int row);
         return row[0] ? 4'b1010 : 4'b0101;
     endfunction
 
     initial begin
         length = 0;
-        for (int index = 0; index < 128; index++) metered[index] = 1'b0;
+        for (int index = 0; index < 128; index++) begin
+            metered[index] = 1'b0;
+            struck[index] = STRIKE_NONE;
+        end
         case (PATTERN)
             // Checkerboard on one word a row, each row read after every row is written, then the inverse written
             // and read back row by row, then masked writes to rows 5 and 10. The inverse pass runs from row 15
@@ -124,6 +136,25 @@ module macro_cpu #(
                 accesses[length++] = write(0, 1, 4'b1111) | 17'b1;
                 accesses[length++] = read(0, 1);
             end
+
+            // Strikes on freshly written cells of column 1. Each group writes rows 15 and 0, so that both cells
+            // flip, then strikes one node of each in an idle cycle and reads both. The values alternate between
+            // groups, so Q1 and QB1 are struck holding 1 in one cell and 0 in the other. The first idle edge
+            // after calibration starts the controller's restore of row 0, so it is spent ahead of the writes and
+            // every strike falls in hold.
+            5: begin
+                accesses[length++] = pause();
+                for (int group = 0; group < 4; group++) begin
+                    logic value;
+                    value = !group[0];
+                    accesses[length++] = write(15, 1, {4{value}}) | 17'b1;
+                    accesses[length++] = write(0, 1, {4{!value}}) | 17'b1;
+                    struck[length] = 3'(STRIKE_Q1 + group);
+                    accesses[length++] = pause();
+                    accesses[length++] = read(15, 1);
+                    accesses[length++] = read(0, 1);
+                end
+            end
         endcase
     end
 
@@ -142,9 +173,11 @@ module macro_cpu #(
         if (check_pending && (q & CHECKED) !== (check_value & CHECKED)) error_count <= error_count + 1;
 
         accepted = cycle >= RESET_CYCLES && pc < length && cs === 1'b1 && ready === 1'b1;
-        idled = cycle >= RESET_CYCLES && pc < length && now[16] && cs === 1'b0;
+        // A pause waits for READY like an access, so one placed first is not spent during calibration.
+        idled = cycle >= RESET_CYCLES && pc < length && now[16] && cs === 1'b0 && ready === 1'b1;
         mark <= #(OUTPUT_DELAY) accepted && now[0];
         metering <= #(OUTPUT_DELAY) accepted && metered[pc];
+        strike <= #(OUTPUT_DELAY) idled ? struck[pc] : STRIKE_NONE;
 
         if (accepted && now[15]) begin
             for (int bit_index = 0; bit_index < 4; bit_index++)
@@ -184,6 +217,7 @@ module macro_cpu #(
         m = 4'b0;
         mark = 1'b0;
         metering = 1'b0;
+        strike = STRIKE_NONE;
     end
 
     assign done = (pc == length) && !check_pending;

@@ -14,12 +14,14 @@ module stimulus #(
     localparam real PERIOD = 25.0;
     localparam real EDGE = 0.1;
     localparam int JUDGED = 1;       // the column bench's column
+    localparam real STRIKE_DELAY = 5.0;
 
     logic        clk = 1'b0;
     logic        rst_n, cpu_rst_n, early_rst_n, cs, we, mark, metering, done;
     logic [5:0]  a;
     logic [3:0]  d, m, q;
     logic [3:0]  held_q = 4'bxxxx;
+    logic [2:0]  strike;
     logic [7:0]  errors;
     logic        cal, restore, ready;
     logic [19:0] trim;
@@ -36,8 +38,12 @@ module stimulus #(
     int          timed_bits = 0;
     int          untimed_reads = 0;
     int          metered_cycles = 0;
+    int          strikes = 0;
+    int          struck_reads = 0;
+    int          pending_strike [16];
     real         first_access = -1.0;
     real         last_access = 0.0;
+    real         strike_times [$];
     string       changes [$];
     string       front [$];
     string       controller_levels [$];
@@ -69,7 +75,7 @@ module stimulus #(
     );
 
     macro_cpu #(.PATTERN(PATTERN), .RESET_CYCLES(ALL_COLUMNS ? 2 : 0)) cpu (
-        .clk, .ready, .q, .rst_n(cpu_rst_n), .cs, .we, .a, .d, .m, .mark, .metering, .done,
+        .clk, .ready, .q, .rst_n(cpu_rst_n), .cs, .we, .a, .d, .m, .mark, .metering, .strike, .done,
         .errors
     );
 
@@ -78,6 +84,7 @@ module stimulus #(
         logic       accepted, write, marked, metered;
         logic [5:0] address;
         logic [3:0] data, mask;
+        int         q_check;
         real        now;
 
         now = $realtime;
@@ -95,6 +102,11 @@ module stimulus #(
         marked = mark;
         metered = metering;
         if (metered && ALL_COLUMNS) meter_cycle(now);
+        if (strike != 3'd0 && !ALL_COLUMNS) begin
+            strike_cell(4'd15, strike, now);
+            strike_cell(4'd0, strike, now);
+            strike_times.push_back(now + STRIKE_DELAY);
+        end
         if (cal) begin
             q = 4'b0000;
             held_q = 4'bxxxx;
@@ -105,7 +117,9 @@ module stimulus #(
             if (marked) check_row(address[5:2], now + PERIOD - 1.0);
         end else if (accepted) begin
             q = memory[address];
+            q_check = checks;
             check_q(q, now + PERIOD - 1.0);
+            if (!ALL_COLUMNS && pending_strike[address[5:2]] >= 0) judge_strike(address[5:2], q_check, now + PERIOD - 1.0);
             if (ALL_COLUMNS) time_read(held_q, q, now);
             held_q = q;
             if (!ALL_COLUMNS) measure_read(address[5:2], q[0], now);
@@ -290,6 +304,90 @@ module stimulus #(
         end
     endtask
 
+    // Column bench: a strike on one node of a cell in the idle cycle that starts at edge_at. The secondaries
+    // are read just before it and the row lines at it, the struck node's swing is measured over the next
+    // nanosecond, and Q1 is checked at the end of the idle cycle.
+    task automatic strike_cell(input logic [3:0] row_index, input logic [2:0] target, input real edge_at);
+        logic  value, level;
+        string cell_path, node, high, low, source;
+        real   at;
+        value = memory[{row_index, 2'(JUDGED)}][0];
+        cell_path = $sformatf("xcolumn.xcell%0d", row_index);
+        at = edge_at + STRIKE_DELAY;
+        case (target)
+            3'd1: begin node = "q1"; level = value; end
+            3'd2: begin node = "qb1"; level = !value; end
+            3'd3: begin node = "q2"; level = 1'b0; end
+            default: begin node = "qb2"; level = 1'b0; end
+        endcase
+
+        // Charge leaves a main node at 1 through its NMOS drain, and enters any other node through a PMOS drain.
+        if (level) source = $sformatf("%s_%s VSS", cell_path, node);
+        else source = $sformatf("VDD %s_%s", cell_path, node);
+        $fdisplay(deck, "istrike%0d %s exp(0 {istrike} %0.3fn 45p %0.3fn 145p)", strikes, source, at, at);
+        $fdisplay(deck, ".save v(%s_q1) v(%s_qb1) v(%s_q2) v(%s_qb2) v(WL%0d) v(WLC%0d) v(WLB%0d)", cell_path, cell_path,
+                  cell_path, cell_path, row_index, row_index, row_index);
+        $fdisplay(deck, ".save @istrike%0d[current]", strikes);
+
+        // written secondaries just before the strike
+        high = value ? "q2" : "qb2";
+        low = value ? "qb2" : "q2";
+        $fdisplay(deck, ".meas tran written_high%0d find v(%s_%s) at=%0.3fn", strikes, cell_path, high, at - 0.1);
+        $fdisplay(deck, ".meas tran written_low%0d find v(%s_%s) at=%0.3fn", strikes, cell_path, low, at - 0.1);
+        $fdisplay(deck, ".meas tran written_gap%0d param='written_high%0d - written_low%0d'", strikes, strikes, strikes);
+
+        // row lines in hold at the strike
+        $fdisplay(deck, ".meas tran strike_wl%0d find v(WL%0d) at=%0.3fn", strikes, row_index, at);
+        $fdisplay(deck, ".meas tran strike_wlc%0d find v(WLC%0d) at=%0.3fn", strikes, row_index, at);
+        $fdisplay(deck, ".meas tran strike_wlb%0d find v(WLB%0d) at=%0.3fn", strikes, row_index, at);
+        $fdisplay(deck, ".meas tran strike_open%0d param='(strike_wl%0d > vdd/2) + (strike_wlc%0d > vdd/2) + (strike_wlb%0d < vdd/2)'",
+                  strikes, strikes, strikes, strikes);
+
+        // the charge as the solver took it, and the swing it gave
+        $fdisplay(deck, ".meas tran strike_charge%0d integ @istrike%0d[current] from=%0.3fn to=%0.3fn", strikes, strikes,
+                  at, at + 2.0);
+        $fdisplay(deck, ".meas tran strike_base%0d find v(%s_%s) at=%0.3fn", strikes, cell_path, node, at);
+        $fdisplay(deck, ".meas tran strike_peak%0d %s v(%s_%s) from=%0.3fn to=%0.3fn", strikes, level ? "min" : "max",
+                  cell_path, node, at, at + 1.0);
+        $fdisplay(deck, ".meas tran strike_swing%0d param='abs(strike_peak%0d - strike_base%0d)'", strikes, strikes,
+                  strikes);
+
+        // Q1 at the end of the idle cycle
+        $fdisplay(deck, ".meas tran struck_idle%0d find v(%s_q1) at=%0.3fn", strikes, cell_path, edge_at + PERIOD - 1.0);
+        $fdisplay(deck, ".meas tran struck_idle_error%0d param='struck_idle%0d %s vdd/2'", strikes, strikes,
+                  value ? "<" : ">");
+        pending_strike[row_index] = strikes;
+        strikes++;
+    endtask
+
+    // Column bench: the read of a struck cell. The cell counts as upset if Q1 was wrong at the end of the idle
+    // cycle or at the end of this read, or if Q reads wrong.
+    task automatic judge_strike(input logic [3:0] row_index, input int q_check, input real at);
+        int    strike_index;
+        string cell_path;
+        strike_index = pending_strike[row_index];
+        cell_path = $sformatf("xcolumn.xcell%0d", row_index);
+        $fdisplay(deck, ".meas tran struck_read%0d find v(%s_q1) at=%0.3fn", strike_index, cell_path, at);
+        $fdisplay(deck, ".meas tran struck_read_error%0d param='struck_read%0d %s vdd/2'", strike_index, strike_index,
+                  memory[{row_index, 2'(JUDGED)}][0] ? "<" : ">");
+        $fdisplay(deck, ".meas tran upset%0d param='max(max(struck_idle_error%0d, struck_read_error%0d), q_error%0d)'",
+                  strike_index, strike_index, strike_index, q_check);
+        pending_strike[row_index] = -1;
+        struck_reads++;
+    endtask
+
+    // isolated marker with breakpoints over every strike, because the exp sources set none
+    task automatic strike_marker();
+        real offsets [7] = '{0.0, 0.02, 0.05, 0.1, 0.2, 0.4, 0.8};
+        $fwrite(deck, "vstrike_marker strike_marker 0 pwl(0 0");
+        foreach (strike_times[index]) begin
+            $fwrite(deck, "\n+");
+            foreach (offsets[point]) $fwrite(deck, " %0.3fn %0d", strike_times[index] + offsets[point], point % 2);
+        end
+        $fdisplay(deck, ")");
+        $fdisplay(deck, "rstrike_marker strike_marker 0 1meg");
+    endtask
+
     // the largest or smallest of many measures, folded pairwise
     task automatic extreme(input string name, input string function_name, input string part, input int count);
         string folded;
@@ -391,6 +489,7 @@ module stimulus #(
     initial begin
         string path;
         for (int word = 0; word < 64; word++) memory[word] = 4'b0000;
+        for (int row_index = 0; row_index < 16; row_index++) pending_strike[row_index] = -1;
         q = 4'b0000;
         if (!$value$plusargs("output=%s", path)) $fatal(1, "give +output=FILE");
         deck = $fopen(path, "w");
@@ -425,6 +524,16 @@ module stimulus #(
         if (levels > 0) begin
             extreme("judged_secondary_low_max", "max", "secondary_low", levels);
             extreme("judged_secondary_high_min", "min", "secondary_high", levels);
+        end
+        if (strikes > 0) begin
+            if (struck_reads != strikes) $fatal(1, "%0d strikes but %0d reads of struck cells", strikes, struck_reads);
+            strike_marker();
+            total("struck_upsets", "upset", strikes);
+            total("strike_opens", "strike_open", strikes);
+            extreme("written_gap_least", "min", "written_gap", strikes);
+            extreme("strike_swing_least", "min", "strike_swing", strikes);
+            extreme("strike_charge_least", "min", "strike_charge", strikes);
+            extreme("strike_charge_most", "max", "strike_charge", strikes);
         end
 
         // An empty set defines no figure, so a deck that uses one fails rather than reading zero.

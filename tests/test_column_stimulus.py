@@ -195,3 +195,48 @@ def test_neighbour_sag_later_read_deeper(tmp_path, column):
 
 def test_neighbour_sag_without_a_line_fails(tmp_path, column):
     assert run_sag(tmp_path, column, [sagging_line("BLB0", {1: 120.0})]) is None
+
+
+@pytest.fixture(scope="module")
+def strike(tmp_path_factory):
+    run, deck = build(tmp_path_factory.mktemp("strike"), 5)
+    assert run.returncode == 0, run.stdout + run.stderr
+    return deck.read_text()
+
+
+def test_strike_sources_and_polarity(strike):
+    sources = re.findall(r"^istrike(\d+) (\S+) (\S+) exp\(0 \{istrike\} ([\d.]+)n 45p ([\d.]+)n 145p\)$", strike, re.M)
+    # Q1 and QB1 lose charge at 1 and gain it at 0, Q2 and QB2 always gain it
+    assert [(first, second) for _, first, second, _, _ in sources] == [
+        ("xcolumn.xcell15_q1", "VSS"), ("VDD", "xcolumn.xcell0_q1"),
+        ("xcolumn.xcell15_qb1", "VSS"), ("VDD", "xcolumn.xcell0_qb1"),
+        ("VDD", "xcolumn.xcell15_q2"), ("VDD", "xcolumn.xcell0_q2"),
+        ("VDD", "xcolumn.xcell15_qb2"), ("VDD", "xcolumn.xcell0_qb2")]
+    assert all(rise == fall for _, _, _, rise, fall in sources)
+    assert [float(at) for _, _, _, at, _ in sources[::2]] == [360.0, 485.0, 610.0, 735.0]
+
+
+def test_strikes_fall_in_hold_after_fresh_writes(strike):
+    # the restore of row 0 takes the first idle cycle, and no row line opens in a strike cycle
+    for node in ("WL_ON", "CUT_ON"):
+        for start, end in high_intervals(strike, node):
+            assert all(not (start <= at - 5.0 < (end or 1e9)) for at in (360.0, 485.0, 610.0, 735.0)), node
+    assert high_intervals(strike, "CUT_ON")[0] == (280.0, 355.0)
+    assert high_intervals(strike, "WRITE_CYCLE")[:2] == [(305.0, 355.0), (430.0, 480.0)]
+
+
+def test_strike_marker_has_a_breakpoint_at_every_strike(strike):
+    marker = re.search(r"^vstrike_marker .*?\)$", strike, re.M | re.S).group(0)
+    for at in (360.0, 485.0, 610.0, 735.0):
+        assert f" {at:.3f}n 0 {at + 0.02:.3f}n 1" in marker
+
+
+def test_upset_follows_its_read_check(strike):
+    lines = [line.split()[2] for line in strike.splitlines() if line.startswith(".meas tran ")]
+    for index in range(8):
+        found = measures(strike)[f"upset{index}"]
+        q_error = re.search(r"q_error\d+", found).group(0)
+        assert lines.index(q_error) < lines.index(f"upset{index}")
+        assert lines.index(f"struck_read_error{index}") < lines.index(f"upset{index}")
+    assert "upset8" not in measures(strike)
+    assert "struck_upsets_part0" in measures(strike)
