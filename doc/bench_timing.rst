@@ -120,6 +120,12 @@ Bench runs
      - 15
      - 67 to 89 s of analysis over eight mismatch samples (see below)
      - signoff sim, two at once
+   * - column_strike
+     - the column_mc circuit with eight 100 fC strikes
+     - ss_cold, 1.5 V
+     - 32
+     - 235 to 344 s of analysis over ten mismatch samples
+     - signoff sim, three at once
    * - macro_function
      - whole macro with the controller
      - ss_cold
