@@ -29,15 +29,34 @@ xdly_late1 clk_late0 VSS VSS VDD VDD clk_late sky130_fd_sc_hd__clkdlybuf4s50_1
 xwin_read CLK_B clk_open VSS VSS VDD VDD win_read sky130_fd_sc_hd__and2_1
 xwin_write CLK_B clk_late VSS VSS VDD VDD win_write sky130_fd_sc_hd__and2_1
 
+* cut-off hold
+* In a write or restore WL_EN and CUT stay up after the window closes, until the
+* hold node has drained through its long NMOS (8.1 ns at ss_cold, 3.9 ns at tt,
+* 3.0 ns at ff_hot). WLC and WLB therefore close that long after WL, the written
+* main node reaches its rail through its own gated inverter, and the secondaries
+* copy the rail as in a restore. Closed with the window, they would keep the
+* access device's level, close together at ss_cold under mismatch, where a
+* 100 fC strike on a main node can turn the cell over. Reads keep their edges.
+* At 1.35 V the hold can outlast the low phase, which only opens cut-off
+* networks, because ACC is low then.
+xhold_inv clk_open VSS VSS VDD VDD clk_open_n sky130_fd_sc_hd__inv_1
+XPH hold clk_open_n VDD VDD sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 as=0.29 ad=0.29 ps=2.58 pd=2.58 $ charges the hold node within the window
+XNH hold clk_open_n VSS VSS sky130_fd_pr__nfet_01v8 w=0.42 l=3 as=0.1218 ad=0.1218 ps=1.42 pd=1.42 $ its drain current sets the hold, slowest at ss_cold
+XCH hold VSS sky130_fd_pr__cap_mim_m3_1 w=5 l=5 $ about 50 fF, so the hold outlasts gate delays
+xhold_gate hold cut_on VSS VSS VDD VDD hold_n sky130_fd_sc_hd__nand2_1
+
 * row strobes
-* ACC closes at the falling edge and WL_EN and CUT only when the window closes,
+* ACC closes at the falling edge and WL_EN and CUT when the window closes, or
+* after the cut-off hold in a write or restore,
 * so WL closes before WLC and WLB. In a write ACC also opens late, after them.
 * In a read ACC closes once SAE rises: the amplifier has the differential by
 * then, and the row's cells stop pulling their bitlines, so the selected pair
 * keeps its differential and the other columns' precharge below holds theirs
 * for a nanosecond rather than half a cycle.
-xwl_en clk_open wl_on VSS VSS VDD VDD WL_EN sky130_fd_sc_hd__and2_4 $ 16 final gates and 80 um, one stage for the critical edge
-xcut clk_open cut_on VSS VSS VDD VDD cut_gate sky130_fd_sc_hd__and2_1
+xwl_en_n clk_open wl_on VSS VSS VDD VDD wl_en_n sky130_fd_sc_hd__nand2_2 $ first stage, sized for the nand2_4 input
+xwl_en wl_en_n hold_n VSS VSS VDD VDD WL_EN sky130_fd_sc_hd__nand2_4 $ 16 final gates and 80 um, one PMOS for the critical edge
+xcut_n clk_open cut_on VSS VSS VDD VDD cut_n sky130_fd_sc_hd__nand2_1
+xcut cut_n hold_n VSS VSS VDD VDD cut_gate sky130_fd_sc_hd__nand2_1
 xcut_buf cut_gate VSS VSS VDD VDD CUT sky130_fd_sc_hd__buf_4 $ 16 wl_drivers and 80 um
 xacc read_cycle win_read sae_n write_cycle win_write VSS VSS VDD VDD acc_gate sky130_fd_sc_hd__a32o_1 $ read term ends at SAE
 xacc_buf acc_gate VSS VSS VDD VDD ACC sky130_fd_sc_hd__buf_4 $ 16 wl_drivers and 80 um

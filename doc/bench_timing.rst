@@ -124,8 +124,8 @@ Bench runs
      - the column_mc circuit with eight 100 fC strikes
      - ss_cold, 1.5 V
      - 32
-     - 235 to 344 s of analysis over ten mismatch samples
-     - signoff sim, three at once
+     - 235 to 344 s of analysis over ten mismatch samples before the cut-off hold, 277 to 302 s with it
+     - signoff sim, three at once, then eight at once
    * - macro_function
      - whole macro with the controller
      - ss_cold

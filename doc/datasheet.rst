@@ -124,18 +124,21 @@ Write and masked write
 ~~~~~~~~~~~~~~~~~~~~~~
 
 A write opens the cut-off network of the addressed row first (WLC high, WLB low), then raises WL and enables the
-write drivers of the bits whose M is 1. WL falls before WLC and WLB return, so every cell of the row, written or
-not, copies its main nodes into its secondaries with its access devices closed. A bit with M = 0 has its bitlines
-left floating at the precharge level, and its cell is half-selected exactly like the cells of the three
-unaddressed words in the row.
+write drivers of the bits whose M is 1. WL falls at the falling edge of CLK, and WLC and WLB return several
+nanoseconds later, in the low half of the cycle (8.1 ns after the strobe window closes at ss_cold, 3.9 ns at tt
+and 3.0 ns at ff_hot, from a schematic deck of the control's hold stage alone). In that time every cell of the
+row, written or not, pulls its main nodes to the rails through its own gated inverters and copies them into its
+secondaries with its access devices closed, as a restore does. A bit with M = 0 has its bitlines left floating
+at the precharge level, and its cell is half-selected exactly like the cells of the three unaddressed words in
+the row.
 
 .. code-block:: text
 
    CLK   __/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________________/‾‾‾‾
    WE    ‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
    D, M  ==X== D, M ==X========================================
-   WLC   _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_________________________
-   WLB   ‾‾‾‾‾\______________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
+   WLC   _____/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\_______________
+   WLB   ‾‾‾‾‾\________________________________/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾
    WL    _______/‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾‾\___________________________
    BL    ‾‾‾‾‾‾‾‾\__(driven, M = 1)__/‾‾‾ precharge ‾‾‾‾‾‾‾‾‾‾‾‾
 
@@ -272,7 +275,14 @@ earlier 88-cycle pattern (commit 84666a5) gave 130.8 uA at tt, 104.1 uA at ss_co
 
 No cell upsets for a 100 fC strike on Q1, QB1, Q2 or QB2, in either stored value, at any corner, on the
 extracted cell. At 1 pC (a stretch goal) four strikes upset the cell at ss_cold, where the secondary levels are
-only 0.24 V apart after a write, and none at tt or ff_hot.
+only 0.24 V apart after a write in the seu bench, whose write closes the cut-off network 0.6 ns after WL, and
+none at tt or ff_hot.
+
+Freshly written cells under mismatch hold as well. The column strike bench writes rows 0 and 15 of the critical
+column, through the macro's own control and row drivers, and strikes each written cell with 100 fC 5 ns into
+the next idle cycle, on every storage node with both stored values. Over its 10 mismatch samples at ss_cold and
+1.5 V no cell upset, and the written secondaries ended at least 244 mV apart (signoff sim of column_strike,
+extracted column).
 
 Calibration ends 11 cycles after reset. Over 10 mismatch samples of the four amplifiers, with SAE and the column
 selects from the macro's own control back end and delay line, the worst offset is 8.6 mV (ss_cold) and 10.1 mV

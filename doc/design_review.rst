@@ -4,7 +4,7 @@ Design review
 The plan was reviewed before design work by readers who had only the specification and the plan. Findings 1 to 10
 come from the first review, findings 11 to 13 from a second reading, and findings 14 to 19 from a review of the
 first circuit, made by reading its netlists and benches and rerunning macro_read at tt, and findings 20 to 23 and 26
-from a review of the corners and the drawn core, which reran column_mc on four mismatch samples. Each row gives the case that fails, its
+from a review of the corners and the drawn core, which reran column_mc on four mismatch samples, and finding 27 from the column strike bench. Each row gives the case that fails, its
 severity, the fix that went into the design, and the run that covers it with its result so far. A result marked
 "not run" has a bench or a part that does not exist yet, and the item stands in the pending list.
 
@@ -251,3 +251,8 @@ severity, the fix that went into the design, and the run that covers it with its
        minutes, the function run at tt alone 4,904 s without a step-size limit: access 2.27, 4.85 and 1.78 ns,
        153.0 uA at tt, 0 bit errors, faults 116 s together. The decks are back on the 0.25 ns step limit, and
        the budget stands in the pending list.
+   * - 27
+     - A freshly written cell under mismatch upset at 100 fC at ss_cold.
+     - high
+     - WLC and WLB close 8.1 ns after WL at ss_cold.
+     - column_strike, 10 samples at ss_cold: 0 upsets.

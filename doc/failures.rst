@@ -731,3 +731,32 @@ and the longer delay line moved it by only 5 mV, so the 105 mV of the read budge
 A neighbour that is not at least three quarters of the supply (row 15) or at most a quarter of it (row 0) just
 before the first access now counts as a column failure. A hand copy of the nominal ss_cold deck with the left
 neighbour of row 15 started at 0 gave one failure, and the deck as committed none.
+
+A freshly written cell upset by 100 fC under mismatch
+------------------------------------------------------
+
+The write closed WLC and WLB about 0.6 ns after WL, so the cut-off network copied the main nodes while the written
+1 still stood near the access device's level (0.92 to 1.07 V at ss_cold and 1.5 V in the seu bench). The
+secondaries ended 0.24 V apart in the nominal cell and much closer under mismatch, and with both near 0.7 V the
+inner devices of both gated inverters were partly on. The column strike bench (critical column, 10 samples at
+ss_cold and 1.5 V, 100 fC 5 ns into the idle cycle after each write) showed it: samples 3, 5 and 7 each upset
+once, every time row 0's freshly written cell with charge injected into its main node at 0, and sample 5's
+cell ended its write with its secondaries 54.6 mV apart (signoff sim of column_strike before the fix). The seu
+bench with 8 mismatch samples at ss_cold (a row of a scratch configuration) upset once in samples 2 and 5.
+
+We looked at three changes, each in the seu bench with its 8 mismatch samples at ss_cold:
+
+- WLC at VDD + 0.2 V and WLB at -0.2 V during the write and restore, from ideal rails in a scratch copy of the
+  row driver: no upset, secondaries 0.67 to 0.74 V apart. At 0.45 V no upset at 1 pC either, 1.27 to 1.31 V
+  apart. It needs a boosted and a negative rail whose size falls to nothing at 1.95 V, and that generator is
+  not built.
+- WLC and WLB closing 4 ns after WL: one upset remained (sample 5).
+- WLC and WLB closing 7.6 ns after WL: no upset (secondaries 0.19 to 0.26 V apart 7 ns after WL fell, with the
+  network still open).
+
+The control now keeps WL_EN and CUT up after the strobe window in a write or restore, until a hold node has
+drained through a long NMOS (8.1 ns at ss_cold, 3.9 ns at tt, 3.0 ns at ff_hot, from a deck of the hold stage
+alone). WL still closes at the falling edge, so the written main node reaches its rail through its own gated
+inverter before the secondaries are cut off, as in a restore. A chain of ten clkdlybuf4s50 cells was tried first
+for the hold, but a hand run of one column_mc sample at ss_cold took 261 s with the chain in place (its output
+unused) against 122 s without it, so the hold is one slow node.

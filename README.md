@@ -70,6 +70,11 @@ ended in SIGNOFF PASS, with the stretch rows and the project's own open items li
 | column_mismatch, 40 samples at 1.5 V | 0 failures | | 0 | 0 |
 | column_mismatch_1v35 (stretch), 40 samples | 0 failures | | up to 4, in 34 samples | 0 |
 
+The column strike row (column_strike_100fc), 100 fC on every storage node of freshly written cells of the
+critical column over 10 mismatch samples at ss_cold and 1.5 V, gave 0 upsets (signoff sim of column_strike, extracted
+column). The table above predates the cut-off hold, which keeps WLC and WLB open for some nanoseconds after WL
+in a write or restore.
+
 Read access is the worst clock-to-Q over the 33 timed reads of macro_function, and supply current its average
 over the 32 alternating writes and reads of the inverse pass. Both come from a macro whose kit standard cells are
 simulated from their schematic netlists, with no junction or wiring capacitance, and each Q driving one kit
