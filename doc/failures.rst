@@ -757,6 +757,13 @@ We looked at three changes, each in the seu bench with its 8 mismatch samples at
 The control now keeps WL_EN and CUT up after the strobe window in a write or restore, until a hold node has
 drained through a long NMOS (8.1 ns at ss_cold, 3.9 ns at tt, 3.0 ns at ff_hot, from a deck of the hold stage
 alone). WL still closes at the falling edge, so the written main node reaches its rail through its own gated
-inverter before the secondaries are cut off, as in a restore. A chain of ten clkdlybuf4s50 cells was tried first
+inverter before the secondaries are cut off, as in a restore. In the clean-clone CI run of commit 855e074 the 10
+samples of column_strike gave no upset, the 40 samples of column_mc at 1.5 V no failure with a least differential
+at SAE of 150.2 mV at ss_cold (87.5 mV before), and the 1.35 V row failed in 7 samples at ss_cold instead of 34.
+Note that these are not the same cells as before: the fixed-seed draws moved with the devices added to the
+control, as the pre-trim offsets of sa_offset show (worst 11.6 mV at ss_cold against 8.6 mV before, with no
+change to the amplifiers). The comparison holds over the samples as a whole, not cell by cell.
+
+A chain of ten clkdlybuf4s50 cells was tried first
 for the hold, but a hand run of one column_mc sample at ss_cold took 261 s with the chain in place (its output
 unused) against 122 s without it, so the hold is one slow node.
