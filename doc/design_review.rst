@@ -254,5 +254,5 @@ severity, the fix that went into the design, and the run that covers it with its
    * - 27
      - A freshly written cell under mismatch upset at 100 fC at ss_cold.
      - high
-     - WLC and WLB close 8.1 ns after WL at ss_cold.
-     - column_strike, 10 samples at ss_cold: 0 upsets.
+     - WLC and WLB close 8.1 ns after the strobe window at ss_cold.
+     - column_strike, 10 samples at ss_cold, CI run of commit 855e074: 0 upsets.

@@ -72,8 +72,9 @@ ended in SIGNOFF PASS, with the stretch rows and the project's own open items li
 | column_strike_100fc, 10 samples at 1.5 V | 0 upsets | | 0 | |
 
 The column strike row strikes freshly written cells of the critical column with 100 fC on every storage node,
-with both stored values. A write keeps WLC and WLB open for some nanoseconds after WL (8.1 ns at ss_cold), so
-the written main nodes reach the rails before the secondaries are cut off.
+with both stored values. A write keeps WLC and WLB open after WL until a hold in the control runs out (8.1 ns
+after the strobe window closes at ss_cold, from a schematic deck of the hold stage alone), so the written main
+nodes reach the rails before the secondaries are cut off.
 
 Read access is the worst clock-to-Q over the 33 timed reads of macro_function, and supply current its average
 over the 32 alternating writes and reads of the inverse pass. Both come from a macro whose kit standard cells are
