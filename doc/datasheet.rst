@@ -282,8 +282,8 @@ none at tt or ff_hot.
 Freshly written cells under mismatch hold as well. The column strike bench writes rows 0 and 15 of the critical
 column, through the macro's own control and row drivers, and strikes each written cell with 100 fC 5 ns into
 the next idle cycle, on every storage node with both stored values. Over its 10 mismatch samples at ss_cold and
-1.5 V no cell upset (CI run of commit 855e074, extracted column), and the written secondaries ended at least 244 mV
-apart (signoff sim of column_strike before that run, on the same design).
+1.5 V no cell upset, and the written secondaries ended at least 244 mV apart (CI run of commit 855e074, extracted
+column).
 
 Calibration ends 11 cycles after reset. Over 10 mismatch samples of the four amplifiers, with SAE and the column
 selects from the macro's own control back end and delay line, the worst offset is 11.6 mV (ss_cold) and 13.9 mV
