@@ -16,14 +16,14 @@ limpet-ram column_mc: the critical column under mismatch, between its neighbours
 * need a gmin below their leakage.
 .options klu gmin=1e-15
 
-* Solver settings, checked against the same deck with a 9.7 ps maximum step, trtol 1 and no bypass, nominal at
-* ss_cold and ff_hot and 1.5 V. They move the least differential, WL to SAE and kickback by at most 2.8 %, and any
-* single read's figure by at most 3.6 %. xtrtol 5 and 7 cut the iterations further but moved the kickback by 20 %
-* and 7 %. The d_cosim controller would otherwise force trtol to 1. A chgtol below the default keeps the truncation
-* error of the small cell and delay cell nodes in check, where the default let a freshly written secondary level,
-* and so the next read's differential, move by up to 20 %. Bypass skips device evaluations whose terminals have
-* not moved.
-.options xtrtol=4 chgtol=2e-15 bypass=1 nostepsizelimit
+* Solver settings, checked against the same deck with a 9.7 ps maximum step, trtol 1 and no bypass, mismatch
+* sample 1 at ss_cold and ff_hot and 1.5 V (bench timing note). They move the least differential by at most 1.7 %,
+* WL to SAE by at most 1.0 %, any single read's differential by at most 1.7 % and its WL to SAE by at most 2.2 %,
+* and the kickback, a few millivolts at ss_cold, by up to 15 %. xtrtol 7 moved WL to SAE by up to 3.3 % and one
+* read's kickback by 82 %. The d_cosim controller would otherwise force trtol to 1. A chgtol below the default
+* keeps the truncation error of the small cell and delay cell nodes in check: the default moved WL to SAE by up
+* to 14 % and a read's differential by up to 37 %. Bypass skips device evaluations whose terminals have not moved.
+.options xtrtol=6 chgtol=2e-15 bypass=1 nostepsizelimit
 
 .save v(CLK) v(SAE) v(BL1) v(BLB1) v(OUT0) v(OUTN0) v(DECISION) v(Q0)
 .save v(xleft15.q1) v(xright15.q1) v(xleft0.q1) v(xright0.q1)
@@ -35,8 +35,8 @@ limpet-ram column_mc: the critical column under mismatch, between its neighbours
 
 * Neighbour cells after the restore at the start, before the first access. A neighbour that turned over would
 * leave its row's reads on the harmless side, so it counts as a failure, and a failed measure fails the figure.
-.meas tran neighbour_high_least min par('min(v(xleft15.q1), v(xright15.q1))') from=270n to=280n
-.meas tran neighbour_low_most max par('max(v(xleft0.q1), v(xright0.q1))') from=270n to=280n
+.meas tran neighbour_high_least min par('min(v(xleft15.q1), v(xright15.q1))') from=170n to=180n
+.meas tran neighbour_low_most max par('max(v(xleft0.q1), v(xright0.q1))') from=170n to=180n
 .meas tran neighbour_errors param='(neighbour_high_least < 0.75 * vdd) + (neighbour_low_most > 0.25 * vdd)'
 
 * An SAE outside its read's high phase counts as a read failure, and pushes the differential far below zero.

@@ -21,7 +21,7 @@ limpet-ram column_strike: 100 fC strikes on freshly written cells of the critica
 
 * Solver settings of column_mc. The step grows freely in hold, so the stimulus adds a marker source with
 * breakpoints over every strike, and the deck checks the charge that the solver integrated.
-.options xtrtol=4 chgtol=2e-15 bypass=1 nostepsizelimit
+.options xtrtol=6 chgtol=2e-15 bypass=1 nostepsizelimit
 
 .save v(CLK) v(SAE) v(BL1) v(BLB1) v(OUT0) v(OUTN0) v(DECISION) v(Q0)
 .save v(xleft15.q1) v(xright15.q1) v(xleft0.q1) v(xright0.q1)
@@ -32,8 +32,8 @@ limpet-ram column_strike: 100 fC strikes on freshly written cells of the critica
 .include $ROOT/build/stimulus/column_strike.inc
 
 * neighbour cells after the restore at the start, as in column_mc
-.meas tran neighbour_high_least min par('min(v(xleft15.q1), v(xright15.q1))') from=270n to=280n
-.meas tran neighbour_low_most max par('max(v(xleft0.q1), v(xright0.q1))') from=270n to=280n
+.meas tran neighbour_high_least min par('min(v(xleft15.q1), v(xright15.q1))') from=170n to=180n
+.meas tran neighbour_low_most max par('max(v(xleft0.q1), v(xright0.q1))') from=170n to=180n
 .meas tran neighbour_errors param='(neighbour_high_least < 0.75 * vdd) + (neighbour_low_most > 0.25 * vdd)'
 
 * A strike whose charge the solver did not take within 5 % is no strike at all.

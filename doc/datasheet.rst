@@ -145,10 +145,12 @@ the row.
 Trim after reset
 ~~~~~~~~~~~~~~~~
 
-While RST_N is low and for 11 cycles after its release, READY is low. In those cycles the controller makes dummy
+While RST_N is low and for 7 cycles after its release, READY is low. In those cycles the controller makes dummy
 reads with no word line raised, so each amplifier sees exactly zero differential. The first decision sets the sign
-of each code and four more set its magnitude, most significant bit first. Each new code is read twice and only
-the second read is judged, because the first read's SAE can fire before the trim lines have settled. The codes are
+of each code and four more set its magnitude, most significant bit first. The controller takes each decision from
+the output latches at the falling edge of CLK and sets the next code there, so the trim lines have half a cycle to
+settle before the next read's SAE and every dummy read is judged. A dummy read's decision must therefore reach
+the controller within the read access time of 8 ns, which the controller's routed timing assumes. The codes are
 held until the next reset.
 
 Restore and READY
@@ -285,7 +287,7 @@ the next idle cycle, on every storage node with both stored values. Over its 10 
 1.5 V no cell upset, and the written secondaries ended at least 244 mV apart (CI run of commit 855e074, extracted
 column).
 
-Calibration ends 11 cycles after reset. Over 10 mismatch samples of the four amplifiers, with SAE and the column
+Calibration ends 7 cycles after reset. Over 10 mismatch samples of the four amplifiers, with SAE and the column
 selects from the macro's own control back end and delay line, the worst offset is 11.6 mV (ss_cold) and 13.9 mV
 (ff_hot) before trim and 1.4 mV and 3.4 mV after, against 5 mV (sa_offset runs of the CI run of commit 855e074,
 schematic). The plot below comes from an earlier deck, which fired SAE from an ideal source 3 ns after CLK.

@@ -13,8 +13,9 @@ set_timing_derate -late 1.05
 puts "setup_slack_ns = [expr {[sta::worst_slack_cmd max] * 1e9}]"
 puts "hold_slack_ns = [expr {[sta::worst_slack_cmd min] * 1e9}]"
 
-# Clock-to-output of every output port, from CLK at the block's pin, and the setup slack of the trim lines
-# alone. An empty path list must fail, so each figure is taken from what was found.
+# Clock-to-output of every output port that the rising edge launches, from CLK at the block's pin, and the setup
+# slack of the trim lines alone, which the falling edge launches. An empty path list must fail, so each figure is
+# taken from what was found.
 proc port_paths {ports delay} {
     set path_ends [find_timing_paths -to $ports -path_delay $delay -group_path_count 1000 -endpoint_path_count 1]
     if {[llength $path_ends] != [llength $ports]} {
@@ -31,7 +32,7 @@ puts "trim_slack_ns = [tcl::mathfunc::min {*}$trim_slack]"
 
 foreach delay {max min} {
     set arrivals {}
-    foreach path_end [port_paths [all_outputs] $delay] {
+    foreach path_end [port_paths [delete_from_list [all_outputs] [get_ports {trim[*]}]] $delay] {
         lappend arrivals [get_property [lindex [get_property $path_end points] end] arrival]
     }
     set pick [expr {$delay eq "max" ? "max" : "min"}]

@@ -1,10 +1,11 @@
 // Calibration and restore controller for limpet-ram.
-// After reset it trims the four sense amplifiers in parallel with dummy reads: one warm-up cycle, one decision at
-// code zero that sets each sign bit, then a successive-approximation pass over the four magnitude bits, MSB first,
-// where a bit stays set while the amplifier still leans the same way. Each new code is held for two dummy reads and
-// only the second is judged, from the output latches (q) at the edge after it. Afterwards it refreshes one row per
-// slot of RESTORE_CYCLES / 16, in the cycle after an edge with CS low, or in a forced cycle announced by READY low
-// one edge ahead.
+// After reset it trims the four sense amplifiers in parallel with dummy reads: one decision at code zero that sets
+// each sign bit, then a successive-approximation pass over the four magnitude bits, MSB first, where a bit stays
+// set while the amplifier still leans the same way. The trim state moves at the falling edge: by then the dummy
+// read of the cycle has put its decision in the output latches (q), and a new code has half a cycle to reach the
+// amplifiers before the next read's SAE, so every dummy read is judged. Afterwards it refreshes one row per slot of
+// RESTORE_CYCLES / 16, in the cycle after an edge with CS low, or in a forced cycle announced by READY low one edge
+// ahead.
 `timescale 1ns / 1ps
 
 module sa_cal #(
@@ -34,7 +35,7 @@ module sa_cal #(
 
     phase_t               phase;
     logic [2:0]           step;
-    logic                 settling;
+    logic                 trimmed;
     logic [3:0]           sign;
     logic [3:0]           magnitude [4];
     logic [1:0]           trial_bit;
@@ -53,59 +54,59 @@ module sa_cal #(
     // magnitude bit under trial: step 2 judges bit 3, step 5 judges bit 0
     assign trial_bit = 2'(3'd5 - step);
 
-    // calibration
+    // Phase and CAL move at the rising edge, as READY, RESTORE and ROW do, so that they all reach the control block
+    // at one clock-to-output time. The first rising edge after reset starts the trim; the first one after the
+    // last decision ends it.
     always_ff @(posedge clk or negedge rst_n) begin
         if (!rst_n) begin
             phase <= RESET;
             cal <= 1'b0;
-            step <= '0;
-            settling <= 1'b0;
-            sign <= '0;
-            for (int amp = 0; amp < 4; amp++) magnitude[amp] <= '0;
         end else begin
             case (phase)
-                // CAL comes from its own flop, as every other output does, so that they all reach the control
-                // block at one clock-to-output time.
                 RESET: begin
                     phase <= TRIM;
                     cal <= 1'b1;
-                    step <= '0;
                 end
-
-                // The trim lines move at the edge that opens a dummy read, whose SAE can fire 1.16 ns later (ff_hot),
-                // before the amplifier's drains have settled on the new code. So the read after a code change is
-                // thrown away and the code is judged a whole cycle after it was set. That margin holds whatever the
-                // routed block's clock-to-output time, at the cost of four more calibration cycles.
-                TRIM: if (settling) begin
-                    settling <= 1'b0;
-                end else begin
-                    step <= step + 1'b1;
-                    settling <= (step >= 3'd1 && step <= 3'd4);
-                    for (int amp = 0; amp < 4; amp++) begin
-                        case (step)
-                            // warm-up read done, now read at code zero
-                            3'd0: ;
-                            // sign from the decision at code zero, then try the MSB
-                            3'd1: begin
-                                sign[amp] <= q[amp];
-                                magnitude[amp] <= 4'b1000;
-                            end
-                            // a bit that flipped the decision is dropped
-                            3'd2, 3'd3, 3'd4, 3'd5: begin
-                                if (q[amp] != sign[amp]) magnitude[amp][trial_bit] <= 1'b0;
-                                if (trial_bit != 2'd0) magnitude[amp][trial_bit - 2'd1] <= 1'b1;
-                            end
-                            default: ;
-                        endcase
-                    end
-                    if (step == 3'd5) begin
-                        phase <= RUN;
-                        cal <= 1'b0;
-                    end
+                TRIM: if (trimmed) begin
+                    phase <= RUN;
+                    cal <= 1'b0;
                 end
-
                 default: ;
             endcase
+        end
+    end
+
+    // Successive approximation at the falling edge. The control block takes CAL at the rising edge after it rises,
+    // so the first dummy read opens one cycle after the trim starts and its decision is taken at the second falling
+    // edge. A dummy read's SAE fires 1.16 ns after its rising edge at the earliest (ff_hot), and its decision sits in
+    // the output latches within about 5 ns (ss_cold), so the falling edge sees it. The code set there moves the trim
+    // lines half a cycle before the next read.
+    always_ff @(negedge clk or negedge rst_n) begin
+        if (!rst_n) begin
+            step <= '0;
+            trimmed <= 1'b0;
+            sign <= '0;
+            for (int amp = 0; amp < 4; amp++) magnitude[amp] <= '0;
+        end else if (phase == TRIM && !trimmed) begin
+            step <= step + 1'b1;
+            for (int amp = 0; amp < 4; amp++) begin
+                case (step)
+                    // no dummy read yet in the cycle that started the trim
+                    3'd0: ;
+                    // sign from the decision at code zero, then try the MSB
+                    3'd1: begin
+                        sign[amp] <= q[amp];
+                        magnitude[amp] <= 4'b1000;
+                    end
+                    // a bit that flipped the decision is dropped
+                    3'd2, 3'd3, 3'd4, 3'd5: begin
+                        if (q[amp] != sign[amp]) magnitude[amp][trial_bit] <= 1'b0;
+                        if (trial_bit != 2'd0) magnitude[amp][trial_bit - 2'd1] <= 1'b1;
+                    end
+                    default: ;
+                endcase
+            end
+            if (step == 3'd5) trimmed <= 1'b1;
         end
     end
 
@@ -120,7 +121,7 @@ module sa_cal #(
             next_row <= '0;
             ready <= 1'b0;
         end else if (phase != RUN) begin
-            ready <= (phase == TRIM && step == 3'd5 && !settling);
+            ready <= (phase == TRIM && trimmed);
             restore <= 1'b0;
         end else begin
             restore <= 1'b0;

@@ -164,8 +164,9 @@ module sa_cal_tb;
     endtask
 
     // A dummy read decides on the code held before its opening edge, because in silicon its SAE can fire before
-    // a code set at that edge has reached the amplifier. A controller that judges a fresh code gets stale answers.
-    always @(negedge clk) settled_trim = trim;
+    // a code set at that edge has reached the amplifier. A controller that sets a code at the rising edge and
+    // judges the read of that cycle gets stale answers.
+    always @(posedge clk) settled_trim = trim;
 
     // behavioural macro: accesses and dummy reads resolve within the cycle
     always @(posedge clk) begin
@@ -254,8 +255,10 @@ module sa_cal_tb;
         end
     end
 
-    // unknown outputs, at every edge once reset has been asserted
-    always @(negedge clk) begin
+    // unknown outputs, 1 ns after every rising and falling edge once reset has been asserted (the trim lines move
+    // at the falling edge, the other outputs at the rising edge)
+    always @(clk) begin
+        #1;
         if (reset_seen) unknown_ports |= {$isunknown(cal), $isunknown(trim), $isunknown(restore), $isunknown(row),
                                           $isunknown(ready)};
     end

@@ -58,17 +58,17 @@ def test_reads_are_the_judged_column_with_the_right_high_line(column):
 
 
 def test_front_end_known_answer(column):
-    # calibration from the first edge at 5 ns, first access at 280 ns, writes and reads alternating after it
-    assert high_intervals(column, "READ_CYCLE")[:4] == [(305.0, 330.0), (355.0, 380.0), (405.0, 430.0),
-                                                       (455.0, 480.0)]
-    assert high_intervals(column, "WRITE_CYCLE")[:2] == [(280.0, 305.0), (330.0, 355.0)]
-    assert high_intervals(column, "SENSE_ON")[0] == (5.0, 255.0)
-    assert high_intervals(column, "WL_ON") == [(280.0, None)]
-    assert high_intervals(column, "HIGH3") == [(280.0, 380.0)]
-    assert high_intervals(column, "HIGH0") == [(5.0, 280.0), (380.0, None)]
+    # calibration from the first edge at 5 ns, first access at 180 ns, writes and reads alternating after it
+    assert high_intervals(column, "READ_CYCLE")[:4] == [(205.0, 230.0), (255.0, 280.0), (305.0, 330.0),
+                                                       (355.0, 380.0)]
+    assert high_intervals(column, "WRITE_CYCLE")[:2] == [(180.0, 205.0), (230.0, 255.0)]
+    assert high_intervals(column, "SENSE_ON")[0] == (5.0, 155.0)
+    assert high_intervals(column, "WL_ON") == [(180.0, None)]
+    assert high_intervals(column, "HIGH3") == [(180.0, 280.0)]
+    assert high_intervals(column, "HIGH0") == [(5.0, 180.0), (280.0, None)]
     # column 1 for every judged access, column 0 and then column 2 for the half-selects
-    assert high_intervals(column, "A0_Q")[0] == (30.0, 330.0)
-    assert high_intervals(column, "A1_Q") == [(430.0, 455.0)]
+    assert high_intervals(column, "A0_Q")[0] == (30.0, 230.0)
+    assert high_intervals(column, "A1_Q") == [(330.0, 355.0)]
 
 
 def test_controller_checked_in_calibration_and_after(column):
@@ -81,8 +81,8 @@ def test_controller_checked_in_calibration_and_after(column):
             checks[(node, float(at))] = found[f"controller_error{index}"]
     # READY low and CAL high in the first cycle, READY high and CAL low in the last
     assert ">" in checks[("READY", 17.5)] and "<" in checks[("CAL", 17.5)]
-    assert "<" in checks[("READY", 467.5)] and ">" in checks[("CAL", 467.5)]
-    assert max(at for _, at in checks) < 480.0
+    assert "<" in checks[("READY", 367.5)] and ">" in checks[("CAL", 367.5)]
+    assert max(at for _, at in checks) < 380.0
 
 
 def test_reference_pattern_reads_three_times(tmp_path):
@@ -134,7 +134,7 @@ def test_decision_probe_without_outputs_fails(tmp_path):
 
 def test_neighbour_lines_read_at_sae(column):
     found = measures(column)
-    for read, start in enumerate([305.0, 355.0, 405.0, 455.0]):
+    for read, start in enumerate([205.0, 255.0, 305.0, 355.0]):
         at_sae = f"when v(SAE)='vdd/2' rise=1 td={start:.3f}n"
         assert found[f"beside_bl_sae{read}"] == f"find v(BLB0) {at_sae}"
         assert found[f"beside_blb_sae{read}"] == f"find v(BL2) {at_sae}"
@@ -149,7 +149,7 @@ def sag_lines(column):
     return lines + [line for line in bench.splitlines() if line.startswith(".meas tran neighbour_sag_mv ")]
 
 
-READS = [305.0, 355.0, 405.0, 455.0]
+READS = [205.0, 255.0, 305.0, 355.0]
 
 
 def sae_line():
@@ -172,7 +172,7 @@ def sagging_line(node, sags):
 
 
 def run_sag(tmp_path, column, sources):
-    deck = ["neighbour sag", ".param vdd=1.5", "vground VSS 0 0", sae_line(), *sources, ".tran 0.05n 480n",
+    deck = ["neighbour sag", ".param vdd=1.5", "vground VSS 0 0", sae_line(), *sources, ".tran 0.05n 380n",
             *sag_lines(column), ".end"]
     path = tmp_path / "sag.sp"
     path.write_text("\n".join(deck) + "\n")
@@ -213,21 +213,21 @@ def test_strike_sources_and_polarity(strike):
         ("VDD", "xcolumn.xcell15_q2"), ("VDD", "xcolumn.xcell0_q2"),
         ("VDD", "xcolumn.xcell15_qb2"), ("VDD", "xcolumn.xcell0_qb2")]
     assert all(rise == fall for _, _, _, rise, fall in sources)
-    assert [float(at) for _, _, _, at, _ in sources[::2]] == [360.0, 485.0, 610.0, 735.0]
+    assert [float(at) for _, _, _, at, _ in sources[::2]] == [260.0, 385.0, 510.0, 635.0]
 
 
 def test_strikes_fall_in_hold_after_fresh_writes(strike):
     # the restore of row 0 takes the first idle cycle, and no row line opens in a strike cycle
     for node in ("WL_ON", "CUT_ON"):
         for start, end in high_intervals(strike, node):
-            assert all(not (start <= at - 5.0 < (end or 1e9)) for at in (360.0, 485.0, 610.0, 735.0)), node
-    assert high_intervals(strike, "CUT_ON")[0] == (280.0, 355.0)
-    assert high_intervals(strike, "WRITE_CYCLE")[:2] == [(305.0, 355.0), (430.0, 480.0)]
+            assert all(not (start <= at - 5.0 < (end or 1e9)) for at in (260.0, 385.0, 510.0, 635.0)), node
+    assert high_intervals(strike, "CUT_ON")[0] == (180.0, 255.0)
+    assert high_intervals(strike, "WRITE_CYCLE")[:2] == [(205.0, 255.0), (330.0, 380.0)]
 
 
 def test_strike_marker_has_a_breakpoint_at_every_strike(strike):
     marker = re.search(r"^vstrike_marker .*?\)$", strike, re.M | re.S).group(0)
-    for at in (360.0, 485.0, 610.0, 735.0):
+    for at in (260.0, 385.0, 510.0, 635.0):
         assert f" {at:.3f}n 0 {at + 0.02:.3f}n 1" in marker
 
 
