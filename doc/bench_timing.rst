@@ -188,16 +188,16 @@ Function run
 ------------
 
 macro_function is the longest bench in CI, and since read access and supply current moved onto it it is the only
-run of the whole macro there. Its pattern takes 90 cycles: two cycles of reset, eleven of calibration, 75
+run of the whole macro there. Its pattern takes 86 cycles: two cycles of reset, seven of calibration, 75
 accesses, one forced restore and one closing cycle. The accesses are
 the 16 checkerboard writes, one idle cycle for an idle restore, 16 reads, the inverse pass (each row's inverse
 written and read back in the next cycle, from row 15 down, 32 cycles) and the ten accesses of the two masked
 writes. The 33 timed reads and the 32 metered cycles are ngspice measures, evaluated after the transient on the
 saved CLK, Q and supply meter vectors.
 
-The controller now takes eleven cycles to calibrate, and the restore interval went from 256 to 512 cycles so that
-the run stays within 90 cycles with one idle and one forced restore in it. The three runs below are the earlier
-88-cycle pattern (seven cycles of calibration, three forced restores), ``signoff sim signoff/sram.toml
+The controller takes seven cycles to calibrate, and the restore interval of 512 cycles puts one idle and one
+forced restore in the run's 86 cycles. The three runs below are an earlier 88-cycle pattern (an earlier
+controller's seven cycles of calibration, three forced restores), ``signoff sim signoff/sram.toml
 macro_function`` at commit 84666a5 on the extracted array, started together with load 7 to 11 on the eight cores.
 CPU is the user time of the whole signoff sim.
 
@@ -415,18 +415,18 @@ of the two over the four judged reads, as ``neighbour_sag_mv``. After SAE the am
 through the closing mux slice and its neighbour follows by coupling, up to 250 mV in some samples at ss_cold, but
 the decision is made by then, so that later sag is not counted.
 
-The run is 19 cycles: eleven of calibration from 5 ns, then from 280 ns a write of 1 to word 15.1 and its read, a
+The run is 15 cycles: seven of calibration from 5 ns, then from 180 ns a write of 1 to word 15.1 and its read, a
 write of 1 to word 15.0 (a half-select of the cell holding 1, with the write driver pulling BLB0 low beside BL1)
 and the read of word 15.1, a write of 0 to word 0.1 and its read, and a write of 0 to word 0.2 (a half-select
 holding 0, with BL2 pulled low beside BLB1) and the read of word 0.1. The cell is checked at the end of every
-write, and the run stops at the last check of Q, at 480 ns.
+write, and the run stops at the last check of Q, at 380 ns.
 
 Cost
 ~~~~
 
 A run's cost is set by its iterations. Each cycle's time points come from the edges of the strobes, the
-precharge and the amplifier, and the bench keeps all of them, with eleven of its 19 cycles in calibration
-because the controller judges each trim code a cycle after setting it. The generated deck has 1,089
+precharge and the amplifier, and the bench keeps all of them, with seven of its 15 cycles in calibration,
+one dummy read for each of the five decisions and the cycles around them. The generated deck has 1,089
 transistors, of which the control's back end holds 368, the extracted column 224 and the amplifier 87.
 
 We cut the iterations with the solver's truncation tolerance for the d_cosim deck (xtrtol 4 in place of 2). The
@@ -792,7 +792,7 @@ sa_offset holds the four sense amplifiers with their write drivers, output latch
 precharge and mux slice of four columns each), the control block's back end, the sense timing and the
 controller in d_cosim, 1,214 transistors in all. The control's front end (input flops, accept logic and
 cycle-type gates) is ideal XSPICE logic through four buf_2 cells, where the whole control block made the deck
-1,756 transistors. A run is 28 cycles: two in reset, eleven of calibration, eight bisection steps before trim
+1,756 transistors. A run is 24 cycles: two in reset, seven of calibration, eight bisection steps before trim
 and seven after it. The trim-step sweep and the second calibration, which no sign-off row judges, ran in every
 nominal run and made it 584 to 737 s in the CI run of commit 9205c78. They now run only from ``make sa_trim``,
 whose two runs took 507 s (ss_cold) and 434 s (ff_hot) with 52,009 and 44,458 time points on commit 6679a6a.
@@ -839,6 +839,123 @@ bisection step. SAE fires 3.16 ns after CLK at ss_cold and 1.15 ns at ff_hot, 27
 old deck. The mismatch samples cannot be compared one to one, because the device count changed and with it the
 draw each device gets for a given seed: sample 8 at ss_cold gave 6.625 mV before and 0.875 mV after trim in the
 old deck and 1.625 and 1.125 mV in the new one.
+
+Calibration at the falling edge and xtrtol 6
+---------------------------------------------
+
+The clean-clone CI run of commit 855e074 took 7,974 s and 1,006 CPU minutes, and the CI run after it was stopped
+at 7,200 s. On this machine (eight cores of a 2.0 GHz Xeon) every kind of run took about twice as long as the
+budgets assumed. The ss_cold, 1.5 V deck of column_mc sample 1 from that CI run, run alone on an idle machine with
+signoff's start-up file and ``.options acct``, took 30,651 iterations over 4,985 accepted time points and 165 s
+of analysis, 5.4 ms an iteration, where the records above give about 2.9 ms for the same deck.
+
+A copy of that deck stopped at 280 ns, the end of calibration, took 17,775 iterations, 58 % of the run. The time
+points of the whole run, written out by hand, fall at the two clock edges: about 110 accepted points within 5 ns
+of each rising and each falling edge, in calibration cycles as in access cycles, and a few in between.
+
+Two changes cut the cost without dropping a run, a cycle that a row needs, or a device:
+
+- The controller now takes each dummy read's decision at the falling edge of CLK and sets the next code there, so
+  every dummy read is judged and calibration takes 7 cycles instead of 11 (rtl/sa_cal.sv). The column run is 15
+  cycles instead of 19, the strike run 28 instead of 32, sa_offset 24 instead of 28 and macro_function 86
+  instead of 90.
+- column_mc and column_strike run at xtrtol 6 instead of 4.
+
+The solver settings were checked by hand runs of the decks of that CI run (commit 855e074, the earlier controller),
+one at a time to three at a time beside other runs, with signoff's start-up file and ``.options acct``. The
+reference is the same deck with a 9.7 ps maximum step, trtol 1 and no bypass (137,558 iterations at ss_cold,
+133,605 at ff_hot).
+
+.. list-table::
+   :header-rows: 1
+
+   * - column_mc sample 1, 1.5 V
+     - Iterations
+     - bl_diff_min_mv
+     - wl_to_sae_ns
+     - kickback_mv
+     - Worst read, differential and WL to SAE
+   * - ss_cold, reference
+     - 137,558
+     - 373.1
+     - 1.001
+     - 6.80
+     -
+   * - ss_cold, xtrtol 4 (before)
+     - 30,651
+     - +0.35 %
+     - +0.53 %
+     - +13.2 %
+     - +1.5 % and +1.5 %
+   * - ss_cold, xtrtol 6 (now)
+     - 25,253
+     - -1.66 %
+     - +0.62 %
+     - +14.9 %
+     - -1.7 % and +1.2 %
+   * - ss_cold, xtrtol 7
+     - 23,042
+     - -1.29 %
+     - +0.71 %
+     - +25.4 %
+     - -1.3 % and +3.3 %
+   * - ss_cold, xtrtol 4, chgtol 4e-15
+     - 24,535
+     - +1.11 %
+     - +1.84 %
+     - -4.5 %
+     - +2.3 % and +2.7 %
+   * - ss_cold, xtrtol 4, default chgtol
+     - 18,833
+     - +6.43 %
+     - +6.87 %
+     - +0.9 %
+     - +36.9 % and +13.7 %
+   * - ff_hot, reference
+     - 133,605
+     - 823.3
+     - 0.536
+     - 30.47
+     -
+   * - ff_hot, xtrtol 4 (before)
+     - 25,871
+     - +1.09 %
+     - +0.96 %
+     - -0.3 %
+     - +1.4 % and +1.5 %
+   * - ff_hot, xtrtol 6 (now)
+     - 21,261
+     - +0.37 %
+     - +0.95 %
+     - +2.3 %
+     - +1.2 % and +2.2 %
+   * - ff_hot, xtrtol 7
+     - 19,512
+     - +2.02 %
+     - +3.07 %
+     - +0.9 %
+     - +2.5 % and +3.1 %
+
+xtrtol 6 keeps the least differential and WL to SAE within 1.7 % and 1.0 % of the reference, and any single read
+within 2.2 %; the kickback, a few millivolts at ss_cold, moves by up to 15 %, as with xtrtol 4. It takes 18 %
+fewer iterations than xtrtol 4. The default chgtol lets the delay line's small nodes run ahead, so it stays at
+2e-15. On three more samples at ss_cold and 1.5 V (9, 21 and 31), xtrtol 6 against 4 moved the least differential
+by 2.1 to 3.9 % and WL to SAE by 0.6 to 1.0 %, with 0 failures in each. On sample 5 of column_strike, xtrtol 6
+against 4 moved the least written gap by 1.2 % and each strike's written gap by at most 2.4 %, with 0 upsets.
+
+sa_offset stays at xtrtol 2: its nominal and mismatch runs judge a trim code by single decisions at zero
+differential, and on sample 1 at ss_cold xtrtol 4 moved one amplifier's code by one step and xtrtol 7 another
+(worst offset after trim 1.125 mV at xtrtol 2, 1.125 mV at 4, 1.625 mV at 7), while at ff_hot xtrtol 7 gave the
+same codes and offsets.
+
+macro_function runs at xtrtol 4. On the tt deck of that CI run (earlier controller, 90 cycles), run by hand with
+two other macro runs beside it, xtrtol 4 took 99,138 iterations (17,916 accepted time points, 3,864 rejected)
+and 4,329 s of analysis, against 162,694 iterations and 6,567 s with trtol 1 in that CI run. It gave 0 bit
+errors, a worst access of 2.371 ns against 2.284 ns (+3.8 %) and a supply current of 160.9 uA against 159.3 uA
+(+1.0 %), both on the side of their limits that makes the row harder to meet. On the short copy of the pattern
+above, trtol 1 was within 0.5 % of the 9.7 ps reference on clock-to-Q. An xtrtol 2 run of the same deck had not
+finished after 4,633 s of CPU, and one with xtrtol 7 and chgtol 2e-15 after 4,041 s; both were stopped, so their
+figures are not known.
 
 CI run
 ------

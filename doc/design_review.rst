@@ -213,8 +213,8 @@ severity, the fix that went into the design, and the run that covers it with its
      - Calibration decided on a trim code that was still switching: the trim lines changed 1.14 ns after CLK in
        the benches and SAE fired 1.16 ns after it at ff_hot. sa_offset hid the race with an ideal SAE.
      - high
-     - The controller holds each new code for two dummy reads and judges only the second, so the code has a
-       whole cycle to settle. Calibration takes 11 cycles. Every d_cosim controller answers 2.7 ns after its
+     - The controller sets each new code at the falling edge, half a cycle before the next read, and judges that
+       read (row 28). Calibration takes 7 cycles. Every d_cosim controller answers 2.7 ns after its
        clock, the routed block's latest output at the slow library. sa_offset takes SAE, precharge and the
        column selects from the control and the sense timing. The flow constrains the trim outputs to settle
        1 ns before the next edge.
@@ -256,3 +256,8 @@ severity, the fix that went into the design, and the run that covers it with its
      - high
      - WLC and WLB close 8.1 ns after the strobe window at ss_cold.
      - column_strike, 10 samples at ss_cold, CI run of commit 855e074: 0 upsets.
+   * - 28
+     - CI ran past its 120 minutes: every ngspice run took twice its budget here.
+     - high
+     - Trim decided at the falling edge (7 calibration cycles), column benches at xtrtol 6.
+     - Clean-clone CI run (pending list, ci_wall_time).
