@@ -960,6 +960,38 @@ figures are not known.
 CI run
 ------
 
+The clean-clone CI run of commit 37ee9b0 (``.ci/run`` with an empty HOME, eight jobs for each configuration)
+took 6,272 s of wall time and 46,659 s of CPU (46,295 s user, 364 s system), against 7,974 s and 60,390 s for
+commit 855e074 on the same machine. Every row held where it held before. Its ngspice time by bench:
+
+.. list-table::
+   :header-rows: 1
+
+   * - Bench
+     - Runs
+     - ngspice time, commit 37ee9b0
+     - ngspice time, commit 855e074
+   * - macro_function
+     - 3
+     - 4,293 s (tt), 4,259 s (ss_cold), 4,210 s (ff_hot)
+     - 6,567 s, 6,214 s, 6,072 s
+   * - column_mc
+     - 160
+     - 19,989 s, 101 to 159 s a run
+     - 26,846 s, 138 to 224 s a run
+   * - sa_offset
+     - 23
+     - 7,697 s
+     - 7,827 s
+   * - column_strike
+     - 10
+     - 2,310 s
+     - 3,088 s
+
+sa_offset hardly moved although it lost four of its 28 cycles. Its runs share the machine with the three macro
+runs in both CI runs, and we did not look into it further. The wall time and CPU are both over the 80 minutes and 400 CPU
+minutes of the plan (pending list).
+
 The clean-clone CI run of commit 9205c78 (``.ci/run`` with an empty HOME, the two configurations side by side,
 eight jobs) took 4,351 s of wall time and 32,316 s of user time on the eight cores. Its ngspice time by bench:
 

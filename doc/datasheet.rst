@@ -198,8 +198,8 @@ Note that signoff labels every run of the sign-off configuration "schematic" in 
 column repeats. The cell netlist of each run (cells.spice in its folder) shows that the seu bench simulated the
 cell as Magic extracted it, and the macro and column benches the array and column as ``make extract`` wrote them.
 The critical column, judged between its neighbours, read, wrote and half-selected without a failure in the 40
-samples at ss_cold and at ff_hot at 1.5 V, with a least differential at SAE of 150.2 mV and 639.8 mV. At 1.35 V it
-failed once or twice in 7 of the 40 samples at ss_cold (CI run of commit 855e074). The 1.35 V row is an open item
+samples at ss_cold and at ff_hot at 1.5 V, with a least differential at SAE of 144.0 mV and 642.2 mV. At 1.35 V it
+failed once or twice in 7 of the 40 samples at ss_cold (CI run of commit 37ee9b0). The 1.35 V row is an open item
 in the pending list.
 
 Timing
@@ -249,28 +249,32 @@ calibration is checked but not timed, because the latch still holds the calibrat
 not known when the deck is written. The masked read of word 5.1 changes bits 1 and 3 only, and those two are
 timed. That leaves 33 timed reads over 130 bit edges, and every row is timed at least once in the inverse pass.
 
-.. list-table:: Read access of the function pattern (macro_function, CI run of commit 855e074, extracted array)
+.. list-table:: Read access of the function pattern (macro_function, CI run of commit 37ee9b0, extracted array)
    :header-rows: 1
 
    * - Corner
      - Worst CLK to Q
    * - tt
-     - 2.28 ns
+     - 2.37 ns
    * - ss_cold
-     - 4.86 ns
+     - 5.17 ns
    * - ff_hot
-     - 1.79 ns
+     - 1.86 ns
+
+These come from macro_function at ngspice's xtrtol 4, which on the tt deck gave an access 3.8 % longer than
+trtol 1 did (bench timing note), so they lean to the slow side. The CI run before, at trtol 1 and with the
+earlier controller, gave 2.28, 4.86 and 1.79 ns.
 
 The delay from WL to SAE is sized on the critical column between its neighbours, so that the weakest of 40
-mismatch samples at ss_cold keeps its read. It ends in a clkdlybuf4s25, which gives 1.01 to 1.19 ns from WL to SAE
-over the 40 samples at ss_cold (column_mc, CI run of commit 855e074). The aim of 4 ns at the worst corner is
-missed by 0.86 ns in the function pattern.
+mismatch samples at ss_cold keeps its read. It ends in a clkdlybuf4s25, which gives 1.00 to 1.19 ns from WL to SAE
+over the 40 samples at ss_cold (column_mc, CI run of commit 37ee9b0). The aim of 4 ns at the worst corner is
+missed by 1.17 ns in the function pattern.
 
 Supply current, radiation and trim
 ~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
 
-The macro draws 159.3 uA at tt, against 200 uA, averaged over the 32 cycles of macro_function's inverse pass, where
-each row's inverse is written and read back in the next cycle at 40 MHz (CI run of commit 855e074, extracted
+The macro draws 160.8 uA at tt, against 200 uA, averaged over the 32 cycles of macro_function's inverse pass, where
+each row's inverse is written and read back in the next cycle at 40 MHz (CI run of commit 37ee9b0, extracted
 array). This is the current of the transistor netlist (``sram256``) alone, with the kit's standard cells
 simulated from their schematic netlists, which carry no junction or wiring capacitance. The sa_cal controller
 runs in the bench as logic, so its current is not included. The unselected columns that stay precharged in a read add to it while the word line is open. A forced restore that falls inside the pass is left out of the average. The signoff sim runs of the
@@ -284,12 +288,12 @@ none at tt or ff_hot.
 Freshly written cells under mismatch hold as well. The column strike bench writes rows 0 and 15 of the critical
 column, through the macro's own control and row drivers, and strikes each written cell with 100 fC 5 ns into
 the next idle cycle, on every storage node with both stored values. Over its 10 mismatch samples at ss_cold and
-1.5 V no cell upset, and the written secondaries ended at least 244 mV apart (CI run of commit 855e074, extracted
+1.5 V no cell upset, and the written secondaries ended at least 242 mV apart (CI run of commit 37ee9b0, extracted
 column).
 
 Calibration ends 7 cycles after reset. Over 10 mismatch samples of the four amplifiers, with SAE and the column
 selects from the macro's own control back end and delay line, the worst offset is 11.6 mV (ss_cold) and 13.9 mV
-(ff_hot) before trim and 1.4 mV and 3.4 mV after, against 5 mV (sa_offset runs of the CI run of commit 855e074,
+(ff_hot) before trim and 1.4 mV and 3.4 mV after, against 5 mV (sa_offset runs of the CI run of commit 37ee9b0,
 schematic). The plot below comes from an earlier deck, which fired SAE from an ideal source 3 ns after CLK.
 
 .. figure:: sa_offset.png

@@ -218,10 +218,9 @@ severity, the fix that went into the design, and the run that covers it with its
        clock, the routed block's latest output at the slow library. sa_offset takes SAE, precharge and the
        column selects from the control and the sense timing. The flow constrains the trim outputs to settle
        1 ns before the next edge.
-     - ctrl_flow: 21.053 ns of slack on the trim lines, 14.374 ns setup and 0.261 ns hold slack. sa_offset,
-       signoff sim, 10 samples a corner: 0.375 to 1.625 mV after trim at ss_cold and 1.125 to 2.625 mV at
-       ff_hot, 11 calibration cycles. ctrl_bench: 0 failures; the previous controller fails 14 of its code
-       checks.
+     - ctrl_flow, CI run of commit 37ee9b0: 8.288 ns of slack on the trim lines, 0.207 ns setup and 0.259 ns
+       hold slack. sa_offset, same run, 10 samples a corner: 0.625 to 1.375 mV after trim at ss_cold and
+       1.625 to 3.375 mV at ff_hot, 7 calibration cycles. ctrl_bench: 0 failures.
    * - 23
      - No bench saw the coupling between neighbouring bitlines. In two extracted columns a read of 0 beside a
        discharging neighbour lost 21 % of its differential, and column_mc judged the column at the array's edge.
@@ -255,9 +254,10 @@ severity, the fix that went into the design, and the run that covers it with its
      - A freshly written cell under mismatch upset at 100 fC at ss_cold.
      - high
      - WLC and WLB close 8.1 ns after the strobe window at ss_cold.
-     - column_strike, 10 samples at ss_cold, CI run of commit 855e074: 0 upsets.
+     - column_strike, 10 samples at ss_cold, CI run of commit 37ee9b0: 0 upsets.
    * - 28
      - CI ran past its 120 minutes: every ngspice run took twice its budget here.
      - high
-     - Trim decided at the falling edge (7 calibration cycles), column benches at xtrtol 6.
-     - Clean-clone CI run (pending list, ci_wall_time).
+     - Trim decided at the falling edge (7 calibration cycles), column benches at xtrtol 6, macro_function at
+       xtrtol 4.
+     - Clean-clone CI run of commit 37ee9b0: 6,272 s, 778 CPU minutes, every row where it held (ci_wall_time).

@@ -767,3 +767,28 @@ change to the amplifiers). The comparison holds over the samples as a whole, not
 A chain of ten clkdlybuf4s50 cells was tried first
 for the hold, but a hand run of one column_mc sample at ss_cold took 261 s with the chain in place (its output
 unused) against 122 s without it, so the hold is one slow node.
+
+CI stopped at its time limit
+----------------------------
+
+The CI run after commit 759bcb9 was stopped at 7,200 s, and the clean-clone CI run of commit 855e074 on this
+machine had taken 7,974 s and 1,006 CPU minutes. Every kind of ngspice run took about twice the time that the
+benches were budgeted for: one column_mc deck run alone on the idle machine took 5.4 ms an iteration, against about
+2.9 ms in the records of earlier runs of the same deck. No single run had grown; the budgets were set on a faster
+machine. The three macro_function runs took 6,072 to 6,567 s each, so the wall time could not fall far below 6,600
+s whatever the other benches did.
+
+Calibration was 58 % of a column run (a copy of the deck stopped at the end of calibration), because the controller
+held each new code for two dummy reads and judged only the second. It now takes each decision at the falling edge
+and sets the next code there, half a cycle before the next read, so calibration takes 7 cycles instead of 11. The
+routed controller meets the q inputs arriving 8 ns after the rising edge, the read access limit, with 0.207 ns of
+setup slack at the slow library. The column benches moved from xtrtol 4 to 6 (18 % fewer iterations, every read's
+differential and WL to SAE within 2.2 % of a 9.7 ps reference) and macro_function from trtol 1 to xtrtol 4 (39 %
+fewer iterations, access 3.8 % longer and current 1.0 % higher than with trtol 1). We did not keep xtrtol 7 for the
+column benches (WL to SAE up to 3.3 % and one read's kickback 82 % off the reference), the default chgtol (WL to
+SAE up to 14 % and one read's differential 37 % off), or a higher xtrtol for sa_offset, whose trim codes moved by a
+step at ss_cold with xtrtol 4 and 7. The bench timing note has the runs.
+
+The clean-clone CI run of commit 37ee9b0 with these changes took 6,272 s and 778 CPU minutes, with every row
+where it held before. That is still over the 80 minutes and 400 CPU minutes of the plan, which stay in the
+pending list.

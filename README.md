@@ -53,19 +53,19 @@ An access is accepted only when CS and READY are both high at the rising edge of
 
 The datasheet (`doc/datasheet.rst`) is the integrator's reference: pins and timing diagrams, a read at tt, every
 row of the specification at each corner, the read-failure model's P_fail against supply, area, supply current,
-radiation, trim and the crossings. The figures below come from the clean-clone CI run of commit 855e074
+radiation, trim and the crossings. The figures below come from the clean-clone CI run of commit 37ee9b0
 (`signoff run`), with the cell, column and array simulated from their extracted layouts. Both configurations
 ended in SIGNOFF PASS, with the stretch rows and the project's own open items listed in `signoff/pending`.
 
 | Row | Limit | tt | ss_cold | ff_hot |
 |---|---|---|---|---|
 | function_typical, function | 0 bit errors | 0 | 0 | 0 |
-| read_access | 8 ns | 2.28 ns | 4.86 ns | 1.79 ns |
+| read_access | 8 ns | 2.37 ns | 5.17 ns | 1.86 ns |
 | seu_100fc | 0 upsets | 0 | 0 | 0 |
 | seu_1pc (stretch) | 0 upsets | 0 | 4 | 0 |
 | sa_offset_trimmed, 10 samples | 5 mV | | 1.375 mV | 3.375 mV |
-| cal_cycles | 40 cycles | 11 | 11 | 11 |
-| supply_current | 200 uA | 159.3 uA | | |
+| cal_cycles | 40 cycles | 7 | 7 | 7 |
+| supply_current | 200 uA | 160.8 uA | | |
 | model_agreement | 15 % | 0.40 % | 3.97 % | 0.58 % |
 | column_mismatch, 40 samples at 1.5 V | 0 failures | | 0 | 0 |
 | column_mismatch_1v35 (stretch), 40 samples | 0 failures | | up to 2, in 7 samples | 0 |
@@ -77,15 +77,17 @@ after the strobe window closes at ss_cold, from a schematic deck of the hold sta
 nodes reach the rails before the secondaries are cut off.
 
 Read access is the worst clock-to-Q over the 33 timed reads of macro_function, and supply current its average
-over the 32 alternating writes and reads of the inverse pass. Both come from a macro whose kit standard cells are
+over the 32 alternating writes and reads of the inverse pass, at ngspice's xtrtol 4, which gave an access 3.8 %
+longer than trtol 1 on the same tt deck. Both come from a macro whose kit standard cells are
 simulated from their schematic netlists, with no junction or wiring capacitance, and each Q driving one kit
 inv_1, so the cells as laid out are slower. The supply current is that of the transistor netlist (sram256) and
 leaves out the sa_cal controller, which runs as logic. Inputs must stay stable for 2 ns after the rising edge of
 CLK, as in every testbench (datasheet, Operation). In a read only the addressed column of each bit
 releases its precharge, so both neighbours of a read pair hold their bitlines, and the word line closes at SAE.
-The least bitline differential at SAE of the critical column was 150.2 mV at ss_cold and 639.8 mV at ff_hot,
+The least bitline differential at SAE of the critical column was 144.0 mV at ss_cold and 642.2 mV at ff_hot,
 with the neighbour lines sagging at most 153 and 161 mV. The controller's testbench has 0 failures and 0 unknown outputs after reset, and the routed
-controller has 14.37 ns of setup slack, 0.261 ns of hold slack and no violations.
+controller has 0.207 ns of setup slack, 0.259 ns of hold slack and no violations, with the q inputs arriving up to
+8 ns after the rising edge and taken at the falling edge.
 `signoff run signoff/core.toml` ends in SIGNOFF PASS: the cell (55.2 um2), the column (984.96 um2) and the array
 (14,233 um2) are DRC clean and LVS matched, with 0 upsets at 100 fC and 0 column read errors at every corner on
 the extracted blocks. The model predicts about 1e-3 failures per read at ss_cold and 1.5 V, set by the spread of
