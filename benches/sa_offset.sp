@@ -53,7 +53,7 @@ xready_drive a_ready VSS VSS VDD VDD READY sky130_fd_sc_hd__buf_2
 * after CLK at ff_hot and 0.21 ns at ss_cold, while the replica path opens the window 0.47 and 1.28 ns after it.
 * The CAL terms move when the controller's outputs do, 2.7 ns after the edge, as in the macro. None of these
 * lines moves in a judged cycle: READ_CYCLE and SENSE_ON sit high from the cycle after READY rises, and through
-* calibration SENSE_ON is high from the warm-up read on. So every figure comes from SAE, the precharge lines and
+* calibration SENSE_ON is high from the first dummy read on. So every figure comes from SAE, the precharge lines and
 * the selects of the back end, and from the controller's own count of cycles. Without mismatch SAE fires 1.15 ns
 * after CLK at ff_hot and 3.16 ns at ss_cold, 14 and 27 ps earlier than with the whole control block.
 .model front_flop d_dff clk_delay=1p set_delay=1p reset_delay=1p rise_delay=1p fall_delay=1p
@@ -267,7 +267,7 @@ xload_q2 Q2 VSS VSS VDD VDD q_load2 sky130_fd_sc_hd__inv_1
 xload_q3 Q3 VSS VSS VDD VDD q_load3 sky130_fd_sc_hd__inv_1
 
 * The output latches get no .ic. With one, ngspice set them back to it on some resumes at ff_hot, just before
-* the edge at which the controller reads them. Their first judged state is set by the warm-up read.
+* the edge at which the controller reads them. Their first judged state is set by the first dummy read.
 
 .options klu
 
