@@ -22,7 +22,7 @@ limpet-ram macro_function: calibration, checkerboard, inverse and masked writes,
 * iterations than trtol 1 on the whole run at tt and gave the judged figures on their safe side: the worst access
 * 3.8 % longer and the supply current 1.0 % higher, with no bit error (bench timing note). This bench judges
 * function, access and current; the bitline differential at SAE, which the solver moves most, is judged by the
-* column bench at a tighter setting.
+* column bench, whose settings are checked against a 9.7 ps reference.
 .save v(CLK) v(READY) v(Q3) v(Q2) v(Q1) v(Q0) i(vmeter)
 
 * Calibration, 16 writes, an idle cycle, 16 reads, then each row's inverse written and read back in the next

@@ -262,8 +262,8 @@ timed. That leaves 33 timed reads over 130 bit edges, and every row is timed at 
      - 1.86 ns
 
 These come from macro_function at ngspice's xtrtol 4, which on the tt deck gave an access 3.8 % longer than
-trtol 1 did (bench timing note), so they lean to the slow side. The CI run before, at trtol 1 and with the
-earlier controller, gave 2.28, 4.86 and 1.79 ns.
+trtol 1 did (bench timing note), so they lean to the slow side. The CI run of commit 855e074, at trtol 1 and
+with the earlier controller, gave 2.28, 4.86 and 1.79 ns.
 
 The delay from WL to SAE is sized on the critical column between its neighbours, so that the weakest of 40
 mismatch samples at ss_cold keeps its read. It ends in a clkdlybuf4s25, which gives 1.00 to 1.19 ns from WL to SAE
