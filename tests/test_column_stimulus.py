@@ -240,3 +240,34 @@ def test_upset_follows_its_read_check(strike):
         assert lines.index(f"struck_read_error{index}") < lines.index(f"upset{index}")
     assert "upset8" not in measures(strike)
     assert "struck_upsets_part0" in measures(strike)
+
+
+def neighbour_window(bench):
+    """The (from, to) times in ns of the neighbour checks in a column deck."""
+    text = (ROOT / "benches" / bench).read_text()
+    windows = set(re.findall(r"^\.meas tran neighbour_\w+ (?:min|max) .* from=([\d.]+)n to=([\d.]+)n$", text, re.M))
+    assert len(windows) == 1, windows
+    start, end = windows.pop()
+    return float(start), float(end)
+
+
+def first_access(text):
+    match = re.search(r"^\.param t_first_access=([\d.]+)n", text, re.M)
+    assert match
+    return float(match[1])
+
+
+@pytest.mark.parametrize("bench, fixture", [("column_mc.sp", "column"), ("column_strike.sp", "strike")])
+def test_neighbour_check_ends_at_or_before_the_first_access(request, bench, fixture):
+    # the neighbours are judged as the restore at the start left them, so calibration must not run past the window
+    start, end = neighbour_window(bench)
+    assert start < end <= first_access(request.getfixturevalue(fixture))
+
+
+def test_first_access_known_answer(column, strike):
+    assert first_access(column) == 180.0 and first_access(strike) == 205.0
+
+
+def test_first_access_missing_fails():
+    with pytest.raises(AssertionError):
+        first_access(".param t_last_access=380.000n\n")
