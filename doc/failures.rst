@@ -789,6 +789,10 @@ column benches (WL to SAE up to 3.3 % and one read's kickback 82 % off the refer
 SAE up to 14 % and one read's differential 37 % off), or a higher xtrtol for sa_offset, whose trim codes moved by a
 step at ss_cold with xtrtol 4 and 7. The bench timing note has the runs.
 
+With the trim lines moving at the falling edge, the controller testbench's check for unknown outputs, which ran at
+the falling edge, first counted one: it sampled trim in the same time step as the reset that clears it. The check
+now runs 1 ns after each edge.
+
 The clean-clone CI run of commit 37ee9b0 with these changes took 6,272 s and 778 CPU minutes, with every row
 where it held before. That is still over the 80 minutes and 400 CPU minutes of the plan, which stay in the
 pending list.
